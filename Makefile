@@ -1,0 +1,57 @@
+# Builds every table, netlist and GDS from source into build/, then signs off.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CARGO ?= cargo
+JOBS ?= $(shell nproc)
+BORLET := target/release/borlet
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+
+.PHONY: all tables sizing netlists cells gds test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists gds
+
+$(BORLET): $(SOURCES)
+	$(CARGO) build --release --locked
+
+# TABLES
+tables: build/tables/.done
+build/tables/.done: char/gmid.spice char/sweep.sh char/table.awk
+	char/sweep.sh build/tables $(JOBS)
+	touch $@
+
+# SIZING
+sizing: build/sizing.toml
+build/sizing.toml: $(BORLET) build/tables/.done design/frontend.toml signoff/frontend.limits.toml
+	$(BORLET) size --design design/frontend.toml --tables build/tables --out $@
+
+# NETLISTS
+netlists: build/netlist/switches.spice
+build/netlist/switches.spice: $(BORLET) build/sizing.toml
+	$(BORLET) netlist --sizing build/sizing.toml --out build/netlist
+
+# UNIT CELLS
+cells: build/cells/.done
+build/cells/params.tcl: $(BORLET) build/sizing.toml
+	$(BORLET) cells --sizing build/sizing.toml --out $@
+build/cells/.done: build/cells/params.tcl $(wildcard layout/cells/*.tcl) layout/cells/draw.sh
+	layout/cells/draw.sh build/cells build/cells/params.tcl
+	touch $@
+
+# LAYOUT
+gds: build/gds/switches.gds
+build/gds/switches.gds: $(BORLET) build/sizing.toml build/cells/.done
+	$(BORLET) tile --sizing build/sizing.toml --cells build/cells --out build/gds
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: all
+	$(CARGO) test --release --locked
+
+signoff: all
+	signoff run signoff/frontend.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,148 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+if [ $# -ne 2 ] || ! [[ $2 =~ ^[1-9][0-9]*$ ]]; then
+    echo "usage: $0 OUT JOBS" >&2
+    exit 2
+fi
+out=$1
+jobs=$2
+
+char_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
+for tool in ngspice awk xargs; do
+    command -v "$tool" > /dev/null || { echo "sweep.sh: $tool not found" >&2; exit 1; }
+done
+[ -f "$library" ] || { echo "sweep.sh: $library not found" >&2; exit 1; }
+
+mkdir -p "$out/run"
+out=$(cd "$out" && pwd)
+
+# GRID
+# The lengths set the fingers in setup.spice, and the other lists must match
+# the sweeps in gmid.spice. table.awk checks every row against all of them.
+lengths="0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4"
+bodies="0 0.1 0.2 0.3 0.4 0.6 0.8 1 1.2 1.5 1.98"
+steps() {
+    awk -v count="$1" -v step="$2" 'BEGIN {
+        for (k = 0; k < count; k++) {
+            text = sprintf("%.6f", k * step); sub(/0+$/, "", text); sub(/\.$/, "", text)
+            printf "%s%s", (k ? " " : ""), text
+        }
+    }'
+}
+gates=$(steps 45 0.045)
+drains=$(steps 23 0.09)
+width_um=1.0
+strip_um=0.55
+area_um2=$(awk -v w="$width_um" -v s="$strip_um" 'BEGIN { printf "%g", w * s }')
+perimeter_um=$(awk -v w="$width_um" -v s="$strip_um" 'BEGIN { printf "%g", 2 * (w + s) }')
+count() { set -- $1; echo $#; }
+finger_count=$(count "$lengths")
+body_count=$(count "$bodies")
+rows=$(( finger_count * body_count * $(count "$gates") * $(count "$drains") ))
+
+# ONE RUN
+run_one() {
+    local device=$1 corner=$2
+    local name=${device}_$corner
+    local folder=$out/run/$name
+    local temp nmos
+    case $corner in
+        tt) temp=27 ;;
+        ss) temp=-40 ;;
+        ff) temp=125 ;;
+        *) echo "sweep.sh: unknown corner $corner" >&2; return 1 ;;
+    esac
+    case $device in
+        nfet_01v8) nmos=1 ;;
+        pfet_01v8) nmos=0 ;;
+        *) echo "sweep.sh: unknown device $device" >&2; return 1 ;;
+    esac
+
+    rm -rf "$folder"
+    mkdir -p "$folder"
+
+    # Take the kit's ngspice settings, which the testbenches must share.
+    # ng_nomodcheck also skips the BSIM4 parameter clamps, and that moves the
+    # ff pfet at L = 0.15 by several percent. The local file also keeps a
+    # user's ~/.spiceinit out of the run.
+    cat > "$folder/.spiceinit" <<EOF
+set ngbehavior=hsa
+set ng_nomodcheck
+EOF
+
+    # The sizes must be literal numbers, as in borlet's netlists. W = 1 um sits
+    # on a bin edge, and ngspice can take the other bin when a size comes from
+    # a parameter expression.
+    {
+        echo ".lib \"$library\" $corner"
+        echo ".temp $temp"
+        echo ".param nmos=$nmos"
+        local number=0 length
+        for length in $lengths; do
+            number=$((number + 1))
+            echo "X$number d g 0 b sky130_fd_pr__$device w=$width_um l=$length nf=1 ad=$area_um2 as=$area_um2 pd=$perimeter_um ps=$perimeter_um"
+        done
+    } > "$folder/setup.spice"
+
+    # ngspice exits 0 after a failed control command, so its log is searched too.
+    if ! (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$char_dir/gmid.spice" > ngspice.log 2>&1); then
+        echo "sweep.sh: ngspice failed for $name, see $folder/ngspice.log" >&2
+        return 1
+    fi
+    if grep -qiE '^ *(error|fatal)|error:' "$folder/ngspice.log"; then
+        echo "sweep.sh: ngspice reported errors for $name, see $folder/ngspice.log" >&2
+        return 1
+    fi
+
+    local inputs=() n k file
+    for n in $(seq 1 "$finger_count"); do
+        inputs+=("$folder/series_$n.txt")
+        for k in $(seq 0 $((body_count - 1))); do
+            inputs+=("$folder/sweep_${n}_$k.txt")
+        done
+    done
+    for file in "${inputs[@]}"; do
+        [ -s "$file" ] || { echo "sweep.sh: $file is missing or empty" >&2; return 1; }
+    done
+
+    {
+        echo "# borlet gm/ID table"
+        echo "# device sky130_fd_pr__$device"
+        echo "# corner $corner"
+        echo "# temp $temp"
+        echo "# w_um $width_um"
+        awk -f "$char_dir/table.awk" -v lengths="$lengths" -v bodies="$bodies" \
+            -v gates="$gates" -v drains="$drains" -v width_um="$width_um" "${inputs[@]}"
+    } > "$folder/table.tsv" || { echo "sweep.sh: table for $name failed" >&2; return 1; }
+    mv "$folder/table.tsv" "$out/$name.tsv"
+}
+export -f run_one
+export out char_dir library lengths bodies gates drains width_um area_um2 perimeter_um finger_count body_count
+
+# SWEEPS
+started=$(date +%s.%N)
+rm -f "$out"/{nfet,pfet}_01v8_{tt,ss,ff}.tsv
+printf '%s\n' "nfet_01v8 tt" "nfet_01v8 ss" "nfet_01v8 ff" "pfet_01v8 tt" "pfet_01v8 ss" "pfet_01v8 ff" |
+    xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one || { echo "sweep.sh: a sweep failed" >&2; exit 1; }
+
+# SUMMARY
+for device in nfet_01v8 pfet_01v8; do
+    for corner in tt ss ff; do
+        table=$out/${device}_$corner.tsv
+        [ -f "$table" ] || { echo "sweep.sh: $table is missing" >&2; exit 1; }
+        awk -v rows="$rows" -v name="${device}_$corner" -F '\t' '
+            /^#/ || $1 == "l_um" { next }
+            { count++ }
+            $1 == "0.15" && $2 == "0" && $3 == "1.8" && $4 == "1.8" { id = $5; gm_id = $6; ft = $12 }
+            END {
+                if (count != rows || id == "") {
+                    printf "sweep.sh: %s has %d rows, grid has %d\n", name, count, rows > "/dev/stderr"
+                    exit 1
+                }
+                printf "%s: %d rows, l=0.15 vsb=0 vgs=vds=1.8: id_per_w %s A/um, gm_id %s 1/V, ft %s Hz\n", name, count, id, gm_id, ft
+            }' "$table"
+    done
+done
+awk -v started="$started" -v ended="$(date +%s.%N)" 'BEGIN { printf "sweep.sh: %.1f s\n", ended - started }'

@@ -1,0 +1,169 @@
+Design review
+=============
+
+The front end departs from the published dual-slope scheme in its timing, its offset storage, its wells and its sizing
+corners. Each departure answers a failure that the plan review found with the kit's models or with a charge model of
+the converter. We keep every such case here with its severity, the change that answers it and the run that must show
+it. A case whose run does not exist yet stays open in ``signoff/pending`` until that run passes.
+
+Severity is *fatal* where the converter cannot meet its error limit at all, and *serious* where it fails at some
+corners, points or start states.
+
+Cases from the plan review
+--------------------------
+
+Rows 9 to 11 were found with the charge model while the plan was written, before the review proper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - 1
+     - In the paper's sequence, ramp down and T2 after a high CMP move charge in the clock-high half, starting on the
+       edge at which the comparator decides. Ramp down then always takes one step too many, T1 starts between -2 and
+       -1 steps, and negative results come out 2 counts off. At N1 = 32 on the linear law, kx = -0.20 gave -8 where
+       -6 is right, and kx = -0.48 gave a magnitude of 17 where 15 is right.
+     - serious
+     - Every transfer is placed in the clock-low half. A sign cycle follows T1, in which the CLU reads CMP. The
+       predictor models both the comparator's decision edge and the CLU's reading edge.
+     - Predictor unit test over 40 start states per point, both sensor laws, N1 = 32 and 256. The XSPICE CLU on the
+       schematic front end at N1 = 32, kx = 0, -0.20 and -0.48, with the start state stepped across one step.
+     - no, comes with the CLU and the charge model
+   * - 2
+     - One AZ switch (minimum nfet, 0.42/0.15 um) leaves 80 to 161 uV on a 2 pF COS at tt and ff_hot. The offset
+       term grows with N1 + N2, not with N1 alone, so the allowance is 26 uV. At 161 uV the error reaches 0.63 counts at
+       full scale, and conversion_error fails at kx = 0.44 in the release sweep.
+     - serious
+     - A matching COS' and AZ switch sit on the non-inverting input, so the injected charge appears as common mode.
+       The budget expression and its allowance are corrected.
+     - Bench az_release at every corner on the extracted front end, printing the summing-node offset 10 us after AZ
+       falls. Conversion at kx = 0.
+     - no, comes with the AZ switches
+   * - 3
+     - At ff_hot a minimum nfet drain at 0.8 V over a substrate at VSS leaks 7 pA (0.64 pA through its area and 4.5 pA
+       through its sidewall, with drawn AD and PD). This drifts 2 pF by 3.5 uV per us, about 2.7 counts at N1 = 256,
+       and the diffusions on the summing node add 0.2 to 0.27 counts against an allowance of 0.03. A schematic without
+       AD and PD shows only 0.02 pA, and ngspice's default gmin adds 0.8 pA per junction, so both hide the effect.
+     - fatal
+     - S3, the AZ switches and every diffusion on Q, the summing node or an OTA input are placed in wells tied to VCM
+       (nfets in an isolated p-well, pfets in an n-well of their own). Every device carries AD, AS, PD and PS. Every
+       bench sets gmin to 1e-15 S or less.
+     - Bench az_release, drift over 650 us at ff_hot on the extracted front end. Conversion_full at ff_hot.
+     - no, comes with the AZ switches and the front end
+   * - 4
+     - At ss_cold an S3 nfet with its body at VSS has a threshold, under 0.8 V of source-bulk bias, above its 0.82 V of
+       gate drive (76 kOhm at 2/0.35 um), and the S3 pfet is off (1.3 GOhm). The same 2/0.15 um nfet in an isolated
+       p-well at VCM gives 7 kOhm.
+     - fatal
+     - S3 is placed in the isolated p-well of row 3 and is at least 1 um wide. borlet prints the VCM margins against
+       S3 conduction and against the input pair's tail.
+     - Bench switch_ron at every corner, held to borlet's prediction by the row switch_ron_agreement.
+     - bench written; the row is open until the ratio program and the extracted switch layout exist
+   * - 5
+     - CF was counted at the nominal MIM value. 51 units of 10 um give 10.5 pF nominal but 9.18 pF at the low corner,
+       where the excursion is 0.397 V against the 0.35 V swing limit, and 0.417 V with a 3 sigma comparator threshold.
+     - serious
+     - CF is sized at the low MIM corner including the comparator threshold, about 61 units. The gain allowance is
+       recomputed at that CF (A of 4,300 or more) and the area budget is 19,000 um2.
+     - Unit test of borlet's CF count against the closed-form count. Conversion_full printing the peak of
+       abs(VOI - VCM) at ss_cold and ff_hot.
+     - no, comes with the CF choice
+   * - 6
+     - With 2 ns gate edges at ff_hot, S3's two throws leave -1085 and -1113 aC on Q, a net 28 aC per cycle against
+       the 5 aC allowance (0.54 counts on the linear law). With 0.2 ns edges the net is 3.5 aC.
+     - serious
+     - S3's gates are driven with edges of 0.3 ns or less, the two throws are identical, and the allowance is taken on
+       the linear law.
+     - Bench s3_charge at ff_hot on the extracted switches, printing the net charge per cycle.
+     - no, comes with the drivers
+   * - 7
+     - The planted minimum-width input pair keeps 62 to 68 dB at tt and ff_hot in an OTA sized for 73 dB, so neither
+       ota_gain nor full_scale_error fails there (full_scale_error needs a gain below 610). Only ss_cold can catch it,
+       where the narrow pair needs 0.83 V or more of gate-source voltage against VCM = 0.8 V. A patch to the design
+       input would let borlet size around it.
+     - serious
+     - The patch is applied to borlet's sized output and has two named fault entries. It is run at schematic level at
+       every corner before the entries are written. An escape stays as a listed miss, and the OTA is never weakened to
+       catch it.
+     - The fault runs against spec:ota_gain and spec:full_scale_error at the three corners.
+     - no, comes with the OTA
+   * - 8
+     - The CI estimate is about 138 core-minutes: 12 full-length conversions of about 390 us at 0.27 s per us take 21,
+       the two faults that repeat them 42, and the N1 = 32 sweep about 37. That is 69 minutes on 2 cores before any
+       rebuild.
+     - serious
+     - The real rate is measured in the conversion issue. Cost is cut by capacitance-only extraction where allowed, a
+       larger maximum step between clock edges, stopping at the end of T2 and a shorter AZ. A corner or a point is
+       never dropped.
+     - ``signoff run`` timed under ``taskset -c 0,1`` and recorded in ``runs/``.
+     - no, comes with the conversion benches
+   * - 9
+     - The paper's claim that the OTA offset cancels is wrong. Each transfer passes (C1 + C2) Vos through CF, giving
+       (N1 + N2) Vos/VR counts, which is 8 counts for 2 mV at full scale.
+     - fatal
+     - Offset storage, as in rows 2 and 3.
+     - Study run with the storage switched out of a copy, at N1 = 256 and kx = 0, recorded in ``doc/``.
+     - no, comes with the AZ switches
+   * - 10
+     - Because T1 starts below the threshold, a negative result has abs(N2) - N1 abs(kx) in (0, 2).
+     - serious
+     - The CLU reports a negative count reduced by one.
+     - Predictor unit test. Conversion sweep.
+     - no, comes with the CLU and the charge model
+   * - 11
+     - In T2 after a high CMP, the paper's first transfer follows the last one of T1 with S3 still on the summing
+       node, so it moves only C1 VR.
+     - serious
+     - Superseded by the sequence of row 1 and its sign cycle.
+     - Predictor unit test.
+     - no, comes with the charge model
+
+Two smaller points were taken into the plan without a row:
+
+- The OTA tail keeps only about 0.12 V at ss_cold with VCM = 0.8 V, so borlet prints that margin.
+- An AZ hold switch of minimum size settles CF and COS with a time constant of about 8.6 us at ss_cold, so the AZ
+  switches are sized for the length of the AZ phase.
+
+Cases from the second plan review
+---------------------------------
+
+These cases concern parts that are not built yet. The plan has not been changed for them, and each stands open in
+``signoff/pending`` under its own key until its fix is designed in and its run passes.
+
+AZ feedback switch and the lateral npn
+   The AZ switch that joins the OTA's inverting input to its output sits in a well tied to VCM. On the inverse law at
+   kx = -0.52 and 125 C, T1 drives the output to 0.33 V below VCM, which forward biases the output-side n+ diffusion
+   by 0.33 V. Scaling the 7 pA leakage figure gives about 10 nA, and in silicon the output diffusion, the well and the
+   input diffusion form a lateral npn that discharges COS. The residual-offset allowance of 26 uV on 2 pF is 52 aC, or
+   about 1 pA over the 50 us near the peak. The MOS model contains no such npn, so simulation will not show it, and a
+   pfet in the same place does the same on positive swings. The proposed fix splits the switch into two devices in
+   series whose middle node is held at VCM while AZ is low. Only the input-side device stays in the VCM well, and the
+   output-side device goes into ordinary wells.
+
+   Status: open. The AZ switch is not designed yet, and the split is to be taken into its design.
+
+Mismatch between S3's throws
+   The net charge that S3 leaves per cycle is half the difference between the channel charges of its two throws. A
+   2 um by 0.15 um nfet has about 2.5 fF of gate capacitance, so the 5 aC allowance equals a 4 mV threshold
+   difference, while the kit's mismatch for such a pair is about 9 mV sigma (11 aC). For a 2 sigma chip at N1 = 256,
+   kx = 0.40 on the linear law, the term is 358 x 22 aC / 20 fC = 0.39 counts. With about 0.27 counts from the other
+   budget terms the total is 0.66, above the 0.60 at which some start states give 104 instead of 102. A 0.42 um wide
+   S3 still gives about 15 aC at 3 sigma. The conversion rows and s3_charge run without mismatch, so the two throws
+   cancel there and the error stays hidden. The proposed fix budgets q at 3 sigma of throw mismatch, sizes S3 and VR
+   for it, and runs s3_charge and conversion_full with mismatch at fixed seeds.
+
+   Status: open. The bench s3_charge with mismatch comes with the front-end netlist.
+
+One start state per conversion point
+   Each conversion row runs one start state per corner and step size, so a total error of 1.5 counts can still pass.
+   For example, the start state u = 0.8 gives an error of 1 at kx = +-0.52, where u = 0.3 gives 2. The proposed
+   fix derives the continuous conversion error from VOI at the start of T1 and at the end of T2 together with the step
+   size, and prints error_counts for the worst start state.
+
+   Status: open. The conversion benches are not written yet.

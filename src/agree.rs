@@ -1,0 +1,41 @@
+use crate::error::{fail, Error, Result};
+use crate::size::Sizing;
+
+/// The value printed as `name = number` in a simulator log; absent, repeated or garbled is an error.
+pub fn printed_value(log: &str, name: &str) -> Result<f64> {
+    let mut found: Option<f64> = None;
+    for line in log.lines() {
+        let Some((left, right)) = line.split_once('=') else { continue };
+        if left.trim() != name {
+            continue;
+        }
+        let token = right.split_whitespace().next().unwrap_or("");
+        let value: f64 = token
+            .parse()
+            .ok()
+            .filter(|v: &f64| v.is_finite())
+            .ok_or_else(|| Error(format!("'{}' is printed as '{}', not a number", name, right.trim())))?;
+        if found.is_some() {
+            return fail(format!("'{}' is printed more than once", name));
+        }
+        found = Some(value);
+    }
+    found.ok_or_else(|| Error(format!("'{}' is not in the simulator's output", name)))
+}
+
+/// Simulated on-resistance of each throw over borlet's prediction for the corner.
+pub fn switch_ron_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(String, f64)>> {
+    let mut ratios = Vec::new();
+    for throw in &sizing.switches.throw {
+        let predicted = *throw
+            .ron_ohm
+            .get(corner)
+            .ok_or_else(|| Error(format!("no prediction for {} at corner '{}'", throw.name, corner)))?;
+        let simulated = printed_value(log, &format!("{}_ron_ohm", throw.name))?;
+        if !(simulated > 0.0) {
+            return fail(format!("{}_ron_ohm = {} is not a resistance", throw.name, simulated));
+        }
+        ratios.push((throw.name.clone(), simulated / predicted));
+    }
+    Ok(ratios)
+}

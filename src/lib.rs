@@ -1,0 +1,49 @@
+pub mod agree;
+pub mod block;
+pub mod design;
+pub mod error;
+pub mod netlist;
+pub mod size;
+pub mod table;
+pub mod tile;
+
+use error::{Error, Result};
+use std::path::Path;
+
+/// Write through a temporary file beside the target, so a failure leaves no half-written output.
+pub fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        if !parent.as_os_str().is_empty() {
+            std::fs::create_dir_all(parent)
+                .map_err(|error| Error(format!("{}: cannot create folder: {}", parent.display(), error)))?;
+        }
+    }
+    let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("output");
+    let temporary = path.with_file_name(format!(".{}.partial", name));
+    std::fs::write(&temporary, text)
+        .map_err(|error| Error(format!("{}: cannot write: {}", temporary.display(), error)))?;
+    std::fs::rename(&temporary, path).map_err(|error| {
+        let _ = std::fs::remove_file(&temporary);
+        Error(format!("{}: cannot write: {}", path.display(), error))
+    })
+}
+
+/// Tables of every corner, checked against the design's finger width.
+pub fn load_tables(directory: &Path, design: &design::Design, corners: &[design::Corner]) -> Result<Vec<table::CornerTables>> {
+    let mut all = Vec::new();
+    for corner in corners {
+        let tables = table::CornerTables::load(directory, &design.kit, &corner.process, corner.temp)?;
+        for t in [&tables.nfet, &tables.pfet] {
+            if (t.w_um - design.layout.finger_w_um).abs() > 1e-9 {
+                return error::fail(format!(
+                    "{}: swept at W = {} um, but the finger cells draw {} um",
+                    t.path.display(),
+                    t.w_um,
+                    design.layout.finger_w_um
+                ));
+            }
+        }
+        all.push(tables);
+    }
+    Ok(all)
+}

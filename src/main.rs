@@ -1,0 +1,125 @@
+use borlet::design::{load_corners, Design};
+use borlet::error::{Error, Result};
+use borlet::size::{size_switches, Sizing};
+use borlet::{agree, block, netlist, tile, write_atomic};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "borlet", about = "Sizes, netlists and tiles the front end of a dual-slope capacitance-to-digital converter")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Size every block at every corner for least area
+    Size {
+        #[arg(long, default_value = "design/frontend.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/sizing.toml")]
+        out: PathBuf,
+    },
+    /// Write one subcircuit per cell
+    Netlist {
+        #[arg(long, default_value = "build/sizing.toml")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/netlist")]
+        out: PathBuf,
+    },
+    /// Write the parameters of the unit cells that Magic draws
+    Cells {
+        #[arg(long, default_value = "build/sizing.toml")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/cells/params.tcl")]
+        out: PathBuf,
+    },
+    /// Tile the drawn unit cells into a block's GDS
+    Tile {
+        #[arg(long, default_value = "build/sizing.toml")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/cells")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build/gds")]
+        out: PathBuf,
+    },
+    /// Print simulated figures over predicted ones, after a bench run
+    Agree {
+        bench: String,
+        #[arg(long, default_value = "build/sizing.toml")]
+        sizing: PathBuf,
+        /// The bench's output; default $SIGNOFF_DIR/run.log
+        #[arg(long)]
+        log: Option<PathBuf>,
+        /// The corner; default $SIGNOFF_CORNER
+        #[arg(long)]
+        corner: Option<String>,
+    },
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match cli.command {
+        Command::Size { design, tables, out } => {
+            let design = Design::load(&design)?;
+            let corners = load_corners(&PathBuf::from(&design.limits))?;
+            let tables = borlet::load_tables(&tables, &design, &corners)?;
+            let sizing = size_switches(&design, &corners, &tables)?;
+            write_atomic(&out, sizing.to_text()?.as_bytes())?;
+            print!("{}", borlet::size::report(&sizing));
+            Ok(())
+        }
+        Command::Netlist { sizing, out } => {
+            let sizing = Sizing::load(&sizing)?;
+            let cell = block::switches(&sizing);
+            let text = netlist::write_block(&cell, &sizing.kit)?;
+            write_atomic(&out.join(format!("{}.spice", cell.name)), text.as_bytes())
+        }
+        Command::Cells { sizing, out } => {
+            let sizing = Sizing::load(&sizing)?;
+            let cell = block::switches(&sizing);
+            write_atomic(&out, tile::cell_parameters(&cell).as_bytes())
+        }
+        Command::Tile { sizing, cells, out } => {
+            let sizing = Sizing::load(&sizing)?;
+            let cell = block::switches(&sizing);
+            let library = tile::tile_switches(&cell, &cells)?;
+            tile::save(&library, &out.join(format!("{}.gds", cell.name)))
+        }
+        Command::Agree { bench, sizing, log, corner } => {
+            let sizing = Sizing::load(&sizing)?;
+            let log = match log {
+                Some(path) => path,
+                None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| Error("SIGNOFF_DIR is not set; give --log".into()))?).join("run.log"),
+            };
+            let corner = match corner {
+                Some(name) => name,
+                None => std::env::var("SIGNOFF_CORNER").map_err(|_| Error("SIGNOFF_CORNER is not set; give --corner".into()))?,
+            };
+            let text = std::fs::read_to_string(&log).map_err(|error| Error(format!("{}: {}", log.display(), error)))?;
+            match bench.as_str() {
+                "switch_ron" => {
+                    for (throw, ratio) in agree::switch_ron_ratios(&sizing, &corner, &text)? {
+                        println!("{}_ron_per_predicted = {:.6}", throw, ratio);
+                        println!("ron_per_predicted = {:.6}", ratio);
+                    }
+                    Ok(())
+                }
+                other => Err(Error(format!("no prediction to compare for bench '{}'", other))),
+            }
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("borlet: {}", error);
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,99 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn folder(name: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("borlet-cli-{}-{}", std::process::id(), name));
+    let _ = std::fs::remove_dir_all(&path);
+    std::fs::create_dir_all(&path).unwrap();
+    path
+}
+
+fn copy_slices(to: &Path) {
+    for entry in std::fs::read_dir("tests/cases/tables").unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|e| e == "tsv") {
+            std::fs::copy(&path, to.join(path.file_name().unwrap())).unwrap();
+        }
+    }
+}
+
+fn design_with(directory: &Path, from: &str, to: &str) -> PathBuf {
+    let text = std::fs::read_to_string("design/frontend.toml").unwrap();
+    assert!(text.contains(from));
+    let path = directory.join("frontend.toml");
+    std::fs::write(&path, text.replace(from, to)).unwrap();
+    path
+}
+
+// Runs `borlet size` and returns its exit success, its error text and whether it wrote anything
+fn size(design: &Path, tables: &Path, out: &Path) -> (bool, String, bool) {
+    let result = Command::new(env!("CARGO_BIN_EXE_borlet"))
+        .args(["size", "--design"])
+        .arg(design)
+        .arg("--tables")
+        .arg(tables)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .unwrap();
+    let leftovers = std::fs::read_dir(out.parent().unwrap()).unwrap().any(|e| {
+        let name = e.unwrap().file_name().to_string_lossy().to_string();
+        name.starts_with("sizing") || name.ends_with(".partial")
+    });
+    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), leftovers)
+}
+
+#[test]
+fn sizes_from_the_slices() {
+    let out = folder("good").join("out").join("sizing.toml");
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), Path::new("tests/cases/tables"), &out);
+    assert!(ok && wrote, "{}", error);
+}
+
+#[test]
+fn a_missing_table_stops_sizing_and_writes_nothing() {
+    let directory = folder("missing");
+    let out = directory.join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), &directory, &out);
+    assert!(!ok && !wrote);
+    assert!(error.contains("nfet_01v8_tt.tsv"), "{}", error);
+}
+
+#[test]
+fn a_garbled_table_stops_sizing_at_its_line() {
+    let directory = folder("garbled");
+    copy_slices(&directory);
+    let path = directory.join("pfet_01v8_ss.tsv");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let mut lines: Vec<&str> = text.lines().collect();
+    lines[9] = "0.15\t0\t0\tgarbled";
+    std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+    let out = directory.join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), &directory, &out);
+    assert!(!ok && !wrote);
+    assert!(error.contains("pfet_01v8_ss.tsv:10:"), "{}", error);
+}
+
+#[test]
+fn an_unknown_kit_stops_sizing() {
+    let directory = folder("nokit");
+    let design = design_with(&directory, "kit = \"sky130A\"", "kit = \"nokit\"");
+    let out = directory.join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let (ok, error, wrote) = size(&design, Path::new("tests/cases/tables"), &out);
+    assert!(!ok && !wrote);
+    assert!(error.contains("nokit"), "{}", error);
+}
+
+#[test]
+fn a_request_outside_the_tables_stops_sizing() {
+    let directory = folder("outside");
+    let design = design_with(&directory, "vcm_v = 0.80", "vcm_v = 1.70");
+    let out = directory.join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let (ok, error, wrote) = size(&design, Path::new("tests/cases/tables"), &out);
+    assert!(!ok && !wrote);
+    assert!(error.contains("vgs = ") && error.contains("range"), "{}", error);
+}
