@@ -23,8 +23,8 @@ const TRACK_PITCH: i32 = 480;
 const CHANNEL_CLEARANCE: i32 = 400; // cells carry no met2, so only the stubs' ends matter
 
 // PLACEMENT RULES, in nm; each was measured on a DRC-clean composition of the drawn cells
-const SECTION_GAP: i32 = 2000; // VDD n-well section to the substrate section
-const FRAME_GAP: i32 = 4500; // substrate section to the isolated p-well frame
+const SECTION_GAP: i32 = 315; // nsdm.1 and psdm.1 between the VDD n-well section and the substrate section
+const FRAME_GAP: i32 = 135; // nsdm.1 from the last substrate finger to the frame
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -351,42 +351,68 @@ impl FrameGeometry {
     }
 }
 
-fn route_channel(canvas: &mut Canvas, block: &Block, terminals: &[Terminal], channel_y: i32) -> Result<()> {
-    // One track a net, ports first in port order
-    let mut nets: Vec<String> = block.ports.clone();
-    for terminal in terminals {
-        if !nets.contains(&terminal.net) {
-            nets.push(terminal.net.clone());
+const METAL_SPACING: i32 = 140;
+
+/// Assigns each net a track by the left-edge rule: nets whose spans leave a spacing between them share a track.
+pub fn pack_tracks(spans: &[(String, i32, i32)]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..spans.len()).collect();
+    order.sort_by(|&a, &b| spans[a].1.cmp(&spans[b].1).then_with(|| spans[a].0.cmp(&spans[b].0)));
+    let mut track_ends: Vec<i32> = Vec::new();
+    let mut tracks = vec![0; spans.len()];
+    for index in order {
+        let (_, left, right) = &spans[index];
+        match track_ends.iter().position(|&end| end + METAL_SPACING <= *left) {
+            Some(track) => {
+                tracks[index] = track;
+                track_ends[track] = *right;
+            }
+            None => {
+                tracks[index] = track_ends.len();
+                track_ends.push(*right);
+            }
         }
     }
+    tracks
+}
+
+fn route_channel(canvas: &mut Canvas, block: &Block, terminals: &[Terminal], channel_y: i32) -> Result<()> {
     let mut x_seen: BTreeMap<i32, &str> = BTreeMap::new();
     for terminal in terminals {
-        if let Some((&x, net)) = x_seen.range(terminal.x - STUB_WIDTH - 140 + 1..terminal.x + STUB_WIDTH + 140).next() {
+        if let Some((&x, net)) = x_seen.range(terminal.x - STUB_WIDTH - METAL_SPACING + 1..terminal.x + STUB_WIDTH + METAL_SPACING).next() {
             return fail(format!("stubs of {} and {} would touch at x = {} nm", net, terminal.net, x));
         }
         x_seen.insert(terminal.x, &terminal.net);
     }
 
-    for (index, net) in nets.iter().enumerate() {
-        let y = channel_y + TRACK_WIDTH / 2 + index as i32 * TRACK_PITCH;
-        let on_net: Vec<&Terminal> = terminals.iter().filter(|t| &t.net == net).collect();
-        if on_net.is_empty() {
-            if block.ports.contains(net) {
-                return fail(format!("port {} reaches no device", net));
-            }
-            continue;
+    // Each net spans its stubs, with room for the via enclosure at either end
+    let reach = VIA_SIZE / 2 + VIA_END_ENCLOSURE;
+    let mut spans: Vec<(String, i32, i32)> = Vec::new();
+    for port in &block.ports {
+        if !terminals.iter().any(|t| &t.net == port) {
+            return fail(format!("port {} reaches no device", port));
         }
-        let reach = VIA_SIZE / 2 + VIA_END_ENCLOSURE;
-        for terminal in &on_net {
+    }
+    for terminal in terminals {
+        match spans.iter_mut().find(|(net, _, _)| net == &terminal.net) {
+            Some(span) => {
+                span.1 = span.1.min(terminal.x - reach - 50);
+                span.2 = span.2.max(terminal.x + reach + 50);
+            }
+            None => spans.push((terminal.net.clone(), terminal.x - reach - 50, terminal.x + reach + 50)),
+        }
+    }
+    let tracks = pack_tracks(&spans);
+
+    for ((net, left, right), track) in spans.iter().zip(tracks) {
+        let y = channel_y + TRACK_WIDTH / 2 + track as i32 * TRACK_PITCH;
+        for terminal in terminals.iter().filter(|t| &t.net == net) {
             canvas.rect(MET1, Rect::new(terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2, y + reach));
             canvas.rect(VIA1, Rect::new(terminal.x - VIA_SIZE / 2, y - VIA_SIZE / 2, terminal.x + VIA_SIZE / 2, y + VIA_SIZE / 2));
         }
-        let left = on_net.iter().map(|t| t.x).min().unwrap() - reach - 50;
-        let right = on_net.iter().map(|t| t.x).max().unwrap() + reach + 50;
-        let track = Rect::new(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2);
-        canvas.rect(MET2, track);
+        let wire = Rect::new(*left, y - TRACK_WIDTH / 2, *right, y + TRACK_WIDTH / 2);
+        canvas.rect(MET2, wire);
         if block.ports.contains(net) {
-            canvas.rect(MET2_PIN, track);
+            canvas.rect(MET2_PIN, wire);
             canvas.text(MET2_LABEL, net, left + reach, y);
         }
     }

@@ -140,3 +140,16 @@ fn a_missing_or_unboxed_cell_is_refused() {
     std::fs::write(directory.join("nfet_w1p0_l0p15.gds"), b"not a GDS file").unwrap();
     assert!(cells.read(&directory, "nfet_w1p0_l0p15").is_err());
 }
+
+#[test]
+fn nets_share_a_track_only_with_a_spacing_between() {
+    use borlet::tile::pack_tracks;
+    let apart = vec![("A".to_string(), 0, 1000), ("B".to_string(), 1140, 2000)];
+    assert_eq!(pack_tracks(&apart), vec![0, 0]);
+    let close = vec![("A".to_string(), 0, 1000), ("B".to_string(), 1139, 2000)];
+    assert_eq!(pack_tracks(&close), vec![0, 1]);
+    let reversed = vec![("B".to_string(), 1139, 2000), ("A".to_string(), 0, 1000)];
+    assert_eq!(pack_tracks(&reversed), vec![1, 0]);
+    let three = vec![("A".to_string(), 0, 1000), ("B".to_string(), 500, 3000), ("C".to_string(), 1200, 1500)];
+    assert_eq!(pack_tracks(&three), vec![0, 1, 0]);
+}

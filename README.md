@@ -1,0 +1,42 @@
+# borlet
+
+borlet designs the analog front end of a switched-capacitor dual-slope capacitance-to-digital converter on SKY130 1.8 V devices. It reads gm/ID tables swept from the kit's models, sizes each block at the worst corner for least area, predicts the figures that the testbenches measure, writes one SPICE subcircuit per cell and tiles the layout from drawn unit cells into GDS. The converter follows B. George and V. J. Kumar, "Analysis of the Switched-Capacitor Dual-Slope Capacitance-to-Digital Converter" (IEEE Trans. Instrum. Meas., 2010), with the departures that doc/design_review.rst records.
+
+The switch block (`switches`) is built today. The OTA, comparator, CF array and the whole `frontend` macro are listed in signoff/pending until they are built.
+
+## Use
+
+```
+make        # tables, sizing, netlists, unit cells and GDS, all into build/
+make test   # cargo test, then signoff run signoff/frontend.toml
+```
+
+`make` runs these steps in order:
+
+| step | command | needs |
+| --- | --- | --- |
+| gm/ID tables | `char/sweep.sh build/tables JOBS` | ngspice, the sky130A kit under $PDK_ROOT |
+| sizing | `borlet size` | the tables, design/frontend.toml, the corners of signoff/frontend.limits.toml |
+| netlists | `borlet netlist` | build/sizing.toml |
+| unit cells | `borlet cells`, then `layout/cells/draw.sh` | Magic with the kit's magicrc |
+| layout | `borlet tile` | the unit cells in build/cells |
+
+Sign-off needs Magic, netgen, KLayout and ngspice as well, since DRC, LVS, extraction and the testbenches run there.
+
+## Sign-off
+
+`signoff` is a tool that this project needs. It is not part of the repository, and it judges the built views against the specification in signoff/frontend.limits.toml, a copy of the locked limits that is never edited. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each row with its reason. The locked copy is refreshed with `rsync -rl --exclude pending` from the shared lock folder.
+
+## Layout of the repository
+
+| path | holds |
+| --- | --- |
+| src/ | borlet: tables, sizing, prediction, netlister, tiler |
+| char/ | the ngspice characterisation sweep |
+| design/ | the design input |
+| layout/cells/ | Magic Tcl unit cells |
+| benches/ | ngspice testbenches |
+| signoff/ | configuration, locked limits, pending list |
+| views/netlist/ | committed netlists, held equal to the built ones |
+| doc/ | design review and study notes |
+| tests/ | unit tests, with inputs in tests/cases/ |
