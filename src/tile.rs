@@ -22,9 +22,6 @@ const TRACK_WIDTH: i32 = 260;
 const TRACK_PITCH: i32 = 480;
 const CHANNEL_CLEARANCE: i32 = 400; // cells carry no met2, so only the stubs' ends matter
 
-// PLACEMENT RULES, in nm; each was measured on a DRC-clean composition of the drawn cells
-const SECTION_GAP: i32 = 315; // nsdm.1 and psdm.1 between the VDD n-well section and the substrate section
-const FRAME_GAP: i32 = 135; // nsdm.1 from the last substrate finger to the frame
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
@@ -264,10 +261,11 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     let vdd_list: Vec<(&str, &crate::block::Device)> = vdd_fingers.iter().map(|(n, d)| (n.as_str(), *d)).collect();
     let sub_list: Vec<(&str, &crate::block::Device)> = sub_fingers.iter().map(|(n, d)| (n.as_str(), *d)).collect();
 
+    let geometry = CellGeometry::load(directory)?;
     let mut cursor = place_section(&mut canvas, &cells, &vdd_list, "ntap_strip", "VDD", 0, &mut terminals)?;
-    cursor += SECTION_GAP;
+    cursor += to_nm(geometry.keepout.vdd_to_substrate);
     cursor = place_section(&mut canvas, &cells, &sub_list, "ptap_strip", "VSS", cursor, &mut terminals)?;
-    cursor += FRAME_GAP;
+    cursor += to_nm(geometry.keepout.substrate_to_frame);
 
     // Isolated p-well frame: pfets in its n-well bay, nfets in its p-well bay
     let frame = cells.get("dnw_frame")?;
@@ -278,7 +276,7 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
         let point = frame.label(label)?;
         terminals.push(Terminal { net: net.to_string(), x: point.x + frame_x, y: point.y + frame_y });
     }
-    let geometry = FrameGeometry::load(directory)?;
+    let geometry = geometry.frame;
     let pfets = fingers_in(block, Region::VcmWell);
     let nfets = fingers_in(block, Region::IsolatedPwell);
     if pfets.len() as u32 != geometry.pfets || nfets.len() as u32 != geometry.nfets {
@@ -341,13 +339,34 @@ struct FrameGeometry {
     nfet_bay: [f64; 2],
 }
 
-impl FrameGeometry {
-    fn load(directory: &Path) -> Result<FrameGeometry> {
+/// Least spacings between abutment boxes in x, from the rules that the cell script applies.
+#[derive(Debug, serde::Deserialize)]
+struct Keepout {
+    vdd_to_substrate: f64,
+    substrate_to_frame: f64,
+}
+
+#[derive(Debug)]
+struct CellGeometry {
+    frame: FrameGeometry,
+    keepout: Keepout,
+}
+
+impl CellGeometry {
+    fn load(directory: &Path) -> Result<CellGeometry> {
         let path = directory.join("cells.toml");
         let text = std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
         let table: toml::Table = text.parse().map_err(|error: toml::de::Error| Error(format!("{}: {}", path.display(), error.to_string().trim())))?;
-        let frame = table.get("frame").cloned().ok_or_else(|| Error(format!("{}: no [frame] table", path.display())))?;
-        frame.try_into().map_err(|error: toml::de::Error| Error(format!("{}: [frame]: {}", path.display(), error.to_string().trim())))
+        let part = |name: &str| -> Result<toml::Value> {
+            table.get(name).cloned().ok_or_else(|| Error(format!("{}: no [{}] table", path.display(), name)))
+        };
+        let frame = part("frame")?
+            .try_into()
+            .map_err(|error: toml::de::Error| Error(format!("{}: [frame]: {}", path.display(), error.to_string().trim())))?;
+        let keepout = part("keepout")?
+            .try_into()
+            .map_err(|error: toml::de::Error| Error(format!("{}: [keepout]: {}", path.display(), error.to_string().trim())))?;
+        Ok(CellGeometry { frame, keepout })
     }
 }
 

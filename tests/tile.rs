@@ -60,7 +60,7 @@ fn write_cells(directory: &Path, pitch: i32, columns: [i32; 3]) {
     write_cell(directory, "dnw_frame", 9950, 5370, &[("PW", 4160, 1880), ("NW", 9380, 3260)], true);
     std::fs::write(
         directory.join("cells.toml"),
-        "[frame]\nname = \"dnw_frame\"\npfets = 2\nnfets = 2\npfet_bay = [0.0, 0.0]\nnfet_bay = [4.2, 0.0]\n",
+        "[frame]\nname = \"dnw_frame\"\npfets = 2\nnfets = 2\npfet_bay = [0.0, 0.0]\nnfet_bay = [4.2, 0.0]\n[keepout]\nvdd_to_substrate = 0.315\nsubstrate_to_frame = 0.135\n",
     )
     .unwrap();
 }
@@ -119,6 +119,19 @@ fn a_frame_drawn_for_other_counts_is_refused() {
     sized.switches.throw[4].nfet_fingers = 2;
     let error = tile_switches(&switches(&sized), &directory).unwrap_err().0;
     assert!(error.contains("dnw_frame") && error.contains("redraw"), "{}", error);
+}
+
+#[test]
+fn cells_without_their_keepouts_are_refused() {
+    let directory = folder("keepout");
+    write_cells(&directory, 1880, [460, 940, 1420]);
+    let path = directory.join("cells.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("substrate_to_frame = 0.135\n", "")).unwrap();
+    let error = tile_switches(&switches(&sizing()), &directory).unwrap_err().0;
+    assert!(error.contains("substrate_to_frame"), "{}", error);
+    std::fs::remove_file(&path).unwrap();
+    assert!(tile_switches(&switches(&sizing()), &directory).unwrap_err().0.contains("cells.toml"));
 }
 
 #[test]

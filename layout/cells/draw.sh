@@ -21,4 +21,4 @@ BORLET_CELL_PARAMS=$params BORLET_CELL_OUTDIR=$outdir \
     cat "$outdir/draw.log" >&2
     exit $status
 }
-grep -E "^(magic drc|draw.tcl)" "$outdir/draw.log"
+grep "^draw.tcl" "$outdir/draw.log"

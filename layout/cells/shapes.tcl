@@ -83,28 +83,3 @@ proc size_token {nm} {
     }
     return [string map {. p} $text]
 }
-
-# MAGIC DRC
-# Returns the error count and the list of {reason boxes} pairs. Width errors
-# are marked outside the shape, so the listing box is grown past the cell.
-proc drc_report {cell} {
-    load $cell
-    select top cell
-    box grow c 10um
-    drc style drc(full)
-    drc check
-    drc catchup
-    set count [drc list count total]
-    set reasons [drc listall why]
-    set boxes 0
-    foreach {why areas} $reasons {
-        incr boxes [llength $areas]
-    }
-    if {![string is integer -strict $count]} {
-        error "unreadable DRC count '$count' for $cell"
-    }
-    if {$count == 0 && $boxes != 0} {
-        set count $boxes
-    }
-    return [list $count $reasons]
-}

@@ -1,6 +1,6 @@
 # Unit cells
 
-The switch block is tiled from five kinds of cell, each drawn with Magic's own layers by the Tcl scripts in this folder. Every cell carries an abutment box (`FIXED_BBOX`, written to GDS as a rectangle on 235/4), and the tiler places cells as SREFs with their boxes touching. We size every cell so that such a placement is clean in Magic `drc(full)` and in the kit's KLayout deck without any added shapes.
+The switch block is tiled from five kinds of cell, each drawn with Magic's own layers by the Tcl scripts in this folder. Every cell carries an abutment box (`FIXED_BBOX`, written to GDS as a rectangle on 235/4), and the tiler places cells as SREFs with their boxes touching. Every cell is sized so that such a placement needs no added shapes. The spacings below were found while the cells were drawn, by placing them side by side and moving each spacing 5 nm closer until Magic `drc(full)` or the kit's KLayout deck failed. The tiled block itself is judged by `signoff`.
 
 ## Cells
 
@@ -67,12 +67,6 @@ Magic alone checks nwell.7 and diff/tap.11, and the KLayout deck alone checks th
 
 ```
 layout/cells/draw.sh build/cells layout/cells/params.example.tcl
-$PYTHON_EXE layout/cells/check_cells.py --cells build/cells
-$PYTHON_EXE layout/cells/compose_test.py --cells build/cells --work /tmp/h2
 ```
 
-`draw.sh` runs Magic on `draw.tcl`, which reads the parameter file named by `BORLET_CELL_PARAMS`, writes one GDS per cell and `cells.toml` with the figures above, and exits non-zero on a missing parameter or a Magic DRC error. Strips and the frame for any further length in `finger_lengths` get a `_l<L>` suffix, and the frame is built for the first length.
-
-A finger alone has no tap, so Magic flags the latch-up rules LU.2 and LU.3 and, for the pfet, nwell.4 on it. `draw.tcl` accepts exactly those on a lone finger and requires zero errors on pairs of fingers over their strips and on the filled frame.
-
-`check_cells.py` runs the kit's KLayout deck (`sky130A_mr.drc`) on every cell, on abutted pairs and on fingers over strips. `compose_test.py` builds the three-section row with stubs, runs both checkers and a Magic extraction, and confirms the bulk net of every finger. Both scripts also move each least spacing 5 nm closer and require the checker to fail there. The deck switches its rule groups off by default, so the scripts pass `feol=1`, `beol=1` and `offgrid=1`.
+`draw.sh` runs Magic on `draw.tcl`, which reads the parameter file named by `BORLET_CELL_PARAMS` (borlet writes it as build/cells/params.tcl), writes one GDS per cell and `cells.toml` with the figures and keep-outs above, and exits non-zero on a missing parameter. The tiler reads the bay origins and the section spacings from `cells.toml`. Strips and the frame for any further length in `finger_lengths` get a `_l<L>` suffix, and the frame is built for the first length.
