@@ -1,24 +1,12 @@
+mod common;
 use borlet::agree::{printed_value, switch_ron_ratios};
 use borlet::block::{switches, Region};
-use borlet::design::{load_corners, Design};
 use borlet::netlist::write_block;
-use borlet::size::{size_switches, Sizing};
-use borlet::table::CornerTables;
-use std::path::Path;
 
-fn sizing() -> Sizing {
-    let design = Design::load(Path::new("design/frontend.toml")).unwrap();
-    let corners = load_corners(Path::new("signoff/frontend.limits.toml")).unwrap();
-    let tables: Vec<CornerTables> = corners
-        .iter()
-        .map(|c| CornerTables::load(Path::new("tests/cases/tables"), "sky130A", &c.process, c.temp).unwrap())
-        .collect();
-    size_switches(&design, &corners, &tables).unwrap()
-}
 
 #[test]
 fn every_finger_is_its_own_instance_with_its_diffusion() {
-    let mut sized = sizing();
+    let mut sized = common::sizing();
     sized.switches.throw[4].nfet_fingers = 3;
     let block = switches(&sized);
     let text = write_block(&block, "sky130A").unwrap();
@@ -36,7 +24,7 @@ fn every_finger_is_its_own_instance_with_its_diffusion() {
 
 #[test]
 fn s3_sits_in_the_wells_at_vcm_and_the_rest_in_the_substrate_and_vdd_well() {
-    let block = switches(&sizing());
+    let block = switches(&common::sizing());
     for device in &block.devices {
         let s3 = device.name.starts_with("s3_v") || device.name.starts_with("s3_sum");
         match device.region {
@@ -49,7 +37,7 @@ fn s3_sits_in_the_wells_at_vcm_and_the_rest_in_the_substrate_and_vdd_well() {
 
 #[test]
 fn an_unknown_kit_writes_no_netlist() {
-    let mut sized = sizing();
+    let mut sized = common::sizing();
     sized.kit = "nokit".into();
     assert!(write_block(&switches(&sized), &sized.kit).unwrap_err().0.contains("nokit"));
 }
@@ -58,7 +46,7 @@ const LOG: &str = "s1_vref_ron_ohm = 9.0e2\ns1_vss_ron_ohm = 8.0e2\ns2_vref_ron_
 
 #[test]
 fn ratios_are_simulated_over_predicted() {
-    let sized = sizing();
+    let sized = common::sizing();
     let ratios = switch_ron_ratios(&sized, "tt", LOG).unwrap();
     assert_eq!(ratios.len(), 6);
     let predicted = sized.switches.throw[5].ron_ohm["tt"];
@@ -69,7 +57,7 @@ fn ratios_are_simulated_over_predicted() {
 
 #[test]
 fn a_missing_repeated_or_garbled_figure_fails() {
-    let sized = sizing();
+    let sized = common::sizing();
     let missing = LOG.replace("s3_sum_ron_ohm = 2500\n", "");
     assert!(switch_ron_ratios(&sized, "tt", &missing).unwrap_err().0.contains("s3_sum_ron_ohm"));
     let repeated = format!("{}s1_vss_ron_ohm = 8.1e2\n", LOG);

@@ -1,22 +1,12 @@
-use borlet::design::{load_corners, parse_corners, Corner, Design};
+mod common;
+
+use common::{corners, design, tables};
+use borlet::design::{parse_corners, Design};
 use borlet::size::{greatest, least, settle_time, size_switches, size_throw, throw_ron, throw_specs};
-use borlet::table::CornerTables;
 use std::path::Path;
 
-fn design() -> Design {
-    Design::load(Path::new("design/frontend.toml")).unwrap()
-}
 
-fn corners() -> Vec<Corner> {
-    load_corners(Path::new("signoff/frontend.limits.toml")).unwrap()
-}
 
-fn tables(corners: &[Corner]) -> Vec<CornerTables> {
-    corners
-        .iter()
-        .map(|c| CornerTables::load(Path::new("tests/cases/tables"), "sky130A", &c.process, c.temp).unwrap())
-        .collect()
-}
 
 fn with_gaps(text: &str, gaps_ns: f64) -> Design {
     let text = text.replace("gaps_ns = 2.0 ", &format!("gaps_ns = {:.9} ", gaps_ns));

@@ -1,20 +1,9 @@
+mod common;
 use borlet::block::switches;
-use borlet::design::{load_corners, Design};
-use borlet::size::{size_switches, Sizing};
-use borlet::table::CornerTables;
 use borlet::tile::{finger_cell, size_tag, tile_switches, CellLibrary, BOUNDARY, MET1_LABEL, MET2_LABEL};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 use std::path::{Path, PathBuf};
 
-fn sizing() -> Sizing {
-    let design = Design::load(Path::new("design/frontend.toml")).unwrap();
-    let corners = load_corners(Path::new("signoff/frontend.limits.toml")).unwrap();
-    let tables: Vec<CornerTables> = corners
-        .iter()
-        .map(|c| CornerTables::load(Path::new("tests/cases/tables"), "sky130A", &c.process, c.temp).unwrap())
-        .collect();
-    size_switches(&design, &corners, &tables).unwrap()
-}
 
 fn folder(name: &str) -> PathBuf {
     let path = std::env::temp_dir().join(format!("borlet-tile-{}-{}", std::process::id(), name));
@@ -89,7 +78,7 @@ fn cell_names_carry_their_sizes() {
 fn every_port_is_labelled_once_in_the_top_cell() {
     let directory = folder("ports");
     write_cells(&directory, 1880, [460, 940, 1420]);
-    let library = tile_switches(&switches(&sizing()), &directory).unwrap();
+    let library = tile_switches(&switches(&common::sizing()), &directory).unwrap();
     let mut labels = top_labels(&library);
     labels.sort();
     let mut ports: Vec<String> = borlet::block::SWITCH_PORTS.iter().map(|s| s.to_string()).collect();
@@ -104,18 +93,18 @@ fn every_port_is_labelled_once_in_the_top_cell() {
 fn stubs_too_close_to_route_are_refused() {
     let directory = folder("close");
     write_cells(&directory, 1880, [460, 859, 1420]);
-    let error = tile_switches(&switches(&sizing()), &directory).unwrap_err().0;
+    let error = tile_switches(&switches(&common::sizing()), &directory).unwrap_err().0;
     assert!(error.contains("would touch"), "{}", error);
     let directory = folder("apart");
     write_cells(&directory, 1880, [460, 860, 1420]);
-    assert!(tile_switches(&switches(&sizing()), &directory).is_ok());
+    assert!(tile_switches(&switches(&common::sizing()), &directory).is_ok());
 }
 
 #[test]
 fn a_frame_drawn_for_other_counts_is_refused() {
     let directory = folder("frame");
     write_cells(&directory, 1880, [460, 940, 1420]);
-    let mut sized = sizing();
+    let mut sized = common::sizing();
     sized.switches.throw[4].nfet_fingers = 2;
     let error = tile_switches(&switches(&sized), &directory).unwrap_err().0;
     assert!(error.contains("dnw_frame") && error.contains("redraw"), "{}", error);
@@ -128,10 +117,10 @@ fn cells_without_their_keepouts_are_refused() {
     let path = directory.join("cells.toml");
     let text = std::fs::read_to_string(&path).unwrap();
     std::fs::write(&path, text.replace("substrate_to_frame = 0.135\n", "")).unwrap();
-    let error = tile_switches(&switches(&sizing()), &directory).unwrap_err().0;
+    let error = tile_switches(&switches(&common::sizing()), &directory).unwrap_err().0;
     assert!(error.contains("substrate_to_frame"), "{}", error);
     std::fs::remove_file(&path).unwrap();
-    assert!(tile_switches(&switches(&sizing()), &directory).unwrap_err().0.contains("cells.toml"));
+    assert!(tile_switches(&switches(&common::sizing()), &directory).unwrap_err().0.contains("cells.toml"));
 }
 
 #[test]

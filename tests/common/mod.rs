@@ -1,0 +1,26 @@
+use borlet::design::{load_corners, Corner, Design};
+use borlet::size::{size_switches, Sizing};
+use borlet::table::CornerTables;
+use std::path::Path;
+
+pub fn design() -> Design {
+    Design::load(Path::new("design/frontend.toml")).unwrap()
+}
+
+pub fn corners() -> Vec<Corner> {
+    load_corners(Path::new("signoff/frontend.limits.toml")).unwrap()
+}
+
+/// Tables of the committed slices, one set a corner.
+pub fn tables(corners: &[Corner]) -> Vec<CornerTables> {
+    corners
+        .iter()
+        .map(|c| CornerTables::load(Path::new("tests/cases/tables"), "sky130A", &c.process, c.temp).unwrap())
+        .collect()
+}
+
+#[allow(dead_code)]
+pub fn sizing() -> Sizing {
+    let corners = corners();
+    size_switches(&design(), &corners, &tables(&corners)).unwrap()
+}
