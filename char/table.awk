@@ -4,6 +4,19 @@ function fail(message) {
     exit 1
 }
 
+function fail_in(file, message) {
+    printf "table.awk: %s: %s\n", file, message > "/dev/stderr"
+    failed = 1
+    exit 1
+}
+
+# Finger number from series_K.txt or sweep_K_B.txt
+function finger_of(path,    parts, count) {
+    count = split(path, parts, "/")
+    if (!match(parts[count], /_[0-9]+/)) return ""
+    return substr(parts[count], RSTART + 1, RLENGTH - 1)
+}
+
 function grid(x,    text) {
     text = sprintf("%.6f", x + 0)
     sub(/0+$/, "", text)
@@ -40,15 +53,22 @@ BEGIN {
 
 # HEADERS
 FNR == 1 {
-    if (rows_in_file != "" && rows_in_file != points) fail("previous sweep had " rows_in_file " rows")
+    if (rows_in_file != "" && rows_in_file != points) fail_in(previous, "sweep had " rows_in_file " rows, grid has " points)
+    if (kind == "series" && series_rows != 1) fail_in(previous, "series file has " series_rows " points, expected 1")
+    previous = FILENAME
     rows_in_file = ""
     fields = NF
     if (FILENAME ~ /series_[0-9]+\.txt$/) {
         kind = "series"
+        series_rows = 0
+        series_finger = finger_of(FILENAME)
+        source_r = ""
+        total_r = ""
         c_drive = column("v(ds)"); c_id = column("[id]"); c_vbs = column("[vbs]"); c_vds = column("[vds]")
     } else {
         kind = "sweep"
         rows_in_file = 0
+        if (source_r == "" || finger_of(FILENAME) != series_finger) fail("no series file for finger " finger_of(FILENAME) " ahead of its sweeps")
         c_vds = 1; c_vgs = column("v(gs)"); c_vsb = column("v(sb)"); c_l = column("[l]"); c_w = column("[w]")
         c_id = column("[id]"); c_gm = column("[gm]"); c_gds = column("[gds]"); c_gmbs = column("[gmbs]")
         c_vdsat = column("[vdsat]"); c_cgg = column("[cgg]"); c_cgs = column("[cgs]"); c_cgd = column("[cgd]")
@@ -61,6 +81,7 @@ NF != fields { fail("line " FNR " has " NF " fields, header has " fields) }
 
 # SERIES RESISTANCE
 kind == "series" {
+    if (++series_rows > 1) fail("series file has more than one point")
     current = magnitude(number(c_id))
     if (current <= 0) fail("no drain current at the series point")
     source_r = magnitude(number(c_vbs)) / current
@@ -120,6 +141,7 @@ kind == "series" {
 END {
     if (failed) exit 1
     if (rows_in_file != "" && rows_in_file != points) fail("last sweep had " rows_in_file " rows")
+    if (kind == "series") fail("series file is last, with no sweeps after it")
     if (expected != lengths_count * bodies_count * points) {
         printf "table.awk: %d rows, grid has %d\n", expected, lengths_count * bodies_count * points > "/dev/stderr"
         exit 1
