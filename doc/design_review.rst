@@ -83,7 +83,8 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
      - S3's gates are driven with edges of 0.3 ns or less, the two throws are identical, and the allowance is taken on
        the linear law.
      - Bench s3_charge at ff_hot on the extracted switches, printing the net charge per cycle.
-     - no, comes with the drivers
+     - no, comes with the drivers. A study run of the present cell, whose one inverter makes S3SELB, gives 122 aC
+       per cycle at ff (see the second-review case on S3's throws).
    * - 7
      - The planted minimum-width input pair keeps 62 to 68 dB at tt and ff_hot in an OTA sized for 73 dB, so neither
        ota_gain nor full_scale_error fails there (full_scale_error needs a gain below 610). Only ss_cold can catch it,
@@ -160,7 +161,15 @@ Mismatch between S3's throws
    cancel there and the error stays hidden. The proposed fix budgets q at 3 sigma of throw mismatch, sizes S3 and VR
    for it, and runs s3_charge and conversion_full with mismatch at fixed seeds.
 
-   Status: open. The bench s3_charge with mismatch comes with the front-end netlist.
+   A study run on the schematic switch block at ff (125 C, 1.98 V) bears the case out
+   (``doc/studies/s3_charge_mismatch.md``). With S3SELB driven as the exact complement of S3SEL, 40 fixed-seed
+   mismatch samples give a mean of 0.6 aC and a sigma of 19 aC, and 35 of the 40 exceed 5 aC. The kit's threshold
+   difference between the throws is 28 mV rms for the nfets, about three times the figure assumed above. The same run
+   shows a larger error without mismatch. The cell's single inverter makes S3SELB lag S3SEL by 44 ps, which leaves
+   122 aC per cycle at ff and 63 aC at tt, so the S3 drive must come from the timing driver with aligned edges.
+
+   Status: still open, and listed in ``signoff/pending``. S3 is not yet budgeted for throw mismatch, and the bench
+   s3_charge with mismatch comes with the front-end netlist.
 
 One start state per conversion point
    Each conversion row runs one start state per corner and step size, so a total error of 1.5 counts can still pass.

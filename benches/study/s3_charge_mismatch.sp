@@ -12,6 +12,8 @@ s3_charge_mismatch: net charge that S3 leaves on the summing node per cycle
 .csparam stop={stop}
 .csparam window={window}
 .csparam period={period}
+.csparam supply={vdd}
+.csparam switching={s3_high-s3_low}
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 chgtol=1e-20
 
 * SUPPLIES
@@ -27,11 +29,12 @@ Vsum sum 0 {vcm}
 * CHARGE METER
 * Fmeter copies i(vsum) into 1 fF, so v(meter) in volts is the charge in fC,
 * integrated by the solver with the same rule as the device charges. A
-* trapezoidal integral of the saved current misses a few aC per cycle,
+* trapezoidal integral of the saved current drifts from the device charges,
 * because ngspice takes a backward Euler step after every source corner.
+* The meter has no DC path, and .ic holds it at 0 V for the operating point.
 Fmeter 0 meter Vsum 1
 Cmeter meter 0 1f
-Rmeter meter 0 1e15
+.ic v(meter)=0
 
 * DEVICE UNDER TEST
 * S1 and S2 rest at position 2, which holds P and R at VSS.
@@ -69,6 +72,20 @@ let sum_from = middle + 0.1u
 let sum_to = middle + 0.2u
 meas tran i_vcm avg i(vsum) from=$&vcm_from to=$&vcm_to
 meas tran i_sum avg i(vsum) from=$&sum_from to=$&sum_to
+
+* GATE SKEW
+* Delay from S3SEL to S3SELB at half supply, at the connect and release edges
+* of the window. The hold runs have no edges to measure.
+let half = supply/2
+set half_supply = "$&half"
+if switching > 0
+  meas tran skew_connect trig v(s3sel) val=$half_supply fall=2 targ v(xswitches.s3selb) val=$half_supply rise=2
+  meas tran skew_release trig v(s3sel) val=$half_supply rise=3 targ v(xswitches.s3selb) val=$half_supply fall=3
+  let skew_connect_ps = 1e12 * skew_connect
+  let skew_release_ps = 1e12 * skew_release
+  echo "result skew_connect_ps $&skew_connect_ps"
+  echo "result skew_release_ps $&skew_release_ps"
+end
 
 * THRESHOLD SHIFTS
 let dvt_vcm_n = 1000 * @m.xswitches.xs3_vcm_n_1.msky130_fd_pr__nfet_01v8[delvto]
