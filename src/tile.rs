@@ -206,14 +206,23 @@ impl Canvas {
     }
 }
 
+/// Places one finger and records its source, gate and drain columns as terminals of their nets.
+fn place_finger(canvas: &mut Canvas, finger: &UnitCell, device: &crate::block::Device, x: i32, y: i32, terminals: &mut Vec<Terminal>) -> Result<()> {
+    let (fx, fy) = canvas.place(finger, x, y);
+    for (label, net) in [("S", &device.source), ("G", &device.gate), ("D", &device.drain)] {
+        let point = finger.label(label)?;
+        terminals.push(Terminal { net: net.clone(), x: point.x + fx, y: point.y + fy });
+    }
+    Ok(())
+}
+
 /// Places a row of fingers abutted over a tap strip, with one spare strip segment at the left for the supply strap.
 fn place_section(canvas: &mut Canvas, cells: &CellLibrary, fingers: &[(&str, &crate::block::Device)], strip: &str, supply: &str, x: i32, terminals: &mut Vec<Terminal>) -> Result<i32> {
     let strip_cell = cells.get(strip)?;
     let mut cursor = x;
     let (dx, dy) = canvas.place(strip_cell, cursor, 0);
     let rail = strip_cell.label("B")?;
-    terminals.push(Terminal { net: supply.to_string(), x: cursor + strip_cell.bound.width() / 2, y: rail.y + dy });
-    let _ = dx;
+    terminals.push(Terminal { net: supply.to_string(), x: rail.x + dx, y: rail.y + dy });
     cursor += strip_cell.bound.width();
 
     for (cell_name, device) in fingers {
@@ -222,11 +231,7 @@ fn place_section(canvas: &mut Canvas, cells: &CellLibrary, fingers: &[(&str, &cr
             return fail(format!("{} and {} differ in width, so the strip does not tile under the fingers", finger.name, strip));
         }
         canvas.place(strip_cell, cursor, 0);
-        let (fx, fy) = canvas.place(finger, cursor, strip_cell.bound.height());
-        for (label, net) in [("S", &device.source), ("G", &device.gate), ("D", &device.drain)] {
-            let point = finger.label(label)?;
-            terminals.push(Terminal { net: net.clone(), x: point.x + fx, y: point.y + fy });
-        }
+        place_finger(canvas, finger, device, cursor, strip_cell.bound.height(), terminals)?;
         cursor += finger.bound.width();
     }
     Ok(cursor)
@@ -292,11 +297,7 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
         if index == pfets.len() {
             bay_x = frame_x + to_nm(geometry.nfet_bay[0]);
         }
-        let (fx, fy) = canvas.place(finger, bay_x, bay_y);
-        for (label, net) in [("S", &device.source), ("G", &device.gate), ("D", &device.drain)] {
-            let point = finger.label(label)?;
-            terminals.push(Terminal { net: net.clone(), x: point.x + fx, y: point.y + fy });
-        }
+        place_finger(&mut canvas, finger, device, bay_x, bay_y, &mut terminals)?;
         bay_x += finger.bound.width();
     }
 
