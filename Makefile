@@ -17,7 +17,7 @@ $(BORLET): $(SOURCES)
 
 # TABLES
 tables: build/tables/.done
-build/tables/.done: char/gmid.spice char/sweep.sh char/table.awk
+build/tables/.done: char/gmid.spice char/sweep.sh char/table.awk char/ngspice_run.sh
 	char/sweep.sh build/tables $(JOBS)
 	touch $@
 

@@ -9,6 +9,7 @@ out=$1
 jobs=$2
 
 char_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+source "$char_dir/ngspice_run.sh"
 library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 for tool in ngspice awk xargs; do
     command -v "$tool" > /dev/null || { echo "sweep.sh: $tool not found" >&2; exit 1; }
@@ -86,15 +87,7 @@ EOF
         done
     } > "$folder/setup.spice"
 
-    # ngspice exits 0 after a failed control command, so its log is searched too.
-    if ! (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$char_dir/gmid.spice" > ngspice.log 2>&1); then
-        echo "sweep.sh: ngspice failed for $name, see $folder/ngspice.log" >&2
-        return 1
-    fi
-    if grep -qiE '^ *(error|fatal)|error:' "$folder/ngspice.log"; then
-        echo "sweep.sh: ngspice reported errors for $name, see $folder/ngspice.log" >&2
-        return 1
-    fi
+    ngspice_run sweep.sh "$folder" "$char_dir/gmid.spice"
 
     local inputs=() n k file
     for n in $(seq 1 "$finger_count"); do
@@ -118,7 +111,7 @@ EOF
     } > "$folder/table.tsv" || { echo "sweep.sh: table for $name failed" >&2; return 1; }
     mv "$folder/table.tsv" "$out/$name.tsv"
 }
-export -f run_one
+export -f run_one ngspice_run
 export out char_dir library lengths bodies gates drains width_um area_um2 perimeter_um finger_count body_count
 
 # SWEEPS

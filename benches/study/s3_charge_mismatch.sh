@@ -12,6 +12,7 @@ max_step=$4
 seeds=$5
 
 study_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+source "$study_dir/../../char/ngspice_run.sh"
 deck=$study_dir/s3_charge_mismatch.sp
 library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 for tool in ngspice awk xargs; do
@@ -80,15 +81,7 @@ EOF
 .param vdd=$vdd s3_low=$low s3_high=$high max_step=$max_step stop=2.4u
 EOF
 
-    # ngspice exits 0 after a failed control command, so its log is searched too.
-    if ! (cd "$folder" && OMP_NUM_THREADS=1 ngspice -b "$deck" > ngspice.log 2>&1); then
-        echo "s3_charge_mismatch.sh: ngspice failed for $name, see $folder/ngspice.log" >&2
-        return 1
-    fi
-    if grep -qiE '^ *(error|fatal)|error:|failed' "$folder/ngspice.log"; then
-        echo "s3_charge_mismatch.sh: ngspice reported errors for $name, see $folder/ngspice.log" >&2
-        return 1
-    fi
+    ngspice_run s3_charge_mismatch.sh "$folder" "$deck"
 
     local keys="rndseed points q_total_aC q_connect_aC q_release_aC i_vcm_A i_sum_A dvt_vcm_n_mV dvt_sum_n_mV dvt_vcm_p_mV dvt_sum_p_mV"
     if [ "$select" = switching ]; then
@@ -121,7 +114,7 @@ EOF
             printf "\t%s\n", value["points"]
         }' "$folder/ngspice.log" > "$folder/result.tsv"
 }
-export -f run_one
+export -f run_one ngspice_run
 export out deck library netlist ideal_netlist max_step
 
 # RUN LIST
