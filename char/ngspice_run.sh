@@ -1,4 +1,15 @@
-# Runs one ngspice deck in its own folder with one thread, for scripts that source this file.
+# Empties a run folder and gives it the kit's ngspice settings, which the tables and every bench share.
+# ng_nomodcheck also skips the BSIM4 parameter clamps, which moves the ff pfet at L = 0.15 by several
+# percent. The local file keeps a user's ~/.spiceinit out of the run. Further lines are appended.
+ngspice_folder() {
+    local folder=$1
+    shift
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    printf '%s\n' "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" "$@" > "$folder/.spiceinit"
+}
+
+# Runs one ngspice deck in its folder with one thread.
 # ngspice exits 0 after a failed control command, so its log is searched too.
 ngspice_run() {
     local tag=$1 folder=$2 deck=$3

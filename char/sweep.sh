@@ -61,17 +61,7 @@ run_one() {
         *) echo "sweep.sh: unknown device $device" >&2; return 1 ;;
     esac
 
-    rm -rf "$folder"
-    mkdir -p "$folder"
-
-    # Take the kit's ngspice settings, which the testbenches must share.
-    # ng_nomodcheck also skips the BSIM4 parameter clamps, and that moves the
-    # ff pfet at L = 0.15 by several percent. The local file also keeps a
-    # user's ~/.spiceinit out of the run.
-    cat > "$folder/.spiceinit" <<EOF
-set ngbehavior=hsa
-set ng_nomodcheck
-EOF
+    ngspice_folder "$folder"
 
     # The sizes must be literal numbers, as in borlet's netlists. W = 1 um sits
     # on a bin edge, and ngspice can take the other bin when a size comes from
@@ -111,7 +101,7 @@ EOF
     } > "$folder/table.tsv" || { echo "sweep.sh: table for $name failed" >&2; return 1; }
     mv "$folder/table.tsv" "$out/$name.tsv"
 }
-export -f run_one ngspice_run
+export -f run_one ngspice_folder ngspice_run
 export out char_dir library lengths bodies gates drains width_um area_um2 perimeter_um finger_count body_count
 
 # SWEEPS

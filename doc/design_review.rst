@@ -65,7 +65,7 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
        S3 conduction and against the input pair's tail once the OTA is sized.
      - Bench switch_ron at every corner, held to borlet's prediction by the row switch_ron_agreement.
      - yes. On the extracted switch block, one 1 um finger of S3 gives 2.43 kOhm at tt, 19.9 kOhm at ss_cold and
-       1.44 kOhm at ff_hot, and the worst simulated-over-predicted ratio is 1.10 (S3 at ss_cold), from
+       1.44 kOhm at ff_hot, and the worst simulated-over-predicted ratio is 1.05 (S3 at ss_cold), from
        ``signoff run signoff/frontend.toml``. The VCM margins come with the OTA.
    * - 5
      - CF was counted at the nominal MIM value. 51 units of 10 um give 10.5 pF nominal but 9.18 pF at the low corner,

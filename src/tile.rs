@@ -22,7 +22,6 @@ const TRACK_WIDTH: i32 = 260;
 const TRACK_PITCH: i32 = 480;
 const CHANNEL_CLEARANCE: i32 = 400; // cells carry no met2, so only the stubs' ends matter
 
-
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
     pub x0: i32,

@@ -66,14 +66,7 @@ run_one() {
         *) echo "s3_charge_mismatch.sh: unknown S3SEL mode $select" >&2; return 1 ;;
     esac
 
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    cat > "$folder/.spiceinit" <<EOF
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set rndseed=$seed
-EOF
+    ngspice_folder "$folder" "set rndseed=$seed"
     cat > "$folder/setup.spice" <<EOF
 .lib "$library" $section
 .temp $temp
@@ -114,7 +107,7 @@ EOF
             printf "\t%s\n", value["points"]
         }' "$folder/ngspice.log" > "$folder/result.tsv"
 }
-export -f run_one ngspice_run
+export -f run_one ngspice_folder ngspice_run
 export out deck library netlist ideal_netlist max_step
 
 # RUN LIST
