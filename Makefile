@@ -48,6 +48,8 @@ build/gds/switches.gds: $(BORLET) build/sizing.toml build/cells/.done
 test: unit signoff
 
 unit: all
+	$(CARGO) fmt --check
+	$(CARGO) clippy --release --locked --all-targets -- -D warnings
 	$(CARGO) test --release --locked
 
 signoff: all

@@ -1,11 +1,13 @@
-use crate::error::{fail, Error, Result};
+use crate::error::{Error, Result, fail};
 use crate::size::Sizing;
 
 /// The value printed as `name = number` in a simulator log; absent, repeated or garbled is an error.
 pub fn printed_value(log: &str, name: &str) -> Result<f64> {
     let mut found: Option<f64> = None;
     for line in log.lines() {
-        let Some((left, right)) = line.split_once('=') else { continue };
+        let Some((left, right)) = line.split_once('=') else {
+            continue;
+        };
         if left.trim() != name {
             continue;
         }
@@ -32,7 +34,7 @@ pub fn switch_ron_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec
             .get(corner)
             .ok_or_else(|| Error(format!("no prediction for {} at corner '{}'", throw.name, corner)))?;
         let simulated = printed_value(log, &format!("{}_ron_ohm", throw.name))?;
-        if !(simulated > 0.0) {
+        if simulated.is_nan() || simulated <= 0.0 {
             return fail(format!("{}_ron_ohm = {} is not a resistance", throw.name, simulated));
         }
         ratios.push((throw.name.clone(), simulated / predicted));

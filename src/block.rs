@@ -33,23 +33,26 @@ pub struct Block {
     pub sd_length_um: f64,
 }
 
-pub const SWITCH_PORTS: [&str; 11] = ["VDD", "VSS", "VCM", "VREF", "P", "R", "Q", "SUM", "S1SEL", "S2SEL", "S3SEL"];
+pub const SWITCH_PORTS: [&str; 11] = [
+    "VDD", "VSS", "VCM", "VREF", "P", "R", "Q", "SUM", "S1SEL", "S2SEL", "S3SEL",
+];
 
 pub fn switches(sizing: &Sizing) -> Block {
     let s = &sizing.switches;
     let mut devices = Vec::new();
-    let device = |name: String, polarity, fingers, drain: &str, gate: String, source: &str, body: &str, region| Device {
-        name,
-        polarity,
-        fingers,
-        w_um: s.finger_w_um,
-        l_um: s.l_um,
-        drain: drain.to_string(),
-        gate,
-        source: source.to_string(),
-        body: body.to_string(),
-        region,
-    };
+    let device =
+        |name: String, polarity, fingers, drain: &str, gate: String, source: &str, body: &str, region| Device {
+            name,
+            polarity,
+            fingers,
+            w_um: s.finger_w_um,
+            l_um: s.l_um,
+            drain: drain.to_string(),
+            gate,
+            source: source.to_string(),
+            body: body.to_string(),
+            region,
+        };
 
     for inverter in &s.inverter {
         devices.push(device(
@@ -77,13 +80,35 @@ pub fn switches(sizing: &Sizing) -> Block {
     for throw in &s.throw {
         let select = format!("S{}SEL", &throw.name[1..2]);
         let complement = format!("{}B", select);
-        let (ngate, pgate) = if throw.position == 1 { (select.clone(), complement) } else { (complement, select.clone()) };
+        let (ngate, pgate) = if throw.position == 1 {
+            (select.clone(), complement)
+        } else {
+            (complement, select.clone())
+        };
         let (nbody, pbody, nregion, pregion) = match throw.body {
             Body::Vcm => ("VCM", "VCM", Region::IsolatedPwell, Region::VcmWell),
             _ => ("VSS", "VDD", Region::Substrate, Region::VddWell),
         };
-        devices.push(device(format!("{}_p", throw.name), Polarity::P, throw.pfet_fingers, &throw.node, pgate, &throw.to, pbody, pregion));
-        devices.push(device(format!("{}_n", throw.name), Polarity::N, throw.nfet_fingers, &throw.node, ngate, &throw.to, nbody, nregion));
+        devices.push(device(
+            format!("{}_p", throw.name),
+            Polarity::P,
+            throw.pfet_fingers,
+            &throw.node,
+            pgate,
+            &throw.to,
+            pbody,
+            pregion,
+        ));
+        devices.push(device(
+            format!("{}_n", throw.name),
+            Polarity::N,
+            throw.nfet_fingers,
+            &throw.node,
+            ngate,
+            &throw.to,
+            nbody,
+            nregion,
+        ));
     }
 
     Block {

@@ -1,4 +1,4 @@
-use crate::error::{fail, Error, Result};
+use crate::error::{Error, Result, fail};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -80,11 +80,20 @@ impl Design {
         ];
         for (name, value) in positive {
             if !(value.is_finite() && value > 0.0) {
-                return fail(format!("{}: {} must be a positive number, found {}", path.display(), name, value));
+                return fail(format!(
+                    "{}: {} must be a positive number, found {}",
+                    path.display(),
+                    name,
+                    value
+                ));
             }
         }
         if !(0.0..1.0).contains(&c.kx_max) {
-            return fail(format!("{}: conditions.kx_max must lie in [0, 1), found {}", path.display(), c.kx_max));
+            return fail(format!(
+                "{}: conditions.kx_max must lie in [0, 1), found {}",
+                path.display(),
+                c.kx_max
+            ));
         }
         if self.switches.settle_error >= 1.0 {
             return fail(format!("{}: switches.settle_error must be below 1", path.display()));
@@ -130,22 +139,40 @@ pub fn parse_corners(path: &Path, text: &str) -> Result<Vec<Corner>> {
     };
     let mut corners = Vec::new();
     for (index, entry) in list.iter().enumerate() {
-        let field = |key: &str| entry.get(key).ok_or_else(|| {
-            Error(format!("{}: corner {} has no '{}'", path.display(), index + 1, key))
-        });
+        let field = |key: &str| {
+            entry
+                .get(key)
+                .ok_or_else(|| Error(format!("{}: corner {} has no '{}'", path.display(), index + 1, key)))
+        };
         let number = |key: &str| -> Result<f64> {
             let v = field(key)?;
             v.as_float()
                 .or_else(|| v.as_integer().map(|i| i as f64))
-                .ok_or_else(|| Error(format!("{}: corner {} '{}' is not a number", path.display(), index + 1, key)))
+                .ok_or_else(|| {
+                    Error(format!(
+                        "{}: corner {} '{}' is not a number",
+                        path.display(),
+                        index + 1,
+                        key
+                    ))
+                })
         };
         let text = |key: &str| -> Result<String> {
-            field(key)?
-                .as_str()
-                .map(str::to_string)
-                .ok_or_else(|| Error(format!("{}: corner {} '{}' is not a string", path.display(), index + 1, key)))
+            field(key)?.as_str().map(str::to_string).ok_or_else(|| {
+                Error(format!(
+                    "{}: corner {} '{}' is not a string",
+                    path.display(),
+                    index + 1,
+                    key
+                ))
+            })
         };
-        corners.push(Corner { name: text("name")?, process: text("process")?, vdd: number("vdd")?, temp: number("temp")? });
+        corners.push(Corner {
+            name: text("name")?,
+            process: text("process")?,
+            vdd: number("vdd")?,
+            temp: number("temp")?,
+        });
     }
     if corners.is_empty() {
         return fail(format!("{}: no [[corner]] tables", path.display()));

@@ -12,11 +12,11 @@ use std::path::Path;
 
 /// Write through a temporary file beside the target, so a failure leaves no half-written output.
 pub fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
-    if let Some(parent) = path.parent() {
-        if !parent.as_os_str().is_empty() {
-            std::fs::create_dir_all(parent)
-                .map_err(|error| Error(format!("{}: cannot create folder: {}", parent.display(), error)))?;
-        }
+    if let Some(parent) = path.parent()
+        && !parent.as_os_str().is_empty()
+    {
+        std::fs::create_dir_all(parent)
+            .map_err(|error| Error(format!("{}: cannot create folder: {}", parent.display(), error)))?;
     }
     let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("output");
     let temporary = path.with_file_name(format!(".{}.partial", name));
@@ -29,7 +29,11 @@ pub fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
 }
 
 /// Tables of every corner, checked against the design's finger width.
-pub fn load_tables(directory: &Path, design: &design::Design, corners: &[design::Corner]) -> Result<Vec<table::CornerTables>> {
+pub fn load_tables(
+    directory: &Path,
+    design: &design::Design,
+    corners: &[design::Corner],
+) -> Result<Vec<table::CornerTables>> {
     let mut all = Vec::new();
     for corner in corners {
         let tables = table::CornerTables::load(directory, &design.kit, &corner.process, corner.temp)?;

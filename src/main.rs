@@ -1,13 +1,16 @@
-use borlet::design::{load_corners, Design};
+use borlet::design::{Design, load_corners};
 use borlet::error::{Error, Result};
-use borlet::size::{size_switches, Sizing};
+use borlet::size::{Sizing, size_switches};
 use borlet::{agree, block, netlist, tile, write_atomic};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 #[derive(Parser)]
-#[command(name = "borlet", about = "Sizes, netlists and tiles the front end of a dual-slope capacitance-to-digital converter")]
+#[command(
+    name = "borlet",
+    about = "Sizes, netlists and tiles the front end of a dual-slope capacitance-to-digital converter"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -89,15 +92,24 @@ fn run(cli: Cli) -> Result<()> {
             let library = tile::tile_switches(&cell, &cells)?;
             tile::save(&library, &out.join(format!("{}.gds", cell.name)))
         }
-        Command::Agree { bench, sizing, log, corner } => {
+        Command::Agree {
+            bench,
+            sizing,
+            log,
+            corner,
+        } => {
             let sizing = Sizing::load(&sizing)?;
             let log = match log {
                 Some(path) => path,
-                None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| Error("SIGNOFF_DIR is not set; give --log".into()))?).join("run.log"),
+                None => PathBuf::from(
+                    std::env::var("SIGNOFF_DIR").map_err(|_| Error("SIGNOFF_DIR is not set; give --log".into()))?,
+                )
+                .join("run.log"),
             };
             let corner = match corner {
                 Some(name) => name,
-                None => std::env::var("SIGNOFF_CORNER").map_err(|_| Error("SIGNOFF_CORNER is not set; give --corner".into()))?,
+                None => std::env::var("SIGNOFF_CORNER")
+                    .map_err(|_| Error("SIGNOFF_CORNER is not set; give --corner".into()))?,
             };
             let text = std::fs::read_to_string(&log).map_err(|error| Error(format!("{}: {}", log.display(), error)))?;
             match bench.as_str() {

@@ -1,10 +1,8 @@
-use crate::error::{fail, Error, Result};
+use crate::error::{Error, Result, fail};
 use std::path::{Path, PathBuf};
 
 pub const AXES: [&str; 4] = ["l_um", "vsb", "vgs", "vds"];
-pub const FIGURES: [&str; 9] = [
-    "id_per_w", "gm_id", "gm_gds", "gds", "cgg", "cgs", "cgd", "ft", "vdsat",
-];
+pub const FIGURES: [&str; 9] = ["id_per_w", "gm_id", "gm_gds", "gds", "cgg", "cgs", "cgd", "ft", "vdsat"];
 
 // Ratios whose denominator can be exactly zero at vds = 0 or id = 0
 const MAY_BE_NAN: [&str; 2] = ["gm_id", "gm_gds"];
@@ -93,10 +91,16 @@ impl Table {
                     ("device", Some(v)) => device = Some(v.to_string()),
                     ("corner", Some(v)) => corner = Some(v.to_string()),
                     ("temp", Some(v)) => {
-                        temp = Some(parse_number(v, false).ok_or_else(|| at(number, format!("temp '{}' is not a number", v)))?)
+                        temp = Some(
+                            parse_number(v, false)
+                                .ok_or_else(|| at(number, format!("temp '{}' is not a number", v)))?,
+                        )
                     }
                     ("w_um", Some(v)) => {
-                        w_um = Some(parse_number(v, false).ok_or_else(|| at(number, format!("w_um '{}' is not a number", v)))?)
+                        w_um = Some(
+                            parse_number(v, false)
+                                .ok_or_else(|| at(number, format!("w_um '{}' is not a number", v)))?,
+                        )
                     }
                     _ => {}
                 }
@@ -119,15 +123,13 @@ impl Table {
             }
             let mut axis = [0.0; 4];
             for (slot, text) in axis.iter_mut().zip(&fields[..4]) {
-                *slot = parse_number(text, false)
-                    .ok_or_else(|| at(number, format!("'{}' is not a number", text)))?;
+                *slot = parse_number(text, false).ok_or_else(|| at(number, format!("'{}' is not a number", text)))?;
             }
             let mut figure = [0.0; 9];
             for (column, text) in fields[4..].iter().enumerate() {
                 let allow_nan = MAY_BE_NAN.contains(&FIGURES[column]);
-                figure[column] = parse_number(text, allow_nan).ok_or_else(|| {
-                    at(number, format!("{} '{}' is not a finite number", FIGURES[column], text))
-                })?;
+                figure[column] = parse_number(text, allow_nan)
+                    .ok_or_else(|| at(number, format!("{} '{}' is not a finite number", FIGURES[column], text)))?;
             }
             rows.push((axis, figure, number));
         }
@@ -166,7 +168,11 @@ impl Table {
         if rows.len() != expected {
             return Err(at(
                 last_line,
-                format!("table is truncated or has extra rows: {} rows for a grid of {}", rows.len(), expected),
+                format!(
+                    "table is truncated or has extra rows: {} rows for a grid of {}",
+                    rows.len(),
+                    expected
+                ),
             ));
         }
 
@@ -181,14 +187,25 @@ impl Table {
                 if (axes[slot][index] - point[slot]).abs() > AXIS_TOLERANCE {
                     return Err(at(
                         *number,
-                        format!("{} = {} where the grid expects {}", AXES[slot], point[slot], axes[slot][index]),
+                        format!(
+                            "{} = {} where the grid expects {}",
+                            AXES[slot], point[slot], axes[slot][index]
+                        ),
                     ));
                 }
             }
             values.push(*figure);
         }
 
-        Ok(Table { path: path.to_path_buf(), device, corner, temp, w_um, axes, values })
+        Ok(Table {
+            path: path.to_path_buf(),
+            device,
+            corner,
+            temp,
+            w_um,
+            axes,
+            values,
+        })
     }
 
     fn value_at(&self, index: [usize; 4], figure: Figure) -> f64 {
@@ -287,10 +304,20 @@ impl CornerTables {
             let path = directory.join(format!("{}_{}.tsv", short, process));
             let table = Table::load(&path)?;
             if table.device != device {
-                return fail(format!("{}: describes {}, expected {}", path.display(), table.device, device));
+                return fail(format!(
+                    "{}: describes {}, expected {}",
+                    path.display(),
+                    table.device,
+                    device
+                ));
             }
             if table.corner != process {
-                return fail(format!("{}: is corner {}, expected {}", path.display(), table.corner, process));
+                return fail(format!(
+                    "{}: is corner {}, expected {}",
+                    path.display(),
+                    table.corner,
+                    process
+                ));
             }
             if (table.temp - temp).abs() > 1e-6 {
                 return fail(format!(
@@ -302,7 +329,10 @@ impl CornerTables {
             }
             Ok(table)
         };
-        Ok(CornerTables { nfet: open(nfet_device)?, pfet: open(pfet_device)? })
+        Ok(CornerTables {
+            nfet: open(nfet_device)?,
+            pfet: open(pfet_device)?,
+        })
     }
 
     pub fn table(&self, polarity: Polarity) -> &Table {

@@ -1,5 +1,5 @@
 use crate::block::{Block, Region};
-use crate::error::{fail, Error, Result};
+use crate::error::{Error, Result, fail};
 use crate::table::Polarity;
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use std::collections::{BTreeMap, BTreeSet};
@@ -32,7 +32,12 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
 
     pub fn width(&self) -> i32 {
@@ -44,7 +49,13 @@ impl Rect {
     }
 
     fn points(&self) -> Vec<GdsPoint> {
-        GdsPoint::vec(&[(self.x0, self.y0), (self.x1, self.y0), (self.x1, self.y1), (self.x0, self.y1), (self.x0, self.y0)])
+        GdsPoint::vec(&[
+            (self.x0, self.y0),
+            (self.x1, self.y0),
+            (self.x1, self.y1),
+            (self.x0, self.y1),
+            (self.x0, self.y0),
+        ])
     }
 }
 
@@ -59,7 +70,9 @@ pub struct UnitCell {
 impl UnitCell {
     pub fn label(&self, text: &str) -> Result<GdsPoint> {
         let mut found = self.labels.iter().filter(|(name, _)| name == text);
-        let first = found.next().ok_or_else(|| Error(format!("cell {} has no met1 label '{}'", self.name, text)))?;
+        let first = found
+            .next()
+            .ok_or_else(|| Error(format!("cell {} has no met1 label '{}'", self.name, text)))?;
         if found.next().is_some() {
             return fail(format!("cell {} has more than one met1 label '{}'", self.name, text));
         }
@@ -81,17 +94,28 @@ fn bounding(points: &[GdsPoint]) -> Option<Rect> {
 
 impl CellLibrary {
     pub fn new() -> CellLibrary {
-        CellLibrary { cells: BTreeMap::new(), structs: Vec::new() }
+        CellLibrary {
+            cells: BTreeMap::new(),
+            structs: Vec::new(),
+        }
     }
 
     pub fn read(&mut self, directory: &Path, name: &str) -> Result<&UnitCell> {
         let path = directory.join(format!("{}.gds", name));
         if !path.is_file() {
-            return fail(format!("{}: unit cell is missing (run the Magic cell scripts first)", path.display()));
+            return fail(format!(
+                "{}: unit cell is missing (run the Magic cell scripts first)",
+                path.display()
+            ));
         }
-        let library = GdsLibrary::load(&path).map_err(|error| Error(format!("{}: cannot read GDS: {:?}", path.display(), error)))?;
+        let library = GdsLibrary::load(&path)
+            .map_err(|error| Error(format!("{}: cannot read GDS: {:?}", path.display(), error)))?;
         if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
-            return fail(format!("{}: database unit is {} m, expected 1 nm", path.display(), library.units.db_unit()));
+            return fail(format!(
+                "{}: database unit is {} m, expected 1 nm",
+                path.display(),
+                library.units.db_unit()
+            ));
         }
         let top = library
             .structs
@@ -105,7 +129,11 @@ impl CellLibrary {
             match element {
                 GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == BOUNDARY => {
                     if bound.is_some() {
-                        return fail(format!("{}: cell {} has more than one abutment box", path.display(), name));
+                        return fail(format!(
+                            "{}: cell {} has more than one abutment box",
+                            path.display(),
+                            name
+                        ));
                     }
                     bound = bounding(&b.xy);
                 }
@@ -115,21 +143,42 @@ impl CellLibrary {
                 _ => {}
             }
         }
-        let bound = bound.ok_or_else(|| Error(format!("{}: cell {} has no abutment box on 235/4", path.display(), name)))?;
+        let bound = bound.ok_or_else(|| {
+            Error(format!(
+                "{}: cell {} has no abutment box on 235/4",
+                path.display(),
+                name
+            ))
+        })?;
 
         for strukt in library.structs {
             match self.structs.iter().find(|s| s.name == strukt.name) {
                 Some(existing) if existing.elems == strukt.elems => {}
-                Some(_) => return fail(format!("{}: cell {} differs from one of the same name read earlier", path.display(), strukt.name)),
+                Some(_) => {
+                    return fail(format!(
+                        "{}: cell {} differs from one of the same name read earlier",
+                        path.display(),
+                        strukt.name
+                    ));
+                }
                 None => self.structs.push(strukt),
             }
         }
-        self.cells.insert(name.to_string(), UnitCell { name: name.to_string(), bound, labels });
+        self.cells.insert(
+            name.to_string(),
+            UnitCell {
+                name: name.to_string(),
+                bound,
+                labels,
+            },
+        );
         Ok(&self.cells[name])
     }
 
     pub fn get(&self, name: &str) -> Result<&UnitCell> {
-        self.cells.get(name).ok_or_else(|| Error(format!("unit cell {} was not read", name)))
+        self.cells
+            .get(name)
+            .ok_or_else(|| Error(format!("unit cell {} was not read", name)))
     }
 }
 
@@ -158,12 +207,33 @@ pub fn finger_cell(polarity: Polarity, w_um: f64, l_um: f64) -> String {
 
 /// Parameters of the unit cells that the Magic scripts draw for this block.
 pub fn cell_parameters(block: &Block) -> String {
-    let lengths: BTreeSet<String> = block.devices.iter().map(|d| crate::netlist::format_um(d.l_um)).collect();
-    let widths: BTreeSet<String> = block.devices.iter().map(|d| crate::netlist::format_um(d.w_um)).collect();
-    let count = |region| block.devices.iter().filter(|d| d.region == region).map(|d| d.fingers).sum::<u32>();
+    let lengths: BTreeSet<String> = block
+        .devices
+        .iter()
+        .map(|d| crate::netlist::format_um(d.l_um))
+        .collect();
+    let widths: BTreeSet<String> = block
+        .devices
+        .iter()
+        .map(|d| crate::netlist::format_um(d.w_um))
+        .collect();
+    let count = |region| {
+        block
+            .devices
+            .iter()
+            .filter(|d| d.region == region)
+            .map(|d| d.fingers)
+            .sum::<u32>()
+    };
     let mut text = String::from("# Generated by borlet cells from build/sizing.toml.\n");
-    text.push_str(&format!("set finger_w {}\n", widths.into_iter().collect::<Vec<_>>().join(" ")));
-    text.push_str(&format!("set finger_lengths {{{}}}\n", lengths.into_iter().collect::<Vec<_>>().join(" ")));
+    text.push_str(&format!(
+        "set finger_w {}\n",
+        widths.into_iter().collect::<Vec<_>>().join(" ")
+    ));
+    text.push_str(&format!(
+        "set finger_lengths {{{}}}\n",
+        lengths.into_iter().collect::<Vec<_>>().join(" ")
+    ));
     text.push_str(&format!("set frame_pfets {}\n", count(Region::VcmWell)));
     text.push_str(&format!("set frame_nfets {}\n", count(Region::IsolatedPwell)));
     text
@@ -184,13 +254,22 @@ struct Canvas {
 
 impl Canvas {
     fn rect(&mut self, layer: (i16, i16), r: Rect) {
-        self.elements.push(GdsElement::GdsBoundary(GdsBoundary { layer: layer.0, datatype: layer.1, xy: r.points(), ..Default::default() }));
+        self.elements.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.0,
+            datatype: layer.1,
+            xy: r.points(),
+            ..Default::default()
+        }));
     }
 
     fn place(&mut self, cell: &UnitCell, x: i32, y: i32) -> (i32, i32) {
         let dx = x - cell.bound.x0;
         let dy = y - cell.bound.y0;
-        self.elements.push(GdsElement::GdsStructRef(GdsStructRef { name: cell.name.clone(), xy: GdsPoint::new(dx, dy), ..Default::default() }));
+        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.name.clone(),
+            xy: GdsPoint::new(dx, dy),
+            ..Default::default()
+        }));
         (dx, dy)
     }
 
@@ -206,28 +285,54 @@ impl Canvas {
 }
 
 /// Places one finger and records its source, gate and drain columns as terminals of their nets.
-fn place_finger(canvas: &mut Canvas, finger: &UnitCell, device: &crate::block::Device, x: i32, y: i32, terminals: &mut Vec<Terminal>) -> Result<()> {
+fn place_finger(
+    canvas: &mut Canvas,
+    finger: &UnitCell,
+    device: &crate::block::Device,
+    x: i32,
+    y: i32,
+    terminals: &mut Vec<Terminal>,
+) -> Result<()> {
     let (fx, fy) = canvas.place(finger, x, y);
     for (label, net) in [("S", &device.source), ("G", &device.gate), ("D", &device.drain)] {
         let point = finger.label(label)?;
-        terminals.push(Terminal { net: net.clone(), x: point.x + fx, y: point.y + fy });
+        terminals.push(Terminal {
+            net: net.clone(),
+            x: point.x + fx,
+            y: point.y + fy,
+        });
     }
     Ok(())
 }
 
 /// Places a row of fingers abutted over a tap strip, with one spare strip segment at the left for the supply strap.
-fn place_section(canvas: &mut Canvas, cells: &CellLibrary, fingers: &[(&str, &crate::block::Device)], strip: &str, supply: &str, x: i32, terminals: &mut Vec<Terminal>) -> Result<i32> {
+fn place_section(
+    canvas: &mut Canvas,
+    cells: &CellLibrary,
+    fingers: &[(&str, &crate::block::Device)],
+    strip: &str,
+    supply: &str,
+    x: i32,
+    terminals: &mut Vec<Terminal>,
+) -> Result<i32> {
     let strip_cell = cells.get(strip)?;
     let mut cursor = x;
     let (dx, dy) = canvas.place(strip_cell, cursor, 0);
     let rail = strip_cell.label("B")?;
-    terminals.push(Terminal { net: supply.to_string(), x: rail.x + dx, y: rail.y + dy });
+    terminals.push(Terminal {
+        net: supply.to_string(),
+        x: rail.x + dx,
+        y: rail.y + dy,
+    });
     cursor += strip_cell.bound.width();
 
     for (cell_name, device) in fingers {
         let finger = cells.get(cell_name)?;
         if finger.bound.width() != strip_cell.bound.width() {
-            return fail(format!("{} and {} differ in width, so the strip does not tile under the fingers", finger.name, strip));
+            return fail(format!(
+                "{} and {} differ in width, so the strip does not tile under the fingers",
+                finger.name, strip
+            ));
         }
         canvas.place(strip_cell, cursor, 0);
         place_finger(canvas, finger, device, cursor, strip_cell.bound.height(), terminals)?;
@@ -236,7 +341,7 @@ fn place_section(canvas: &mut Canvas, cells: &CellLibrary, fingers: &[(&str, &cr
     Ok(cursor)
 }
 
-fn fingers_in<'a>(block: &'a Block, region: Region) -> Vec<(String, &'a crate::block::Device)> {
+fn fingers_in(block: &Block, region: Region) -> Vec<(String, &crate::block::Device)> {
     let mut list = Vec::new();
     for device in block.devices.iter().filter(|d| d.region == region) {
         for _ in 0..device.fingers {
@@ -249,7 +354,10 @@ fn fingers_in<'a>(block: &'a Block, region: Region) -> Vec<(String, &'a crate::b
 /// Tiles the switch block: a VDD n-well section, a substrate section and the isolated p-well frame in one row, under a channel of met2 tracks.
 pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     let mut cells = CellLibrary::new();
-    let mut names: BTreeSet<String> = ["ptap_strip", "ntap_strip", "dnw_frame"].iter().map(|s| s.to_string()).collect();
+    let mut names: BTreeSet<String> = ["ptap_strip", "ntap_strip", "dnw_frame"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
     for device in &block.devices {
         names.insert(finger_cell(device.polarity, device.w_um, device.l_um));
     }
@@ -268,17 +376,33 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     let geometry = CellGeometry::load(directory)?;
     let mut cursor = place_section(&mut canvas, &cells, &vdd_list, "ntap_strip", "VDD", 0, &mut terminals)?;
     cursor += to_nm(geometry.keepout.vdd_to_substrate);
-    cursor = place_section(&mut canvas, &cells, &sub_list, "ptap_strip", "VSS", cursor, &mut terminals)?;
+    cursor = place_section(
+        &mut canvas,
+        &cells,
+        &sub_list,
+        "ptap_strip",
+        "VSS",
+        cursor,
+        &mut terminals,
+    )?;
     cursor += to_nm(geometry.keepout.substrate_to_frame);
 
     // Isolated p-well frame: pfets in its n-well bay, nfets in its p-well bay
     let frame = cells.get("dnw_frame")?;
     let frame_x = cursor - frame.bound.x0;
     let frame_y = 0 - frame.bound.y0;
-    canvas.elements.push(GdsElement::GdsStructRef(GdsStructRef { name: frame.name.clone(), xy: GdsPoint::new(frame_x, frame_y), ..Default::default() }));
+    canvas.elements.push(GdsElement::GdsStructRef(GdsStructRef {
+        name: frame.name.clone(),
+        xy: GdsPoint::new(frame_x, frame_y),
+        ..Default::default()
+    }));
     for (label, net) in [("NW", "VCM"), ("PW", "VCM")] {
         let point = frame.label(label)?;
-        terminals.push(Terminal { net: net.to_string(), x: point.x + frame_x, y: point.y + frame_y });
+        terminals.push(Terminal {
+            net: net.to_string(),
+            x: point.x + frame_x,
+            y: point.y + frame_y,
+        });
     }
     let geometry = geometry.frame;
     let pfets = fingers_in(block, Region::VcmWell);
@@ -286,7 +410,10 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     if pfets.len() as u32 != geometry.pfets || nfets.len() as u32 != geometry.nfets {
         return fail(format!(
             "dnw_frame was drawn for {} pfet and {} nfet fingers, but the block has {} and {}; redraw the cells",
-            geometry.pfets, geometry.nfets, pfets.len(), nfets.len()
+            geometry.pfets,
+            geometry.nfets,
+            pfets.len(),
+            nfets.len()
         ));
     }
     let mut bay_x = frame_x + to_nm(geometry.pfet_bay[0]);
@@ -356,16 +483,21 @@ impl CellGeometry {
     fn load(directory: &Path) -> Result<CellGeometry> {
         let path = directory.join("cells.toml");
         let text = std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
-        let table: toml::Table = text.parse().map_err(|error: toml::de::Error| Error(format!("{}: {}", path.display(), error.to_string().trim())))?;
+        let table: toml::Table = text
+            .parse()
+            .map_err(|error: toml::de::Error| Error(format!("{}: {}", path.display(), error.to_string().trim())))?;
         let part = |name: &str| -> Result<toml::Value> {
-            table.get(name).cloned().ok_or_else(|| Error(format!("{}: no [{}] table", path.display(), name)))
+            table
+                .get(name)
+                .cloned()
+                .ok_or_else(|| Error(format!("{}: no [{}] table", path.display(), name)))
         };
-        let frame = part("frame")?
-            .try_into()
-            .map_err(|error: toml::de::Error| Error(format!("{}: [frame]: {}", path.display(), error.to_string().trim())))?;
-        let keepout = part("keepout")?
-            .try_into()
-            .map_err(|error: toml::de::Error| Error(format!("{}: [keepout]: {}", path.display(), error.to_string().trim())))?;
+        let frame = part("frame")?.try_into().map_err(|error: toml::de::Error| {
+            Error(format!("{}: [frame]: {}", path.display(), error.to_string().trim()))
+        })?;
+        let keepout = part("keepout")?.try_into().map_err(|error: toml::de::Error| {
+            Error(format!("{}: [keepout]: {}", path.display(), error.to_string().trim()))
+        })?;
         Ok(CellGeometry { frame, keepout })
     }
 }
@@ -397,8 +529,14 @@ pub fn pack_tracks(spans: &[(String, i32, i32)]) -> Vec<usize> {
 fn route_channel(canvas: &mut Canvas, block: &Block, terminals: &[Terminal], channel_y: i32) -> Result<()> {
     let mut x_seen: BTreeMap<i32, &str> = BTreeMap::new();
     for terminal in terminals {
-        if let Some((&x, net)) = x_seen.range(terminal.x - STUB_WIDTH - METAL_SPACING + 1..terminal.x + STUB_WIDTH + METAL_SPACING).next() {
-            return fail(format!("stubs of {} and {} would touch at x = {} nm", net, terminal.net, x));
+        if let Some((&x, net)) = x_seen
+            .range(terminal.x - STUB_WIDTH - METAL_SPACING + 1..terminal.x + STUB_WIDTH + METAL_SPACING)
+            .next()
+        {
+            return fail(format!(
+                "stubs of {} and {} would touch at x = {} nm",
+                net, terminal.net, x
+            ));
         }
         x_seen.insert(terminal.x, &terminal.net);
     }
@@ -425,8 +563,24 @@ fn route_channel(canvas: &mut Canvas, block: &Block, terminals: &[Terminal], cha
     for ((net, left, right), track) in spans.iter().zip(tracks) {
         let y = channel_y + TRACK_WIDTH / 2 + track as i32 * TRACK_PITCH;
         for terminal in terminals.iter().filter(|t| &t.net == net) {
-            canvas.rect(MET1, Rect::new(terminal.x - STUB_WIDTH / 2, terminal.y, terminal.x + STUB_WIDTH / 2, y + reach));
-            canvas.rect(VIA1, Rect::new(terminal.x - VIA_SIZE / 2, y - VIA_SIZE / 2, terminal.x + VIA_SIZE / 2, y + VIA_SIZE / 2));
+            canvas.rect(
+                MET1,
+                Rect::new(
+                    terminal.x - STUB_WIDTH / 2,
+                    terminal.y,
+                    terminal.x + STUB_WIDTH / 2,
+                    y + reach,
+                ),
+            );
+            canvas.rect(
+                VIA1,
+                Rect::new(
+                    terminal.x - VIA_SIZE / 2,
+                    y - VIA_SIZE / 2,
+                    terminal.x + VIA_SIZE / 2,
+                    y + VIA_SIZE / 2,
+                ),
+            );
         }
         let wire = Rect::new(*left, y - TRACK_WIDTH / 2, *right, y + TRACK_WIDTH / 2);
         canvas.rect(MET2, wire);
@@ -440,12 +594,19 @@ fn route_channel(canvas: &mut Canvas, block: &Block, terminals: &[Terminal], cha
 
 // A fixed stamp keeps the written GDS the same from one build to the next
 fn fixed_dates() -> GdsDateTimes {
-    let start = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).unwrap_or_default();
-    GdsDateTimes { modified: start, accessed: start }
+    let start = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .unwrap_or_default();
+    GdsDateTimes {
+        modified: start,
+        accessed: start,
+    }
 }
 
 pub fn save(library: &GdsLibrary, path: &Path) -> Result<()> {
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|error| Error(format!("{}: cannot encode GDS: {:?}", path.display(), error)))?;
+    library
+        .write(&mut bytes)
+        .map_err(|error| Error(format!("{}: cannot encode GDS: {:?}", path.display(), error)))?;
     crate::write_atomic(path, &bytes)
 }

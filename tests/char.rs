@@ -10,7 +10,14 @@ const DRAINS: &str = "0 0.9";
 const WIDTH_UM: &str = "1.0";
 
 const CASES: &str = "tests/cases/char";
-const FILES: [&str; 6] = ["series_1.txt", "sweep_1_0.txt", "sweep_1_1.txt", "series_2.txt", "sweep_2_0.txt", "sweep_2_1.txt"];
+const FILES: [&str; 6] = [
+    "series_1.txt",
+    "sweep_1_0.txt",
+    "sweep_1_1.txt",
+    "series_2.txt",
+    "sweep_2_0.txt",
+    "sweep_2_1.txt",
+];
 const HEADER: &str = "l_um\tvsb\tvgs\tvds\tid_per_w\tgm_id\tgm_gds\tgds\tcgg\tcgs\tcgd\tft\tvdsat";
 
 // RUNNER
@@ -48,7 +55,9 @@ fn rows(output: &Output) -> Vec<Vec<String>> {
 
 fn field(row: &[String], name: &str) -> f64 {
     let column = HEADER.split('\t').position(|n| n == name).unwrap();
-    row[column].parse().unwrap_or_else(|_| panic!("{} is {} in {:?}", name, row[column], row))
+    row[column]
+        .parse()
+        .unwrap_or_else(|_| panic!("{} is {} in {:?}", name, row[column], row))
 }
 
 fn close(value: f64, expected: f64) -> bool {
@@ -77,7 +86,11 @@ impl Case {
     }
 
     fn lines(&self, file: &str) -> Vec<String> {
-        fs::read_to_string(self.path(file)).unwrap().lines().map(String::from).collect()
+        fs::read_to_string(self.path(file))
+            .unwrap()
+            .lines()
+            .map(String::from)
+            .collect()
     }
 
     fn write(&self, file: &str, lines: &[String]) {
@@ -105,8 +118,17 @@ impl Case {
     /// Asserts a failed run whose message names the file and says what is wrong.
     fn refused(&self, output: &Output, file: &str, words: &str) {
         let message = stderr(output);
-        assert!(!output.status.success(), "table.awk accepted it: {}", String::from_utf8_lossy(&output.stdout));
-        assert!(message.contains(&format!("{}:", self.path(file).display())), "{} not named: {}", file, message);
+        assert!(
+            !output.status.success(),
+            "table.awk accepted it: {}",
+            String::from_utf8_lossy(&output.stdout)
+        );
+        assert!(
+            message.contains(&format!("{}:", self.path(file).display())),
+            "{} not named: {}",
+            file,
+            message
+        );
         assert!(message.contains(words), "{}", message);
     }
 }
@@ -128,7 +150,9 @@ impl Raw {
         let text = fs::read_to_string(Path::new(CASES).join(file)).unwrap();
         let mut lines = text.lines();
         let names = lines.next().unwrap().split_whitespace().map(String::from).collect();
-        let rows = lines.map(|line| line.split_whitespace().map(|v| v.parse().unwrap()).collect()).collect();
+        let rows = lines
+            .map(|line| line.split_whitespace().map(|v| v.parse().unwrap()).collect())
+            .collect();
         Raw { names, rows }
     }
 
@@ -141,7 +165,9 @@ impl Raw {
 // GOOD INPUT
 #[test]
 fn the_good_grid_gives_the_table() {
-    let table = rows(&tabulate(&FILES.iter().map(|f| Path::new(CASES).join(f)).collect::<Vec<_>>()));
+    let table = rows(&tabulate(
+        &FILES.iter().map(|f| Path::new(CASES).join(f)).collect::<Vec<_>>(),
+    ));
 
     // Expected rows from the column definitions in char/README.md
     let mut expected = Vec::new();
@@ -160,7 +186,10 @@ fn the_good_grid_gives_the_table() {
                     let gm = if on { sweep.get(row, "[gm]") } else { 0.0 };
                     let gds = sweep.get(row, "[gds]");
                     let degeneration = 1.0 + (gm + sweep.get(row, "[gmbs]")) * source_r + gds * total_r;
-                    let cgg = sweep.get(row, "[cgg]") + sweep.get(row, "[cgso]") + sweep.get(row, "[cgdo]") + sweep.get(row, "[cgbo]");
+                    let cgg = sweep.get(row, "[cgg]")
+                        + sweep.get(row, "[cgso]")
+                        + sweep.get(row, "[cgdo]")
+                        + sweep.get(row, "[cgbo]");
                     let values = [
                         id,
                         if on { gm / degeneration / id } else { f64::NAN },
@@ -190,8 +219,17 @@ fn the_good_grid_gives_the_table() {
             if value.is_nan() {
                 assert_eq!(text, "nan", "{} at {:?}", name, grid);
             } else {
-                let printed: f64 = text.parse().unwrap_or_else(|_| panic!("{} is {} at {:?}", name, text, grid));
-                assert!(close(printed, *value), "{} at {:?}: {} against {}", name, grid, printed, value);
+                let printed: f64 = text
+                    .parse()
+                    .unwrap_or_else(|_| panic!("{} is {} at {:?}", name, text, grid));
+                assert!(
+                    close(printed, *value),
+                    "{} at {:?}: {} against {}",
+                    name,
+                    grid,
+                    printed,
+                    value
+                );
             }
         }
     }
@@ -248,7 +286,14 @@ fn overlap_is_added_to_the_gate_capacitances() {
     assert!(close(field(row, "cgs"), 5.5e-16), "{:?}", row);
     assert!(close(field(row, "cgd"), 2.8e-16), "{:?}", row);
     assert!(close(field(row, "ft"), 1.469478e11), "{:?}", row);
-    assert!(close(field(row, "ft"), 1.0e-3 / 1.094 / (2.0 * std::f64::consts::PI * 9.9001e-16)), "{:?}", row);
+    assert!(
+        close(
+            field(row, "ft"),
+            1.0e-3 / 1.094 / (2.0 * std::f64::consts::PI * 9.9001e-16)
+        ),
+        "{:?}",
+        row
+    );
 }
 
 #[test]
@@ -313,7 +358,11 @@ fn a_row_extra_is_refused() {
     let mut lines = case.lines("sweep_1_0.txt");
     lines.push(lines[4].clone());
     case.write("sweep_1_0.txt", &lines);
-    case.refused(&case.run_all(), "sweep_1_0.txt", "grid expects l=0.15 vsb=0.2 vgs=0.045 vds=0");
+    case.refused(
+        &case.run_all(),
+        "sweep_1_0.txt",
+        "grid expects l=0.15 vsb=0.2 vgs=0.045 vds=0",
+    );
 
     let case = Case::new("extra-last");
     let mut lines = case.lines("sweep_2_1.txt");
@@ -325,8 +374,22 @@ fn a_row_extra_is_refused() {
 #[test]
 fn a_point_just_off_the_grid_is_refused() {
     for (file, line, column, from, to, words) in [
-        ("sweep_1_1.txt", 3, 2, "4.50000000e-02", "4.51000000e-02", "vgs=0.0451 vds=0.9, grid expects l=0.15 vsb=0.2 vgs=0.045 vds=0.9"),
-        ("sweep_1_1.txt", 5, 1, "9.00000000e-01", "9.00100000e-01", "vds=0.9001, grid expects l=0.15 vsb=0.2 vgs=0.9 vds=0.9"),
+        (
+            "sweep_1_1.txt",
+            3,
+            2,
+            "4.50000000e-02",
+            "4.51000000e-02",
+            "vgs=0.0451 vds=0.9, grid expects l=0.15 vsb=0.2 vgs=0.045 vds=0.9",
+        ),
+        (
+            "sweep_1_1.txt",
+            5,
+            1,
+            "9.00000000e-01",
+            "9.00100000e-01",
+            "vds=0.9001, grid expects l=0.15 vsb=0.2 vgs=0.9 vds=0.9",
+        ),
         ("sweep_2_1.txt", 2, 3, "2.00000000e-01", "2.00100000e-01", "vsb=0.2001"),
         ("sweep_2_0.txt", 4, 4, "5.00000000e-07", "5.00100000e-07", "l=0.5001"),
     ] {
@@ -343,17 +406,40 @@ fn a_missing_input_file_is_refused() {
     let output = case.run_all();
     let message = stderr(&output);
     assert!(!output.status.success());
-    assert!(message.contains(&case.path("sweep_2_0.txt").display().to_string()), "{}", message);
+    assert!(
+        message.contains(&case.path("sweep_2_0.txt").display().to_string()),
+        "{}",
+        message
+    );
 }
 
 #[test]
 fn a_finger_without_its_series_file_is_refused() {
     let case = Case::new("series-left-out");
-    let output = case.run(&["series_1.txt", "sweep_1_0.txt", "sweep_1_1.txt", "sweep_2_0.txt", "sweep_2_1.txt"]);
-    assert!(!output.status.success(), "finger 2 was referred with the Rs and Rd of finger 1");
+    let output = case.run(&[
+        "series_1.txt",
+        "sweep_1_0.txt",
+        "sweep_1_1.txt",
+        "sweep_2_0.txt",
+        "sweep_2_1.txt",
+    ]);
+    assert!(
+        !output.status.success(),
+        "finger 2 was referred with the Rs and Rd of finger 1"
+    );
 
-    let output = case.run(&["sweep_1_0.txt", "sweep_1_1.txt", "series_1.txt", "series_2.txt", "sweep_2_0.txt", "sweep_2_1.txt"]);
-    assert!(!output.status.success(), "finger 1 was referred with no series resistance");
+    let output = case.run(&[
+        "sweep_1_0.txt",
+        "sweep_1_1.txt",
+        "series_1.txt",
+        "series_2.txt",
+        "sweep_2_0.txt",
+        "sweep_2_1.txt",
+    ]);
+    assert!(
+        !output.status.success(),
+        "finger 1 was referred with no series resistance"
+    );
 }
 
 #[test]
@@ -419,7 +505,10 @@ fn a_missing_column_or_field_is_refused() {
 fn the_cases_follow_the_deck_and_the_runner() {
     let deck = fs::read_to_string("char/gmid.spice").unwrap();
     let instance = "@m.x1.msky130_fd_pr__nfet_01v8";
-    for (prefix, scale, file) in [("wrdata sweep_", "v-sweep", "sweep_1_0.txt"), ("wrdata series_", "gs", "series_1.txt")] {
+    for (prefix, scale, file) in [
+        ("wrdata sweep_", "v-sweep", "sweep_1_0.txt"),
+        ("wrdata series_", "gs", "series_1.txt"),
+    ] {
         let line = deck.lines().map(str::trim).find(|l| l.starts_with(prefix)).unwrap();
         let mut names = vec![scale.to_string()];
         names.extend(line.split_whitespace().skip(2).map(|n| n.replace("{$inst}", instance)));
@@ -430,7 +519,11 @@ fn the_cases_follow_the_deck_and_the_runner() {
     let start = runner.find("awk -f \"$char_dir/table.awk\"").unwrap();
     let end = start + runner[start..].find("\"${inputs[@]}\"").unwrap();
     let words: Vec<&str> = runner[start..end].split_whitespace().collect();
-    let options: Vec<&str> = words.windows(2).filter(|w| w[0] == "-v").map(|w| w[1].split('=').next().unwrap()).collect();
+    let options: Vec<&str> = words
+        .windows(2)
+        .filter(|w| w[0] == "-v")
+        .map(|w| w[1].split('=').next().unwrap())
+        .collect();
     assert_eq!(options, ["lengths", "bodies", "gates", "drains", "width_um"]);
     assert!(runner.contains("width_um=1.0\n"));
 }

@@ -40,7 +40,11 @@ fn size(design: &Path, tables: &Path, out: &Path) -> (bool, String, bool) {
         let name = e.unwrap().file_name().to_string_lossy().to_string();
         name.starts_with("sizing") || name.ends_with(".partial")
     });
-    (result.status.success(), String::from_utf8_lossy(&result.stderr).to_string(), leftovers)
+    (
+        result.status.success(),
+        String::from_utf8_lossy(&result.stderr).to_string(),
+        leftovers,
+    )
 }
 
 #[test]

@@ -1,8 +1,7 @@
 mod common;
 use borlet::agree::{printed_value, switch_ron_ratios};
-use borlet::block::{switches, Region};
+use borlet::block::{Region, switches};
 use borlet::netlist::write_block;
-
 
 #[test]
 fn every_finger_is_its_own_instance_with_its_diffusion() {
@@ -39,7 +38,12 @@ fn s3_sits_in_the_wells_at_vcm_and_the_rest_in_the_substrate_and_vdd_well() {
 fn an_unknown_kit_writes_no_netlist() {
     let mut sized = common::sizing();
     sized.kit = "nokit".into();
-    assert!(write_block(&switches(&sized), &sized.kit).unwrap_err().0.contains("nokit"));
+    assert!(
+        write_block(&switches(&sized), &sized.kit)
+            .unwrap_err()
+            .0
+            .contains("nokit")
+    );
 }
 
 const LOG: &str = "s1_vref_ron_ohm = 9.0e2\ns1_vss_ron_ohm = 8.0e2\ns2_vref_ron_ohm = 900\ns2_vss_ron_ohm = 800\ns3_vcm_ron_ohm = 2000\ns3_sum_ron_ohm = 2500\n";
@@ -52,18 +56,38 @@ fn ratios_are_simulated_over_predicted() {
     let predicted = sized.switches.throw[5].ron_ohm["tt"];
     assert_eq!(ratios[5].0, "s3_sum");
     assert!((ratios[5].1 - 2500.0 / predicted).abs() < 1e-9);
-    assert!(switch_ron_ratios(&sized, "nocorner", LOG).unwrap_err().0.contains("nocorner"));
+    assert!(
+        switch_ron_ratios(&sized, "nocorner", LOG)
+            .unwrap_err()
+            .0
+            .contains("nocorner")
+    );
 }
 
 #[test]
 fn a_missing_repeated_or_garbled_figure_fails() {
     let sized = common::sizing();
     let missing = LOG.replace("s3_sum_ron_ohm = 2500\n", "");
-    assert!(switch_ron_ratios(&sized, "tt", &missing).unwrap_err().0.contains("s3_sum_ron_ohm"));
+    assert!(
+        switch_ron_ratios(&sized, "tt", &missing)
+            .unwrap_err()
+            .0
+            .contains("s3_sum_ron_ohm")
+    );
     let repeated = format!("{}s1_vss_ron_ohm = 8.1e2\n", LOG);
-    assert!(switch_ron_ratios(&sized, "tt", &repeated).unwrap_err().0.contains("more than once"));
+    assert!(
+        switch_ron_ratios(&sized, "tt", &repeated)
+            .unwrap_err()
+            .0
+            .contains("more than once")
+    );
     let garbled = LOG.replace("= 2000", "= failed");
-    assert!(switch_ron_ratios(&sized, "tt", &garbled).unwrap_err().0.contains("not a number"));
+    assert!(
+        switch_ron_ratios(&sized, "tt", &garbled)
+            .unwrap_err()
+            .0
+            .contains("not a number")
+    );
     let negative = LOG.replace("= 2000", "= -2000");
     assert!(switch_ron_ratios(&sized, "tt", &negative).is_err());
     assert_eq!(printed_value("x = 1.5e3 ohm\n", "x").unwrap(), 1500.0);

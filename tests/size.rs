@@ -1,12 +1,9 @@
 mod common;
 
-use common::{corners, design, tables};
-use borlet::design::{parse_corners, Design};
+use borlet::design::{Design, parse_corners};
 use borlet::size::{greatest, least, settle_time, size_switches, size_throw, throw_ron, throw_specs};
+use common::{corners, design, tables};
 use std::path::Path;
-
-
-
 
 fn with_gaps(text: &str, gaps_ns: f64) -> Design {
     let text = text.replace("gaps_ns = 2.0 ", &format!("gaps_ns = {:.9} ", gaps_ns));
@@ -84,14 +81,22 @@ fn a_throw_grows_just_past_its_settling_limit() {
 
 #[test]
 fn an_unreachable_throw_names_its_corner_and_best_figure() {
-    let text = std::fs::read_to_string("design/frontend.toml").unwrap().replace("max_fingers = 32", "max_fingers = 1");
+    let text = std::fs::read_to_string("design/frontend.toml")
+        .unwrap()
+        .replace("max_fingers = 32", "max_fingers = 1");
     let design = Design::parse(Path::new("case.toml"), &text).unwrap();
     let corners = corners();
     let tables = tables(&corners);
     let half = 0.5 / design.conditions.clock_hz;
     let design = with_gaps(&text, (half - 10e-9) * 1e9);
-    let error = size_throw(&design, &corners, &tables, &throw_specs(&design)[4]).unwrap_err().0;
-    assert!(error.contains("s3_vcm") && error.contains("ss_cold") && error.contains("ns"), "{}", error);
+    let error = size_throw(&design, &corners, &tables, &throw_specs(&design)[4])
+        .unwrap_err()
+        .0;
+    assert!(
+        error.contains("s3_vcm") && error.contains("ss_cold") && error.contains("ns"),
+        "{}",
+        error
+    );
 }
 
 #[test]
@@ -115,15 +120,27 @@ fn a_garbled_design_input_fails() {
         ("[switches]", "[switch]", "switch"),
         ("settle_error = 1.0e-4", "settle_eror = 1.0e-4", "settle_eror"),
     ] {
-        let error = Design::parse(Path::new("case.toml"), &text.replace(from, to)).unwrap_err().0;
+        let error = Design::parse(Path::new("case.toml"), &text.replace(from, to))
+            .unwrap_err()
+            .0;
         assert!(error.contains("case.toml") && error.contains(says), "{}: {}", to, error);
     }
-    assert!(Design::load(Path::new("design/none_such.toml")).unwrap_err().0.contains("none_such"));
+    assert!(
+        Design::load(Path::new("design/none_such.toml"))
+            .unwrap_err()
+            .0
+            .contains("none_such")
+    );
 }
 
 #[test]
 fn a_corner_without_a_supply_fails() {
-    let error = parse_corners(Path::new("case.toml"), "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n").unwrap_err().0;
+    let error = parse_corners(
+        Path::new("case.toml"),
+        "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n",
+    )
+    .unwrap_err()
+    .0;
     assert!(error.contains("vdd"), "{}", error);
     assert!(parse_corners(Path::new("case.toml"), "kind = \"analog\"\n").is_err());
 }

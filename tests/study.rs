@@ -5,14 +5,27 @@ const CASE: &str = "tests/cases/study/results_small.tsv";
 
 fn summary(path: &Path, seeds: u32) -> Output {
     Command::new("awk")
-        .args(["-f", "benches/study/s3_charge_summary.awk", "-v", "limit=5", "-v", &format!("seeds={}", seeds), "-v", "step=5p"])
+        .args([
+            "-f",
+            "benches/study/s3_charge_summary.awk",
+            "-v",
+            "limit=5",
+            "-v",
+            &format!("seeds={}", seeds),
+            "-v",
+            "step=5p",
+        ])
         .arg(path)
         .output()
         .unwrap()
 }
 
 fn variant(name: &str, edit: impl Fn(&mut Vec<String>)) -> PathBuf {
-    let mut lines: Vec<String> = std::fs::read_to_string(CASE).unwrap().lines().map(String::from).collect();
+    let mut lines: Vec<String> = std::fs::read_to_string(CASE)
+        .unwrap()
+        .lines()
+        .map(String::from)
+        .collect();
     edit(&mut lines);
     let path = std::env::temp_dir().join(format!("borlet-study-{}-{}.tsv", std::process::id(), name));
     std::fs::write(&path, lines.join("\n") + "\n").unwrap();
@@ -34,8 +47,18 @@ fn statistics_match_the_hand_calculation() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(text.contains("ff_mm cell drive, 2 seeds: mean 6.000 aC, sigma 1.414 aC, min 5.000 aC, max 7.000 aC, beyond +-5 aC 1; rms threshold difference between throws nfet 25.50 mV, pfet 15.81 mV"), "{}", text);
-    assert!(text.contains("ff_mm ideal drive, 2 seeds: mean -1.001 aC, sigma 5.658 aC, min -5.001 aC, max 3.000 aC, beyond +-5 aC 1"), "{}", text);
-    assert!(text.contains("ff nominal: q 120.000 aC, leakage in run 1.00e-06 aC, hold runs 3.00e-06 aC per cycle"), "{}", text);
+    assert!(
+        text.contains(
+            "ff_mm ideal drive, 2 seeds: mean -1.001 aC, sigma 5.658 aC, min -5.001 aC, max 3.000 aC, beyond +-5 aC 1"
+        ),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("ff nominal: q 120.000 aC, leakage in run 1.00e-06 aC, hold runs 3.00e-06 aC per cycle"),
+        "{}",
+        text
+    );
 }
 
 #[test]
@@ -52,7 +75,9 @@ fn extremes_do_not_depend_on_the_order_of_the_samples() {
 
 #[test]
 fn a_garbled_value_is_refused() {
-    let garbled = variant("garbled", |lines| lines[9] = lines[9].replace("\t-393\t0\t7\t", "\t-393\t0\tseven\t"));
+    let garbled = variant("garbled", |lines| {
+        lines[9] = lines[9].replace("\t-393\t0\t7\t", "\t-393\t0\tseven\t")
+    });
     refused(&summary(&garbled, 2), "bad value 'seven'");
 }
 
@@ -68,7 +93,9 @@ fn a_missing_run_or_sample_is_refused() {
         lines.push(copy);
     });
     refused(&summary(&twice, 2), "appears twice");
-    let short = variant("short", |lines| lines[3] = lines[3].rsplit_once('\t').unwrap().0.to_string());
+    let short = variant("short", |lines| {
+        lines[3] = lines[3].rsplit_once('\t').unwrap().0.to_string()
+    });
     refused(&summary(&short, 2), "17 fields");
     refused(&summary(Path::new("tests/cases/study/none_such.tsv"), 2), "none_such");
 }

@@ -1,7 +1,12 @@
 use borlet::table::{Bias, CornerTables, Figure, Table};
 use std::path::{Path, PathBuf};
 
-const AXES: [(&str, [f64; 2]); 4] = [("l_um", [0.15, 0.5]), ("vsb", [0.0, 1.98]), ("vgs", [0.0, 1.98]), ("vds", [0.0, 1.98])];
+const AXES: [(&str, [f64; 2]); 4] = [
+    ("l_um", [0.15, 0.5]),
+    ("vsb", [0.0, 1.98]),
+    ("vgs", [0.0, 1.98]),
+    ("vds", [0.0, 1.98]),
+];
 
 // gds is multilinear in the four axes, so interpolation must reproduce it exactly
 fn gds(l: f64, vsb: f64, vgs: f64, vds: f64) -> f64 {
@@ -9,16 +14,27 @@ fn gds(l: f64, vsb: f64, vgs: f64, vds: f64) -> f64 {
 }
 
 fn small_table() -> String {
-    let mut text = String::from("# borlet gm/ID table\n# device sky130_fd_pr__nfet_01v8\n# corner tt\n# temp 27\n# w_um 1.0\n");
+    let mut text =
+        String::from("# borlet gm/ID table\n# device sky130_fd_pr__nfet_01v8\n# corner tt\n# temp 27\n# w_um 1.0\n");
     text.push_str("l_um\tvsb\tvgs\tvds\tid_per_w\tgm_id\tgm_gds\tgds\tcgg\tcgs\tcgd\tft\tvdsat\n");
     for l in AXES[0].1 {
         for vsb in AXES[1].1 {
             for vgs in AXES[2].1 {
                 for vds in AXES[3].1 {
-                    let ratio = if vds == 0.0 { "nan".to_string() } else { "10".to_string() };
+                    let ratio = if vds == 0.0 {
+                        "nan".to_string()
+                    } else {
+                        "10".to_string()
+                    };
                     text.push_str(&format!(
                         "{}\t{}\t{}\t{}\t1e-6\t{}\t{}\t{:e}\t1e-15\t6e-16\t3e-16\t1e9\t0.1\n",
-                        l, vsb, vgs, vds, ratio, ratio, gds(l, vsb, vgs, vds)
+                        l,
+                        vsb,
+                        vgs,
+                        vds,
+                        ratio,
+                        ratio,
+                        gds(l, vsb, vgs, vds)
                     ));
                 }
             }
@@ -38,10 +54,23 @@ fn bias(l_um: f64, vsb: f64, vgs: f64, vds: f64) -> Bias {
 #[test]
 fn interpolates_a_multilinear_figure_exactly() {
     let table = parse(&small_table()).unwrap();
-    for point in [(0.2, 0.3, 1.1, 0.0), (0.15, 0.0, 0.0, 0.0), (0.5, 1.98, 1.98, 1.98), (0.33, 1.0, 0.7, 1.2)] {
-        let value = table.lookup(Figure::Gds, bias(point.0, point.1, point.2, point.3)).unwrap();
+    for point in [
+        (0.2, 0.3, 1.1, 0.0),
+        (0.15, 0.0, 0.0, 0.0),
+        (0.5, 1.98, 1.98, 1.98),
+        (0.33, 1.0, 0.7, 1.2),
+    ] {
+        let value = table
+            .lookup(Figure::Gds, bias(point.0, point.1, point.2, point.3))
+            .unwrap();
         let exact = gds(point.0, point.1, point.2, point.3);
-        assert!((value - exact).abs() < 1e-12 * exact.abs().max(1e-9), "{:?}: {} against {}", point, value, exact);
+        assert!(
+            (value - exact).abs() < 1e-12 * exact.abs().max(1e-9),
+            "{:?}: {} against {}",
+            point,
+            value,
+            exact
+        );
     }
 }
 
@@ -53,9 +82,18 @@ fn refuses_just_past_each_edge_of_each_axis() {
         for (edge, step) in [(range[0], -1e-6), (range[1], 1e-6)] {
             let mut point = inside;
             point[slot] = edge;
-            assert!(table.lookup(Figure::Gds, bias(point[0], point[1], point[2], point[3])).is_ok(), "{} at its edge", name);
+            assert!(
+                table
+                    .lookup(Figure::Gds, bias(point[0], point[1], point[2], point[3]))
+                    .is_ok(),
+                "{} at its edge",
+                name
+            );
             point[slot] = edge + step;
-            let error = table.lookup(Figure::Gds, bias(point[0], point[1], point[2], point[3])).unwrap_err().0;
+            let error = table
+                .lookup(Figure::Gds, bias(point[0], point[1], point[2], point[3]))
+                .unwrap_err()
+                .0;
             assert!(error.contains(name), "{}", error);
             assert!(error.contains(&format!("{}", edge + step)), "{}", error);
             assert!(error.contains("range"), "{}", error);
@@ -120,15 +158,21 @@ fn a_wrong_header_fails() {
 
 #[test]
 fn a_missing_table_names_its_path() {
-    let error = Table::load(Path::new("tests/cases/tables/none_such.tsv")).unwrap_err().0;
+    let error = Table::load(Path::new("tests/cases/tables/none_such.tsv"))
+        .unwrap_err()
+        .0;
     assert!(error.contains("tests/cases/tables/none_such.tsv"), "{}", error);
-    let error = CornerTables::load(Path::new("tests/cases/none_such"), "sky130A", "tt", 27.0).unwrap_err().0;
+    let error = CornerTables::load(Path::new("tests/cases/none_such"), "sky130A", "tt", 27.0)
+        .unwrap_err()
+        .0;
     assert!(error.contains("nfet_01v8_tt.tsv"), "{}", error);
 }
 
 #[test]
 fn an_unknown_kit_is_refused() {
-    let error = CornerTables::load(Path::new("tests/cases/tables"), "nokit", "tt", 27.0).unwrap_err().0;
+    let error = CornerTables::load(Path::new("tests/cases/tables"), "nokit", "tt", 27.0)
+        .unwrap_err()
+        .0;
     assert!(error.contains("nokit"), "{}", error);
 }
 

@@ -1,9 +1,8 @@
 mod common;
 use borlet::block::switches;
-use borlet::tile::{finger_cell, size_tag, tile_switches, CellLibrary, BOUNDARY, MET1_LABEL, MET2_LABEL};
+use borlet::tile::{BOUNDARY, CellLibrary, MET1_LABEL, MET2_LABEL, finger_cell, size_tag, tile_switches};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 use std::path::{Path, PathBuf};
-
 
 fn folder(name: &str) -> PathBuf {
     let path = std::env::temp_dir().join(format!("borlet-tile-{}-{}", std::process::id(), name));
@@ -22,7 +21,13 @@ fn rect(layer: (i16, i16), x0: i32, y0: i32, x1: i32, y1: i32) -> GdsElement {
 }
 
 fn label(text: &str, x: i32, y: i32) -> GdsElement {
-    GdsElement::GdsTextElem(GdsTextElem { string: text.into(), layer: MET1_LABEL.0, texttype: MET1_LABEL.1, xy: GdsPoint::new(x, y), ..Default::default() })
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: text.into(),
+        layer: MET1_LABEL.0,
+        texttype: MET1_LABEL.1,
+        xy: GdsPoint::new(x, y),
+        ..Default::default()
+    })
 }
 
 // A stand-in cell: an abutment box and its met1 labels, enough for placement and routing
@@ -41,12 +46,37 @@ fn write_cell(directory: &Path, name: &str, width: i32, height: i32, labels: &[(
 }
 
 fn write_cells(directory: &Path, pitch: i32, columns: [i32; 3]) {
-    let fingers = [("S", columns[0], 1500), ("G", columns[1], 1500), ("D", columns[2], 1500)];
-    write_cell(directory, &finger_cell(borlet::table::Polarity::N, 1.0, 0.15), pitch, 1620, &fingers, true);
-    write_cell(directory, &finger_cell(borlet::table::Polarity::P, 1.0, 0.15), pitch, 1620, &fingers, true);
+    let fingers = [
+        ("S", columns[0], 1500),
+        ("G", columns[1], 1500),
+        ("D", columns[2], 1500),
+    ];
+    write_cell(
+        directory,
+        &finger_cell(borlet::table::Polarity::N, 1.0, 0.15),
+        pitch,
+        1620,
+        &fingers,
+        true,
+    );
+    write_cell(
+        directory,
+        &finger_cell(borlet::table::Polarity::P, 1.0, 0.15),
+        pitch,
+        1620,
+        &fingers,
+        true,
+    );
     write_cell(directory, "ptap_strip", pitch, 315, &[("B", pitch / 2, 100)], true);
     write_cell(directory, "ntap_strip", pitch, 315, &[("B", pitch / 2, 100)], true);
-    write_cell(directory, "dnw_frame", 9950, 5370, &[("PW", 4160, 1880), ("NW", 9380, 3260)], true);
+    write_cell(
+        directory,
+        "dnw_frame",
+        9950,
+        5370,
+        &[("PW", 4160, 1880), ("NW", 9380, 3260)],
+        true,
+    );
     std::fs::write(
         directory.join("cells.toml"),
         "[frame]\nname = \"dnw_frame\"\npfets = 2\nnfets = 2\npfet_bay = [0.0, 0.0]\nnfet_bay = [4.2, 0.0]\n[keepout]\nvdd_to_substrate = 0.315\nsubstrate_to_frame = 0.135\n",
@@ -85,7 +115,11 @@ fn every_port_is_labelled_once_in_the_top_cell() {
     ports.sort();
     assert_eq!(labels, ports);
     for strukt in library.structs.iter().filter(|s| s.name != "switches") {
-        assert!(strukt.elems.iter().all(|e| !matches!(e, GdsElement::GdsTextElem(_))), "{} keeps a label", strukt.name);
+        assert!(
+            strukt.elems.iter().all(|e| !matches!(e, GdsElement::GdsTextElem(_))),
+            "{} keeps a label",
+            strukt.name
+        );
     }
 }
 
@@ -120,7 +154,12 @@ fn cells_without_their_keepouts_are_refused() {
     let error = tile_switches(&switches(&common::sizing()), &directory).unwrap_err().0;
     assert!(error.contains("substrate_to_frame"), "{}", error);
     std::fs::remove_file(&path).unwrap();
-    assert!(tile_switches(&switches(&common::sizing()), &directory).unwrap_err().0.contains("cells.toml"));
+    assert!(
+        tile_switches(&switches(&common::sizing()), &directory)
+            .unwrap_err()
+            .0
+            .contains("cells.toml")
+    );
 }
 
 #[test]
@@ -128,13 +167,24 @@ fn a_missing_or_unboxed_cell_is_refused() {
     let directory = folder("missing");
     let mut cells = CellLibrary::new();
     let error = cells.read(&directory, "ptap_strip").err().unwrap().0;
-    assert!(error.contains("ptap_strip.gds") && error.contains("missing"), "{}", error);
+    assert!(
+        error.contains("ptap_strip.gds") && error.contains("missing"),
+        "{}",
+        error
+    );
 
     write_cell(&directory, "ptap_strip", 1880, 315, &[("B", 940, 100)], false);
     let error = cells.read(&directory, "ptap_strip").err().unwrap().0;
     assert!(error.contains("abutment box"), "{}", error);
 
-    write_cell(&directory, "ntap_strip", 1880, 315, &[("B", 940, 100), ("B", 100, 100)], true);
+    write_cell(
+        &directory,
+        "ntap_strip",
+        1880,
+        315,
+        &[("B", 940, 100), ("B", 100, 100)],
+        true,
+    );
     let cell = cells.read(&directory, "ntap_strip").unwrap();
     assert!(cell.label("B").unwrap_err().0.contains("more than one"));
     assert!(cell.label("S").unwrap_err().0.contains("no met1 label"));
@@ -152,6 +202,10 @@ fn nets_share_a_track_only_with_a_spacing_between() {
     assert_eq!(pack_tracks(&close), vec![0, 1]);
     let reversed = vec![("B".to_string(), 1139, 2000), ("A".to_string(), 0, 1000)];
     assert_eq!(pack_tracks(&reversed), vec![1, 0]);
-    let three = vec![("A".to_string(), 0, 1000), ("B".to_string(), 500, 3000), ("C".to_string(), 1200, 1500)];
+    let three = vec![
+        ("A".to_string(), 0, 1000),
+        ("B".to_string(), 500, 3000),
+        ("C".to_string(), 1200, 1500),
+    ];
     assert_eq!(pack_tracks(&three), vec![0, 1, 0]);
 }

@@ -1,5 +1,5 @@
-use borlet::design::{load_corners, Corner, Design};
-use borlet::size::{size_switches, Sizing};
+use borlet::design::{Corner, Design, load_corners};
+use borlet::size::{Sizing, size_switches};
 use borlet::table::CornerTables;
 use std::path::Path;
 
