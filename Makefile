@@ -27,9 +27,11 @@ build/sizing.toml: $(BORLET) build/tables/.done design/frontend.toml signoff/fro
 	$(BORLET) size --design design/frontend.toml --tables build/tables --out $@
 
 # NETLISTS
-netlists: build/netlist/switches.spice
+netlists: build/netlist/switches.spice build/bench/bias.spice
 build/netlist/switches.spice: $(BORLET) build/sizing.toml
 	$(BORLET) netlist --sizing build/sizing.toml --out build/netlist
+build/bench/bias.spice: $(BORLET) build/sizing.toml
+	$(BORLET) bias --sizing build/sizing.toml --out $@
 
 # UNIT CELLS
 cells: build/cells/.done

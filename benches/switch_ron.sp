@@ -1,6 +1,6 @@
 switch_ron: on-resistance of every throw of S1, S2 and S3 at its operating voltage
 
-.param vref=0.1 vcm=0.8
+.include $ROOT/build/bench/bias.spice
 .option gmin=1e-15
 
 * SUPPLIES

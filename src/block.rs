@@ -1,4 +1,4 @@
-use crate::size::{Body, Sizing};
+use crate::size::{Body, Gate, Sizing};
 use crate::table::Polarity;
 
 /// Where a device's body sits, which decides the well it is drawn in.
@@ -38,83 +38,95 @@ pub const SWITCH_PORTS: [&str; 11] = [
 ];
 
 pub fn switches(sizing: &Sizing) -> Block {
-    let s = &sizing.switches;
+    let sized = &sizing.switches;
     let mut devices = Vec::new();
-    let device =
-        |name: String, polarity, fingers, drain: &str, gate: String, source: &str, body: &str, region| Device {
+    let mut add = |name: String, polarity, fingers, drain: &str, gate: String, source: &str, body: &str, region| {
+        devices.push(Device {
             name,
             polarity,
             fingers,
-            w_um: s.finger_w_um,
-            l_um: s.l_um,
+            w_um: sized.finger_w_um,
+            l_um: sized.l_um,
             drain: drain.to_string(),
             gate,
             source: source.to_string(),
             body: body.to_string(),
             region,
-        };
+        })
+    };
 
-    for inverter in &s.inverter {
-        devices.push(device(
-            format!("{}_p", inverter.name),
+    // INVERTERS
+    for inverter in &sized.inverter {
+        let (input, output) = (&inverter.input, &inverter.output);
+        let name = &inverter.name;
+        add(
+            format!("{}_p", name),
             Polarity::P,
             inverter.pfet_fingers,
-            &inverter.output,
-            inverter.input.clone(),
+            output,
+            input.clone(),
             "VDD",
             "VDD",
             Region::VddWell,
-        ));
-        devices.push(device(
-            format!("{}_n", inverter.name),
+        );
+        add(
+            format!("{}_n", name),
             Polarity::N,
             inverter.nfet_fingers,
-            &inverter.output,
-            inverter.input.clone(),
+            output,
+            input.clone(),
             "VSS",
             "VSS",
             Region::Substrate,
-        ));
+        );
     }
 
-    for throw in &s.throw {
-        let select = format!("S{}SEL", &throw.name[1..2]);
+    // THROWS
+    for throw in &sized.throw {
+        let select = format!("S{}SEL", throw.switch);
         let complement = format!("{}B", select);
-        let (ngate, pgate) = if throw.position == 1 {
+        let (nfet_gate, pfet_gate) = if throw.position == 1 {
             (select.clone(), complement)
         } else {
             (complement, select.clone())
         };
-        let (nbody, pbody, nregion, pregion) = match throw.body {
+        let (nfet_body, pfet_body, nfet_region, pfet_region) = match throw.body {
             Body::Vcm => ("VCM", "VCM", Region::IsolatedPwell, Region::VcmWell),
             _ => ("VSS", "VDD", Region::Substrate, Region::VddWell),
         };
-        devices.push(device(
-            format!("{}_p", throw.name),
-            Polarity::P,
-            throw.pfet_fingers,
-            &throw.node,
-            pgate,
-            &throw.to,
-            pbody,
-            pregion,
-        ));
-        devices.push(device(
-            format!("{}_n", throw.name),
-            Polarity::N,
-            throw.nfet_fingers,
-            &throw.node,
-            ngate,
-            &throw.to,
-            nbody,
-            nregion,
-        ));
+        let (node, to) = (&throw.node, &throw.to);
+        if throw.gate != Gate::Nfet {
+            let name = format!("{}_p", throw.name);
+            add(
+                name,
+                Polarity::P,
+                throw.pfet_fingers,
+                node,
+                pfet_gate,
+                to,
+                pfet_body,
+                pfet_region,
+            );
+        }
+        if throw.gate != Gate::Pfet {
+            let name = format!("{}_n", throw.name);
+            add(
+                name,
+                Polarity::N,
+                throw.nfet_fingers,
+                node,
+                nfet_gate,
+                to,
+                nfet_body,
+                nfet_region,
+            );
+        }
     }
 
     Block {
         name: "switches".to_string(),
         ports: SWITCH_PORTS.iter().map(|p| p.to_string()).collect(),
         devices,
-        sd_length_um: s.sd_length_um,
+        sd_length_um: sized.sd_length_um,
     }
 }

@@ -1,4 +1,6 @@
 use crate::error::{Error, Result, fail};
+use crate::range::Range;
+use crate::table::kit_devices;
 use serde::Deserialize;
 use std::path::Path;
 
@@ -33,6 +35,7 @@ pub struct SwitchRules {
     pub gaps_ns: f64,
     pub summing_node_ff: f64,
     pub max_fingers: u32,
+    pub idle_ratio: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -41,6 +44,8 @@ pub struct LayoutRules {
     pub finger_w_um: f64,
     pub switch_l_um: f64,
     pub sd_length_um: f64,
+    pub terminal_ohm_nfet: f64,
+    pub terminal_ohm_pfet: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -66,43 +71,83 @@ impl Design {
     }
 
     fn check(&self, path: &Path) -> Result<()> {
-        let c = &self.conditions;
-        let positive = [
-            ("conditions.vdd_v", c.vdd_v),
-            ("conditions.clock_hz", c.clock_hz),
-            ("conditions.c0_ff", c.c0_ff),
-            ("conditions.vr_v", c.vr_v),
-            ("conditions.vcm_v", c.vcm_v),
-            ("switches.settle_error", self.switches.settle_error),
-            ("layout.finger_w_um", self.layout.finger_w_um),
-            ("layout.switch_l_um", self.layout.switch_l_um),
-            ("layout.sd_length_um", self.layout.sd_length_um),
-        ];
-        for (name, value) in positive {
-            if !(value.is_finite() && value > 0.0) {
-                return fail(format!(
-                    "{}: {} must be a positive number, found {}",
-                    path.display(),
-                    name,
-                    value
-                ));
-            }
+        let source = path.display().to_string();
+        if let Err(error) = kit_devices(&self.kit) {
+            return fail(format!("{}: kit: {}", source, error));
         }
-        if !(0.0..1.0).contains(&c.kx_max) {
-            return fail(format!(
-                "{}: conditions.kx_max must lie in [0, 1), found {}",
-                path.display(),
-                c.kx_max
-            ));
+        if self.limits.trim().is_empty() {
+            return fail(format!("{}: limits must name the specification's limits file", source));
         }
-        if self.switches.settle_error >= 1.0 {
-            return fail(format!("{}: switches.settle_error must be below 1", path.display()));
+
+        // CONDITIONS
+        let conditions = &self.conditions;
+        let supply = Range::open(0.0, conditions.vdd_v);
+        for (key, value, range) in [
+            ("conditions.vdd_v", conditions.vdd_v, Range::closed(1.62, 1.98)),
+            ("conditions.clock_hz", conditions.clock_hz, Range::closed(1e3, 1e8)),
+            ("conditions.n1", conditions.n1 as f64, Range::closed(1.0, 65536.0)),
+            ("conditions.c0_ff", conditions.c0_ff, Range::open_closed(0.0, 1e4)),
+            ("conditions.kx_max", conditions.kx_max, Range::closed_open(0.0, 1.0)),
+            ("conditions.stray_pf", conditions.stray_pf, Range::closed(0.0, 100.0)),
+            ("conditions.vcm_v", conditions.vcm_v, supply),
+            ("conditions.vr_v", conditions.vr_v, supply),
+            (
+                "conditions.ibias_ua",
+                conditions.ibias_ua,
+                Range::open_closed(0.0, 1000.0),
+            ),
+        ] {
+            range.check(&source, key, value)?;
         }
-        if self.switches.max_fingers == 0 {
-            return fail(format!("{}: switches.max_fingers must be at least 1", path.display()));
-        }
-        if self.half_period_s() <= 0.0 {
-            return fail(format!("{}: the gaps take the whole half period", path.display()));
+
+        // SWITCHES AND LAYOUT
+        let switches = &self.switches;
+        let half_period_ns = 0.5e9 / conditions.clock_hz;
+        for (key, value, range) in [
+            ("switches.settle_error", switches.settle_error, Range::open(0.0, 1.0)),
+            (
+                "switches.gaps_ns",
+                switches.gaps_ns,
+                Range::closed_open(0.0, half_period_ns),
+            ),
+            (
+                "switches.summing_node_ff",
+                switches.summing_node_ff,
+                Range::closed(0.0, 1e5),
+            ),
+            (
+                "switches.max_fingers",
+                switches.max_fingers as f64,
+                Range::closed(1.0, 1000.0),
+            ),
+            ("switches.idle_ratio", switches.idle_ratio, Range::open(0.0, 1.0)),
+            (
+                "layout.finger_w_um",
+                self.layout.finger_w_um,
+                Range::closed(0.42, 100.0),
+            ),
+            (
+                "layout.switch_l_um",
+                self.layout.switch_l_um,
+                Range::closed(0.15, 100.0),
+            ),
+            (
+                "layout.sd_length_um",
+                self.layout.sd_length_um,
+                Range::open_closed(0.0, 10.0),
+            ),
+            (
+                "layout.terminal_ohm_nfet",
+                self.layout.terminal_ohm_nfet,
+                Range::closed(0.0, 1e4),
+            ),
+            (
+                "layout.terminal_ohm_pfet",
+                self.layout.terminal_ohm_pfet,
+                Range::closed(0.0, 1e4),
+            ),
+        ] {
+            range.check(&source, key, value)?;
         }
         Ok(())
     }

@@ -34,6 +34,13 @@ enum Command {
         #[arg(long, default_value = "build/netlist")]
         out: PathBuf,
     },
+    /// Write the operating point that the predictions assume, as parameters for the benches
+    Bias {
+        #[arg(long, default_value = "build/sizing.toml")]
+        sizing: PathBuf,
+        #[arg(long, default_value = "build/bench/bias.spice")]
+        out: PathBuf,
+    },
     /// Write the parameters of the unit cells that Magic draws
     Cells {
         #[arg(long, default_value = "build/sizing.toml")]
@@ -80,6 +87,10 @@ fn run(cli: Cli) -> Result<()> {
             let cell = block::switches(&sizing);
             let text = netlist::write_block(&cell, &sizing.kit)?;
             write_atomic(&out.join(format!("{}.spice", cell.name)), text.as_bytes())
+        }
+        Command::Bias { sizing, out } => {
+            let sizing = Sizing::load(&sizing)?;
+            write_atomic(&out, netlist::bias_parameters(&sizing).as_bytes())
         }
         Command::Cells { sizing, out } => {
             let sizing = Sizing::load(&sizing)?;

@@ -101,3 +101,79 @@ fn a_request_outside_the_tables_stops_sizing() {
     assert!(!ok && !wrote);
     assert!(error.contains("vgs = ") && error.contains("range"), "{}", error);
 }
+
+// Runs `borlet netlist` on a sizing file that one edit has spoilt
+fn netlist_with(name: &str, from: &str, to: &str, nth: usize) -> (bool, String, bool) {
+    let directory = folder(name);
+    let sizing = directory.join("sizing.toml");
+    let good = directory.join("good.toml");
+    let (ok, error, _) = size(
+        Path::new("design/frontend.toml"),
+        Path::new("tests/cases/tables"),
+        &good,
+    );
+    assert!(ok, "{}", error);
+    let text = std::fs::read_to_string(&good).unwrap();
+    let at = text
+        .match_indices(from)
+        .nth(nth)
+        .unwrap_or_else(|| panic!("no '{}' number {}", from, nth))
+        .0;
+    std::fs::write(&sizing, format!("{}{}{}", &text[..at], to, &text[at + from.len()..])).unwrap();
+    let out = directory.join("netlist");
+    let result = Command::new(env!("CARGO_BIN_EXE_borlet"))
+        .args(["netlist", "--sizing"])
+        .arg(&sizing)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    let wrote = out.exists() && std::fs::read_dir(&out).unwrap().next().is_some();
+    (
+        result.status.success(),
+        String::from_utf8_lossy(&result.stderr).to_string(),
+        wrote,
+    )
+}
+
+#[test]
+fn a_spoilt_sizing_file_writes_no_netlist() {
+    for (from, to, nth, says) in [
+        (
+            "name = \"s3_vcm\"",
+            "name = \"x\"",
+            0,
+            "throw x is not a throw of the switch block",
+        ),
+        (
+            "nfet_fingers = 1",
+            "nfet_fingers = 0",
+            0,
+            "nfet_fingers = 0 is outside [1, 1000]",
+        ),
+        (
+            "nfet_fingers = 1",
+            "nfet_fingers = 0",
+            4,
+            "throw s3_vcm: nfet_fingers = 0",
+        ),
+        (
+            "finger_w_um = 1.0",
+            "finger_w_um = -1.0",
+            0,
+            "switches.finger_w_um = -1 is outside",
+        ),
+    ] {
+        let (ok, error, wrote) = netlist_with("spoilt", from, to, nth);
+        assert!(!ok && !wrote, "{}: ok {} wrote {}", to, ok, wrote);
+        assert!(
+            error.contains("sizing.toml: ") && error.contains(says),
+            "{}: {}",
+            to,
+            error
+        );
+        assert!(!error.contains("panicked"), "{}", error);
+    }
+    let (ok, error, wrote) = netlist_with("unspoilt", "nfet_fingers = 1", "nfet_fingers = 1", 0);
+    assert!(ok && wrote, "{}", error);
+}
