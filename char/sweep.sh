@@ -21,7 +21,8 @@ out=$(cd "$out" && pwd)
 
 # GRID
 # The lengths set the fingers in setup.spice, and the other lists must match
-# the sweeps in gmid.spice. table.awk checks every row against all of them.
+# the sweeps in gmid.spice. table.awk checks every row against all of them and
+# writes them into the table header as the grid that borlet reads.
 lengths="0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4"
 bodies="0 0.1 0.2 0.3 0.4 0.6 0.8 1 1.2 1.5 1.98"
 steps() {
@@ -116,12 +117,13 @@ for device in nfet_01v8 pfet_01v8; do
         table=$out/${device}_$corner.tsv
         [ -f "$table" ] || { echo "sweep.sh: $table is missing" >&2; exit 1; }
         awk -v rows="$rows" -v name="${device}_$corner" -F '\t' '
+            /^# rows / { split($0, words, " "); header_rows = words[3] }
             /^#/ || $1 == "l_um" { next }
             { count++ }
             $1 == "0.15" && $2 == "0" && $3 == "1.8" && $4 == "1.8" { id = $5; gm_id = $6; ft = $12 }
             END {
-                if (count != rows || id == "") {
-                    printf "sweep.sh: %s has %d rows, grid has %d\n", name, count, rows > "/dev/stderr"
+                if (count != rows || header_rows != rows || id == "") {
+                    printf "sweep.sh: %s has %d rows and a header of \"# rows %s\", grid has %d\n", name, count, header_rows, rows > "/dev/stderr"
                     exit 1
                 }
                 printf "%s: %d rows, l=0.15 vsb=0 vgs=vds=1.8: id_per_w %s A/um, gm_id %s 1/V, ft %s Hz\n", name, count, id, gm_id, ft

@@ -36,6 +36,12 @@ function number(i) {
     return $i + 0
 }
 
+function axis_line(name, list, count,    text, k) {
+    text = "# " name
+    for (k = 1; k <= count; k++) text = text " " list[k]
+    print text
+}
+
 function magnitude(x) {
     return x < 0 ? -x : x
 }
@@ -48,6 +54,13 @@ BEGIN {
     drains_count = split(drains, drain_list, " ")
     points = gates_count * drains_count
     expected = 0
+
+    # borlet reads the grid from these lines and refuses rows that do not fill it.
+    axis_line("l_um", length_list, lengths_count)
+    axis_line("vsb", body_list, bodies_count)
+    axis_line("vgs", gate_list, gates_count)
+    axis_line("vds", drain_list, drains_count)
+    print "# rows " lengths_count * bodies_count * points
     print "l_um\tvsb\tvgs\tvds\tid_per_w\tgm_id\tgm_gds\tgds\tcgg\tcgs\tcgd\tft\tvdsat"
 }
 

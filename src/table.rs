@@ -30,7 +30,7 @@ impl Figure {
     }
 }
 
-/// Terminal voltages of one device, as magnitudes for either polarity.
+// Magnitudes for either polarity, as in the tables
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bias {
     pub l_um: f64,
@@ -62,6 +62,125 @@ fn parse_number(text: &str, allow_nan: bool) -> Option<f64> {
     }
 }
 
+// HEADER
+#[derive(Default)]
+struct Header {
+    device: Option<String>,
+    corner: Option<String>,
+    temp: Option<f64>,
+    w_um: Option<f64>,
+    axes: [Option<Vec<f64>>; 4],
+    rows: Option<(usize, usize)>, // count and its line
+}
+
+fn parse_axis(name: &str, words: &[&str]) -> std::result::Result<Vec<f64>, String> {
+    let mut axis: Vec<f64> = Vec::with_capacity(words.len());
+    for word in words {
+        let value =
+            parse_number(word, false).ok_or_else(|| format!("{} axis value '{}' is not a number", name, word))?;
+        if let Some(&last) = axis.last()
+            && value <= last + AXIS_TOLERANCE
+        {
+            return Err(format!(
+                "{} axis is not strictly increasing: {} follows {}",
+                name, word, last
+            ));
+        }
+        axis.push(value);
+    }
+    if axis.len() < 2 {
+        return Err(format!(
+            "{} axis has {} values, it needs at least two",
+            name,
+            axis.len()
+        ));
+    }
+    Ok(axis)
+}
+
+impl Header {
+    // Comments with other keys, such as the title line, are passed over.
+    fn read(&mut self, comment: &str, line: usize) -> std::result::Result<(), String> {
+        let words: Vec<&str> = comment.split_whitespace().collect();
+        let Some((&key, values)) = words.split_first() else {
+            return Ok(());
+        };
+        let known = ["device", "corner", "temp", "w_um", "rows"].contains(&key) || AXES.contains(&key);
+        if !known {
+            return Ok(());
+        }
+        let single = || match values {
+            [value] => Ok(*value),
+            _ => Err(format!(
+                "'# {}' line should hold one value, it holds {}",
+                key,
+                values.len()
+            )),
+        };
+        let number = || {
+            let text = single()?;
+            parse_number(text, false).ok_or_else(|| format!("{} '{}' is not a number", key, text))
+        };
+        let taken = match key {
+            "device" => self.device.replace(single()?.to_string()).is_some(),
+            "corner" => self.corner.replace(single()?.to_string()).is_some(),
+            "temp" => self.temp.replace(number()?).is_some(),
+            "w_um" => self.w_um.replace(number()?).is_some(),
+            "rows" => {
+                let text = single()?;
+                let count = text
+                    .parse::<usize>()
+                    .map_err(|_| format!("rows '{}' is not a whole number", text))?;
+                self.rows.replace((count, line)).is_some()
+            }
+            _ => {
+                let slot = AXES.iter().position(|&name| name == key).unwrap_or_default();
+                self.axes[slot].replace(parse_axis(key, values)?).is_some()
+            }
+        };
+        if taken {
+            return Err(format!("second '# {}' line", key));
+        }
+        Ok(())
+    }
+
+    fn missing(&self) -> Option<&'static str> {
+        let present = [
+            ("device", self.device.is_some()),
+            ("corner", self.corner.is_some()),
+            ("temp", self.temp.is_some()),
+            ("w_um", self.w_um.is_some()),
+            ("l_um", self.axes[0].is_some()),
+            ("vsb", self.axes[1].is_some()),
+            ("vgs", self.axes[2].is_some()),
+            ("vds", self.axes[3].is_some()),
+            ("rows", self.rows.is_some()),
+        ];
+        present.iter().find(|(_, found)| !found).map(|(name, _)| *name)
+    }
+}
+
+// GRID
+// Row position to grid point, vds fastest
+fn grid_point(axes: &[Vec<f64>; 4], position: usize) -> [f64; 4] {
+    let mut point = [0.0; 4];
+    let mut rest = position;
+    for slot in (0..4).rev() {
+        point[slot] = axes[slot][rest % axes[slot].len()];
+        rest /= axes[slot].len();
+    }
+    point
+}
+
+fn describe(point: &[f64; 4]) -> String {
+    let parts: Vec<String> = AXES
+        .iter()
+        .zip(point)
+        .map(|(name, value)| format!("{} = {}", name, value))
+        .collect();
+    parts.join(", ")
+}
+
 impl Table {
     pub fn load(path: &Path) -> Result<Table> {
         let text = std::fs::read_to_string(path)
@@ -71,138 +190,129 @@ impl Table {
 
     pub fn parse(path: &Path, text: &str) -> Result<Table> {
         let at = |line: usize, message: String| Error(format!("{}:{}: {}", path.display(), line, message));
-        let mut device = None;
-        let mut corner = None;
-        let mut temp = None;
-        let mut w_um = None;
-        let mut header_seen = false;
-        let mut rows: Vec<([f64; 4], [f64; 9], usize)> = Vec::new();
+        let mut header = Header::default();
+        let mut grid: Option<([Vec<f64>; 4], usize)> = None;
+        let mut values: Vec<[f64; 9]> = Vec::new();
         let mut last_line = 0;
 
         for (index, line) in text.lines().enumerate() {
             let number = index + 1;
             last_line = number;
             let line = line.trim_end();
+
+            // HEADER LINES
             if let Some(comment) = line.strip_prefix('#') {
-                let mut words = comment.split_whitespace();
-                let key = words.next().unwrap_or("");
-                let value = words.next();
-                match (key, value) {
-                    ("device", Some(v)) => device = Some(v.to_string()),
-                    ("corner", Some(v)) => corner = Some(v.to_string()),
-                    ("temp", Some(v)) => {
-                        temp = Some(
-                            parse_number(v, false)
-                                .ok_or_else(|| at(number, format!("temp '{}' is not a number", v)))?,
-                        )
-                    }
-                    ("w_um", Some(v)) => {
-                        w_um = Some(
-                            parse_number(v, false)
-                                .ok_or_else(|| at(number, format!("w_um '{}' is not a number", v)))?,
-                        )
-                    }
-                    _ => {}
+                if grid.is_some() {
+                    return Err(at(number, "comment line among the rows".into()));
                 }
+                header.read(comment, number).map_err(|message| at(number, message))?;
                 continue;
             }
             if line.is_empty() {
                 return Err(at(number, "blank line inside the table".into()));
             }
             let fields: Vec<&str> = line.split('\t').collect();
-            if !header_seen {
+
+            // COLUMN HEADER
+            let Some((axes, total)) = &grid else {
                 let expected: Vec<&str> = AXES.iter().chain(FIGURES.iter()).copied().collect();
                 if fields != expected {
                     return Err(at(number, format!("column header should be '{}'", expected.join(" "))));
                 }
-                header_seen = true;
+                if let Some(name) = header.missing() {
+                    return Err(at(number, format!("header has no '# {}' line", name)));
+                }
+                let axes: [Vec<f64>; 4] = std::array::from_fn(|slot| header.axes[slot].clone().unwrap_or_default());
+                let total: usize = axes.iter().map(Vec::len).product();
+                let (declared, rows_line) = header.rows.unwrap_or_default();
+                if declared != total {
+                    let sizes: Vec<String> = axes.iter().map(|axis| axis.len().to_string()).collect();
+                    return Err(at(
+                        rows_line,
+                        format!(
+                            "'# rows {}' does not match the axes, whose grid has {} = {} points",
+                            declared,
+                            sizes.join(" x "),
+                            total
+                        ),
+                    ));
+                }
+                grid = Some((axes, total));
                 continue;
+            };
+
+            // ROWS
+            let position = values.len();
+            if position == *total {
+                return Err(at(
+                    number,
+                    format!("extra row past the end of the grid, which has {} points", total),
+                ));
             }
             if fields.len() != 13 {
                 return Err(at(number, format!("expected 13 fields, found {}", fields.len())));
             }
-            let mut axis = [0.0; 4];
-            for (slot, text) in axis.iter_mut().zip(&fields[..4]) {
-                *slot = parse_number(text, false).ok_or_else(|| at(number, format!("'{}' is not a number", text)))?;
+            let mut point = [0.0; 4];
+            for (slot, field) in point.iter_mut().zip(&fields[..4]) {
+                *slot = parse_number(field, false).ok_or_else(|| at(number, format!("'{}' is not a number", field)))?;
+            }
+            let expected = grid_point(axes, position);
+            if let Some(slot) = (0..4).find(|&slot| (point[slot] - expected[slot]).abs() > AXIS_TOLERANCE) {
+                return Err(at(
+                    number,
+                    format!(
+                        "{} = {} where the grid expects {} (row {} of {}: {})",
+                        AXES[slot],
+                        point[slot],
+                        expected[slot],
+                        position + 1,
+                        total,
+                        describe(&expected)
+                    ),
+                ));
             }
             let mut figure = [0.0; 9];
-            for (column, text) in fields[4..].iter().enumerate() {
+            for (column, field) in fields[4..].iter().enumerate() {
                 let allow_nan = MAY_BE_NAN.contains(&FIGURES[column]);
-                figure[column] = parse_number(text, allow_nan)
-                    .ok_or_else(|| at(number, format!("{} '{}' is not a finite number", FIGURES[column], text)))?;
+                figure[column] = parse_number(field, allow_nan).ok_or_else(|| {
+                    at(
+                        number,
+                        format!("{} '{}' is not a finite number", FIGURES[column], field),
+                    )
+                })?;
             }
-            rows.push((axis, figure, number));
+            values.push(figure);
         }
 
+        // END OF FILE
         if !text.is_empty() && !text.ends_with('\n') {
             return Err(at(last_line, "last line is cut off (no newline)".into()));
         }
-        let missing = |what: &str| at(last_line.max(1), format!("header has no '# {}' line", what));
-        let device = device.ok_or_else(|| missing("device"))?;
-        let corner = corner.ok_or_else(|| missing("corner"))?;
-        let temp = temp.ok_or_else(|| missing("temp"))?;
-        let w_um = w_um.ok_or_else(|| missing("w_um"))?;
-        if !header_seen {
-            return Err(at(last_line.max(1), "no column header".into()));
-        }
-        if rows.is_empty() {
-            return Err(at(last_line.max(1), "no data rows".into()));
-        }
-
-        // Axis values: the sorted distinct values of each column
-        let mut axes: [Vec<f64>; 4] = Default::default();
-        for (slot, axis) in axes.iter_mut().enumerate() {
-            let mut seen: Vec<f64> = rows.iter().map(|(point, _, _)| point[slot]).collect();
-            seen.sort_by(f64::total_cmp);
-            for value in seen {
-                if axis.last().is_none_or(|&last| value - last > AXIS_TOLERANCE) {
-                    axis.push(value);
-                }
+        let last_line = last_line.max(1);
+        let Some((axes, total)) = grid else {
+            if let Some(name) = header.missing() {
+                return Err(at(last_line, format!("header has no '# {}' line", name)));
             }
-            if axis.len() < 2 {
-                return Err(at(last_line, format!("axis {} has fewer than two values", AXES[slot])));
-            }
-        }
-
-        let expected: usize = axes.iter().map(Vec::len).product();
-        if rows.len() != expected {
+            return Err(at(last_line, "no column header".into()));
+        };
+        if values.len() < total {
             return Err(at(
                 last_line,
                 format!(
-                    "table is truncated or has extra rows: {} rows for a grid of {}",
-                    rows.len(),
-                    expected
+                    "table ends after {} of the grid's {} rows, the next grid point is {}",
+                    values.len(),
+                    total,
+                    describe(&grid_point(&axes, values.len()))
                 ),
             ));
         }
 
-        // Every row must sit at its own grid point, vds fastest
-        let sizes: Vec<usize> = axes.iter().map(Vec::len).collect();
-        let mut values = Vec::with_capacity(rows.len());
-        for (position, (point, figure, number)) in rows.iter().enumerate() {
-            let mut rest = position;
-            for slot in (0..4).rev() {
-                let index = rest % sizes[slot];
-                rest /= sizes[slot];
-                if (axes[slot][index] - point[slot]).abs() > AXIS_TOLERANCE {
-                    return Err(at(
-                        *number,
-                        format!(
-                            "{} = {} where the grid expects {}",
-                            AXES[slot], point[slot], axes[slot][index]
-                        ),
-                    ));
-                }
-            }
-            values.push(*figure);
-        }
-
         Ok(Table {
             path: path.to_path_buf(),
-            device,
-            corner,
-            temp,
-            w_um,
+            device: header.device.unwrap_or_default(),
+            corner: header.corner.unwrap_or_default(),
+            temp: header.temp.unwrap_or_default(),
+            w_um: header.w_um.unwrap_or_default(),
             axes,
             values,
         })
@@ -214,7 +324,8 @@ impl Table {
         self.values[flat][figure.column()]
     }
 
-    /// Multilinear interpolation; a point outside any axis is refused.
+    // LOOKUP
+    // Multilinear, and a point outside any axis is refused rather than extrapolated.
     pub fn lookup(&self, figure: Figure, bias: Bias) -> Result<f64> {
         let point = [bias.l_um, bias.vsb, bias.vgs, bias.vds];
         let mut lower = [0usize; 4];
@@ -236,18 +347,20 @@ impl Table {
                 ));
             }
             let value = value.clamp(first, last);
-            let mut index = axis.partition_point(|&v| v <= value).saturating_sub(1);
+            let mut index = axis
+                .partition_point(|&grid_value| grid_value <= value)
+                .saturating_sub(1);
             index = index.min(axis.len() - 2);
             lower[slot] = index;
             fraction[slot] = (value - axis[index]) / (axis[index + 1] - axis[index]);
         }
 
         let mut sum = 0.0;
-        for corner in 0..16usize {
+        for vertex in 0..16usize {
             let mut weight = 1.0;
             let mut index = lower;
             for slot in 0..4 {
-                if corner >> slot & 1 == 1 {
+                if vertex >> slot & 1 == 1 {
                     weight *= fraction[slot];
                     index[slot] += 1;
                 } else {
@@ -275,7 +388,7 @@ impl Table {
     }
 }
 
-/// Kits that borlet knows, with the device names that their tables describe.
+// KITS
 pub fn kit_devices(kit: &str) -> Result<(&'static str, &'static str)> {
     match kit {
         "sky130A" => Ok(("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")),
@@ -289,7 +402,7 @@ pub enum Polarity {
     P,
 }
 
-/// The nfet and pfet tables of one process corner.
+// CORNERS
 #[derive(Debug, Clone)]
 pub struct CornerTables {
     pub nfet: Table,

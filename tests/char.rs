@@ -19,6 +19,13 @@ const FILES: [&str; 6] = [
     "sweep_2_1.txt",
 ];
 const HEADER: &str = "l_um\tvsb\tvgs\tvds\tid_per_w\tgm_id\tgm_gds\tgds\tcgg\tcgs\tcgd\tft\tvdsat";
+const GRID_LINES: [&str; 5] = [
+    "# l_um 0.15 0.5",
+    "# vsb 0 0.2",
+    "# vgs 0.045 0.9",
+    "# vds 0 0.9",
+    "# rows 16",
+];
 
 // RUNNER
 fn tabulate(files: &[PathBuf]) -> Output {
@@ -43,18 +50,21 @@ fn stderr(output: &Output) -> String {
     String::from_utf8_lossy(&output.stderr).into_owned()
 }
 
-/// Rows of a successful run, checked for the header and split into fields.
+// Rows of a successful run, split into fields after the header is checked
 fn rows(output: &Output) -> Vec<Vec<String>> {
     assert!(output.status.success(), "table.awk failed: {}", stderr(output));
     assert!(output.stderr.is_empty(), "{}", stderr(output));
     let text = String::from_utf8(output.stdout.clone()).unwrap();
     let mut lines = text.lines();
+    for grid_line in GRID_LINES {
+        assert_eq!(lines.next(), Some(grid_line));
+    }
     assert_eq!(lines.next(), Some(HEADER));
     lines.map(|line| line.split('\t').map(String::from).collect()).collect()
 }
 
 fn field(row: &[String], name: &str) -> f64 {
-    let column = HEADER.split('\t').position(|n| n == name).unwrap();
+    let column = HEADER.split('\t').position(|column_name| column_name == name).unwrap();
     row[column]
         .parse()
         .unwrap_or_else(|_| panic!("{} is {} in {:?}", name, row[column], row))
@@ -97,25 +107,24 @@ impl Case {
         fs::write(self.path(file), lines.join("\n") + "\n").unwrap();
     }
 
-    /// Replaces one field of one line (numbered from 1, the header being line 1) in the ngspice layout.
+    // Lines are numbered from 1, the ngspice header being line 1.
     fn set_field(&self, file: &str, line: usize, field: usize, from: &str, to: &str) {
         let mut lines = self.lines(file);
         let mut values: Vec<String> = lines[line - 1].split_whitespace().map(String::from).collect();
         assert_eq!(values[field - 1], from, "{} line {} field {}", file, line, field);
         values[field - 1] = to.to_string();
-        lines[line - 1] = values.iter().map(|v| format!("{:>15} ", v)).collect();
+        lines[line - 1] = values.iter().map(|value| format!("{:>15} ", value)).collect();
         self.write(file, &lines);
     }
 
     fn run(&self, files: &[&str]) -> Output {
-        tabulate(&files.iter().map(|f| self.path(f)).collect::<Vec<_>>())
+        tabulate(&files.iter().map(|file| self.path(file)).collect::<Vec<_>>())
     }
 
     fn run_all(&self) -> Output {
         self.run(&FILES)
     }
 
-    /// Asserts a failed run whose message names the file and says what is wrong.
     fn refused(&self, output: &Output, file: &str, words: &str) {
         let message = stderr(output);
         assert!(
@@ -151,13 +160,13 @@ impl Raw {
         let mut lines = text.lines();
         let names = lines.next().unwrap().split_whitespace().map(String::from).collect();
         let rows = lines
-            .map(|line| line.split_whitespace().map(|v| v.parse().unwrap()).collect())
+            .map(|line| line.split_whitespace().map(|value| value.parse().unwrap()).collect())
             .collect();
         Raw { names, rows }
     }
 
     fn get(&self, row: usize, suffix: &str) -> f64 {
-        let column = self.names.iter().position(|n| n.ends_with(suffix)).unwrap();
+        let column = self.names.iter().position(|name| name.ends_with(suffix)).unwrap();
         self.rows[row][column]
     }
 }
@@ -166,7 +175,7 @@ impl Raw {
 #[test]
 fn the_good_grid_gives_the_table() {
     let table = rows(&tabulate(
-        &FILES.iter().map(|f| Path::new(CASES).join(f)).collect::<Vec<_>>(),
+        &FILES.iter().map(|file| Path::new(CASES).join(file)).collect::<Vec<_>>(),
     ));
 
     // Expected rows from the column definitions in char/README.md
@@ -235,6 +244,32 @@ fn the_good_grid_gives_the_table() {
     }
 }
 
+// The grid lines are what borlet reads as the table's axes.
+#[test]
+fn the_header_lists_the_grid_and_the_row_count() {
+    let output = Case::new("grid-lines").run_all();
+    let text = String::from_utf8(output.stdout.clone()).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    assert_eq!(lines[..5], GRID_LINES);
+    assert_eq!(lines.len() - 6, 16);
+
+    let spaced = Command::new("awk")
+        .args(["-f", "char/table.awk"])
+        .args([
+            "-v",
+            "lengths= 0.15   0.5 ",
+            "-v",
+            "bodies=0 0.2",
+            "-v",
+            "gates=0.045 0.9",
+        ])
+        .args(["-v", "drains=0 0.9", "-v", "width_um=1.0"])
+        .args(FILES.iter().map(|file| Path::new(CASES).join(file)))
+        .output()
+        .unwrap();
+    assert_eq!(rows(&spaced), rows(&output));
+}
+
 #[test]
 fn solver_residue_on_the_grid_is_accepted() {
     let good = Case::new("residue-good").run_all();
@@ -261,7 +296,10 @@ fn solver_residue_on_the_grid_is_accepted() {
 #[test]
 fn gm_and_gds_are_referred_to_the_pins() {
     let table = rows(&Case::new("referral").run_all());
-    let row = table.iter().find(|r| r[..4] == ["0.15", "0", "0.9", "0.9"]).unwrap();
+    let row = table
+        .iter()
+        .find(|candidate| candidate[..4] == ["0.15", "0", "0.9", "0.9"])
+        .unwrap();
     let degeneration = 1.094;
     assert!(close(field(row, "gm_id"), 1.0e-3 / degeneration / 1.0e-4), "{:?}", row);
     assert!(close(field(row, "gm_id"), 9.140768), "{:?}", row);
@@ -281,7 +319,10 @@ fn gm_and_gds_are_referred_to_the_pins() {
 #[test]
 fn overlap_is_added_to_the_gate_capacitances() {
     let table = rows(&Case::new("overlap").run_all());
-    let row = table.iter().find(|r| r[..4] == ["0.15", "0", "0.9", "0.9"]).unwrap();
+    let row = table
+        .iter()
+        .find(|candidate| candidate[..4] == ["0.15", "0", "0.9", "0.9"])
+        .unwrap();
     assert!(close(field(row, "cgg"), 9.9001e-16), "{:?}", row);
     assert!(close(field(row, "cgs"), 5.5e-16), "{:?}", row);
     assert!(close(field(row, "cgd"), 2.8e-16), "{:?}", row);
@@ -299,7 +340,10 @@ fn overlap_is_added_to_the_gate_capacitances() {
 #[test]
 fn the_zero_drain_bias_clears_solver_residues() {
     let table = rows(&Case::new("zero-drain").run_all());
-    let row = table.iter().find(|r| r[..4] == ["0.15", "0", "0.045", "0"]).unwrap();
+    let row = table
+        .iter()
+        .find(|candidate| candidate[..4] == ["0.15", "0", "0.045", "0"])
+        .unwrap();
     assert_eq!(row[4], "0.000000e+00");
     assert_eq!(row[5], "nan");
     assert_eq!(row[11], "0.000000e+00");
@@ -467,7 +511,7 @@ fn a_series_file_with_two_points_is_refused_in_either_order() {
         let case = Case::new(&format!("two-points-{}", order));
         let mut lines = case.lines("series_2.txt");
         lines.truncate(1);
-        lines.extend(points.iter().map(|p| p.to_string()));
+        lines.extend(points.iter().map(|point| point.to_string()));
         case.write("series_2.txt", &lines);
         case.refused(&case.run_all(), "series_2.txt", "series");
     }
@@ -509,9 +553,17 @@ fn the_cases_follow_the_deck_and_the_runner() {
         ("wrdata sweep_", "v-sweep", "sweep_1_0.txt"),
         ("wrdata series_", "gs", "series_1.txt"),
     ] {
-        let line = deck.lines().map(str::trim).find(|l| l.starts_with(prefix)).unwrap();
+        let line = deck
+            .lines()
+            .map(str::trim)
+            .find(|text| text.starts_with(prefix))
+            .unwrap();
         let mut names = vec![scale.to_string()];
-        names.extend(line.split_whitespace().skip(2).map(|n| n.replace("{$inst}", instance)));
+        names.extend(
+            line.split_whitespace()
+                .skip(2)
+                .map(|name| name.replace("{$inst}", instance)),
+        );
         assert_eq!(Raw::read(file).names, names, "{}", file);
     }
 
@@ -521,8 +573,8 @@ fn the_cases_follow_the_deck_and_the_runner() {
     let words: Vec<&str> = runner[start..end].split_whitespace().collect();
     let options: Vec<&str> = words
         .windows(2)
-        .filter(|w| w[0] == "-v")
-        .map(|w| w[1].split('=').next().unwrap())
+        .filter(|pair| pair[0] == "-v")
+        .map(|pair| pair[1].split('=').next().unwrap())
         .collect();
     assert_eq!(options, ["lengths", "bodies", "gates", "drains", "width_um"]);
     assert!(runner.contains("width_um=1.0\n"));

@@ -4,6 +4,22 @@
 
 Every finger is 1.0 um wide with nf = 1 and a 0.55 um source/drain strip (AD = AS = 0.55 um2, PD = PS = 3.1 um). The eleven lengths sit in parallel on the same nodes, so one DC sweep of vgs and vds per vsb covers them all.
 
+## Table header
+
+Each table opens with comment lines that name what was swept and on which grid. `table.awk` writes the grid lines from the same lists that it checks every row against.
+
+| line | content |
+| --- | --- |
+| `# borlet gm/ID table` | title |
+| `# device` | kit device name (sky130_fd_pr__nfet_01v8) |
+| `# corner` | process corner |
+| `# temp` | temperature in C |
+| `# w_um` | finger width in um |
+| `# l_um`, `# vsb`, `# vgs`, `# vds` | grid points of that axis, strictly increasing |
+| `# rows` | number of rows, the product of the four axis lengths (125235) |
+
+The rows then run through the grid in order, with vds fastest and l_um slowest. borlet takes the grid from the header and refuses a table that lacks one of these lines, has a garbled axis, or whose rows do not fill exactly that grid. A table with every row of one length removed is therefore refused, although its rows alone would form a complete smaller grid.
+
 ## Table columns
 
 | column | unit | meaning |
