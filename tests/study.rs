@@ -2,8 +2,9 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const CASE: &str = "tests/cases/study/results_small.tsv";
+const ONE_SEED: &str = "tests/cases/study/results_one_seed.tsv";
 
-fn summary(path: &Path, seeds: u32) -> Output {
+fn summary(path: &Path, seeds: impl std::fmt::Display) -> Output {
     Command::new("awk")
         .args([
             "-f",
@@ -42,7 +43,7 @@ fn refused(output: &Output, says: &str) {
 // Ideal drive: -5.001 and 3 aC, so mean -1.0005, sigma 8.001/sqrt(2) = 5.658, and -5.001 lies beyond.
 // Throw threshold differences: nfet -20 and 30 mV, rms sqrt(650) = 25.50; pfet 10 and 20 mV, rms 15.81.
 #[test]
-fn statistics_match_the_hand_calculation() {
+fn statistics_match_the_worked_figures() {
     let output = summary(Path::new(CASE), 2);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let text = String::from_utf8_lossy(&output.stdout);
@@ -98,4 +99,35 @@ fn a_missing_run_or_sample_is_refused() {
     });
     refused(&summary(&short, 2), "17 fields");
     refused(&summary(Path::new("tests/cases/study/none_such.tsv"), 2), "none_such");
+}
+
+// One seed has no sigma, whatever the seeds value claims.
+#[test]
+fn one_seed_is_refused() {
+    let one = Path::new(ONE_SEED);
+    refused(&summary(one, 1), "seeds must be a whole number of 2 or more, not '1'");
+    refused(&summary(one, 2), "1 cell samples, a sigma needs at least 2");
+    refused(&summary(Path::new(CASE), 1), "not '1'");
+    refused(&summary(Path::new(CASE), 0), "not '0'");
+    refused(&summary(Path::new(CASE), "two"), "not 'two'");
+}
+
+// The runner stops at its arguments for one seed, and with two goes on to look for the netlist.
+#[test]
+fn the_runner_refuses_one_seed() {
+    let run = |seeds: &str| {
+        Command::new("benches/study/s3_charge_mismatch.sh")
+            .args(["tests/cases/study/none_such.spice", "none_such_out", "1", "5p", seeds])
+            .env(
+                "PDK_ROOT",
+                std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into()),
+            )
+            .output()
+            .unwrap()
+    };
+    let one = run("1");
+    assert_eq!(one.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&one.stderr).contains("SEEDS(2 or more)"));
+    refused(&run("2"), "none_such.spice not found");
+    assert!(!Path::new("none_such_out").exists());
 }

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 5 ] || ! [[ $3 =~ ^[1-3]$ ]] || ! [[ $4 =~ ^[0-9.]+p$ ]] || ! [[ $5 =~ ^[1-9][0-9]*$ ]]; then
-    echo "usage: $0 NETLIST OUT JOBS(1-3) MAX_STEP(e.g. 5p) SEEDS" >&2
+if [ $# -ne 5 ] || ! [[ $3 =~ ^[1-3]$ ]] || ! [[ $4 =~ ^[0-9.]+p$ ]] || ! [[ $5 =~ ^([2-9]|[1-9][0-9]+)$ ]]; then
+    echo "usage: $0 NETLIST OUT JOBS(1-3) MAX_STEP(e.g. 5p) SEEDS(2 or more)" >&2
     exit 2
 fi
 netlist=$1

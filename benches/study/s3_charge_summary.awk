@@ -44,6 +44,7 @@ $2 == "ff_mm" {
 END {
     if (failed) exit 1
     if (limit == "" || seeds == "") fail("limit and seeds must be given")
+    if (seeds !~ /^[0-9]+$/ || seeds < 2) fail("seeds must be a whole number of 2 or more, not '" seeds "'")
     printf "max_step %s\n", step
     split("ff tt", corners, " ")
     for (k = 1; k <= 2; k++) {
@@ -58,13 +59,14 @@ END {
     for (k = 1; k <= 2; k++) {
         group = groups[k]
         n = count[group]
+        if (n < 2) fail(n + 0 " " group " samples, a sigma needs at least 2")
         if (n != seeds) fail(n + 0 " " group " samples, expected " seeds)
 
         # Sigma about the mean, in two passes to avoid cancellation
         mean = sum[group] / n
         spread = 0
         for (i = 1; i <= n; i++) spread += (values[group, i] - mean) ^ 2
-        sigma = n > 1 ? sqrt(spread / (n - 1)) : 0
+        sigma = sqrt(spread / (n - 1))
         printf "ff_mm %s drive, %d seeds: mean %.3f aC, sigma %.3f aC, min %.3f aC, max %.3f aC, beyond +-%g aC %d; rms threshold difference between throws nfet %.2f mV, pfet %.2f mV\n", group, n, mean, sigma, low[group], high[group], limit, over[group] + 0, sqrt(nfet_square[group] / n), sqrt(pfet_square[group] / n)
     }
 }

@@ -70,3 +70,5 @@ layout/cells/draw.sh build/cells layout/cells/params.example.tcl
 ```
 
 `draw.sh` runs Magic on `draw.tcl`, which reads the parameter file named by `BORLET_CELL_PARAMS` (borlet writes it as build/cells/params.tcl), writes one GDS per cell and `cells.toml` with the figures and keep-outs above, and exits non-zero on a missing parameter. The tiler reads the bay origins and the section spacings from `cells.toml`. Strips and the frame for any further length in `finger_lengths` get a `_l<L>` suffix, and the frame is built for the first length.
+
+Magic draws into a new folder beside the output folder, on the same file system, named after the process id (for example build/cells.draw.4711). The old GDS files, `cells.toml` and `draw.log` are replaced only after Magic exits cleanly and has written `cells.toml`. The old `cells.toml` is removed first and the new one is moved in last. An interrupted move then leaves no `cells.toml`, and the tiler stops rather than read a mix of old and new cells. A failed draw prints its log on stderr, removes the new folder and leaves the output folder as it was. The parameter file and `.done` stay in place whether the draw succeeds or fails. `draw.sh` also stops before Magic runs when the kit's magicrc is missing under `$PDK_ROOT`, because Magic would fall back to a default technology and still exit cleanly.
