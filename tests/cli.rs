@@ -71,13 +71,18 @@ fn a_garbled_table_stops_sizing_at_its_line() {
     let path = directory.join("pfet_01v8_ss.tsv");
     let text = std::fs::read_to_string(&path).unwrap();
     let mut lines: Vec<&str> = text.lines().collect();
-    lines[9] = "0.15\t0\t0\tgarbled";
+    assert!(lines[15].starts_with("0.15\t0\t0.045\t0\t"), "{}", lines[15]);
+    lines[15] = "0.15\t0\t0.045\tgarbled";
     std::fs::write(&path, lines.join("\n") + "\n").unwrap();
     let out = directory.join("out").join("sizing.toml");
     std::fs::create_dir_all(out.parent().unwrap()).unwrap();
     let (ok, error, wrote) = size(Path::new("design/frontend.toml"), &directory, &out);
     assert!(!ok && !wrote);
-    assert!(error.contains("pfet_01v8_ss.tsv:10:"), "{}", error);
+    assert!(
+        error.contains("pfet_01v8_ss.tsv:16:") && error.contains("13 fields"),
+        "{}",
+        error
+    );
 }
 
 #[test]
