@@ -1,7 +1,7 @@
 use crate::error::{Error, Result, fail};
 use crate::size::Sizing;
 
-/// The value printed as `name = number` in a simulator log; absent, repeated or garbled is an error.
+// An absent, repeated or garbled value is an error
 pub fn printed_value(log: &str, name: &str) -> Result<f64> {
     let mut found: Option<f64> = None;
     for line in log.lines() {
@@ -25,7 +25,6 @@ pub fn printed_value(log: &str, name: &str) -> Result<f64> {
     found.ok_or_else(|| Error(format!("'{}' is not in the simulator's output", name)))
 }
 
-/// Simulated on-resistance of each throw over borlet's prediction for the corner.
 pub fn switch_ron_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(String, f64)>> {
     let mut ratios = Vec::new();
     for throw in &sizing.switches.throw {

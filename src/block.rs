@@ -1,7 +1,7 @@
 use crate::size::{Body, Gate, Sizing};
 use crate::table::Polarity;
 
-/// Where a device's body sits, which decides the well it is drawn in.
+// The body's net decides the well a device is drawn in
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Region {
     VddWell,
@@ -24,7 +24,7 @@ pub struct Device {
     pub region: Region,
 }
 
-/// The one description of a cell that both the netlister and the tiler read.
+// Both the netlister and the tiler read this one description
 #[derive(Debug, Clone, PartialEq)]
 pub struct Block {
     pub name: String,

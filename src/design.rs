@@ -152,12 +152,11 @@ impl Design {
         Ok(())
     }
 
-    /// Time a transfer has to settle: half the clock period less the gaps.
     pub fn half_period_s(&self) -> f64 {
         0.5 / self.conditions.clock_hz - self.switches.gaps_ns * 1e-9
     }
 
-    /// Sensor pair at full deflection under the inverse law, the largest C1 and C1 + C2.
+    // The inverse law at full deflection gives the largest C1 and C1 + C2
     pub fn sensor_extremes_f(&self) -> (f64, f64) {
         let c0 = self.conditions.c0_ff * 1e-15;
         let kx = self.conditions.kx_max;
@@ -168,7 +167,7 @@ impl Design {
     }
 }
 
-/// Corners of the specification, read from the [[corner]] tables of the limits file.
+// CORNERS
 pub fn load_corners(path: &Path) -> Result<Vec<Corner>> {
     let text = std::fs::read_to_string(path)
         .map_err(|error| Error(format!("{}: cannot read limits: {}", path.display(), error)))?;
@@ -190,9 +189,10 @@ pub fn parse_corners(path: &Path, text: &str) -> Result<Vec<Corner>> {
                 .ok_or_else(|| Error(format!("{}: corner {} has no '{}'", path.display(), index + 1, key)))
         };
         let number = |key: &str| -> Result<f64> {
-            let v = field(key)?;
-            v.as_float()
-                .or_else(|| v.as_integer().map(|i| i as f64))
+            let value = field(key)?;
+            value
+                .as_float()
+                .or_else(|| value.as_integer().map(|i| i as f64))
                 .ok_or_else(|| {
                     Error(format!(
                         "{}: corner {} '{}' is not a number",

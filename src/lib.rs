@@ -11,7 +11,7 @@ pub mod tile;
 use error::{Error, Result};
 use std::path::Path;
 
-/// Write through a temporary file beside the target, so a failure leaves no half-written output.
+// A failure leaves no half-written output, because the text goes to a temporary file first
 pub fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
     if let Some(parent) = path.parent()
         && !parent.as_os_str().is_empty()
@@ -29,7 +29,6 @@ pub fn write_atomic(path: &Path, text: &[u8]) -> Result<()> {
     })
 }
 
-/// Tables of every corner, checked against the design's finger width.
 pub fn load_tables(
     directory: &Path,
     design: &design::Design,
@@ -38,12 +37,12 @@ pub fn load_tables(
     let mut all = Vec::new();
     for corner in corners {
         let tables = table::CornerTables::load(directory, &design.kit, &corner.process, corner.temp)?;
-        for t in [&tables.nfet, &tables.pfet] {
-            if (t.w_um - design.layout.finger_w_um).abs() > 1e-9 {
+        for table in [&tables.nfet, &tables.pfet] {
+            if (table.w_um - design.layout.finger_w_um).abs() > 1e-9 {
                 return error::fail(format!(
                     "{}: swept at W = {} um, but the finger cells draw {} um",
-                    t.path.display(),
-                    t.w_um,
+                    table.path.display(),
+                    table.w_um,
                     design.layout.finger_w_um
                 ));
             }

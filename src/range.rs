@@ -7,7 +7,6 @@ pub enum Edge {
     Open(f64),
 }
 
-/// The values an input may take, printed in interval notation such as [0, 1).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Range {
     pub low: Edge,
@@ -56,7 +55,6 @@ impl Range {
         above && below
     }
 
-    /// Fails with a message that names the input, its value and this range.
     pub fn check(&self, source: &str, key: &str, value: f64) -> Result<()> {
         if self.contains(value) {
             Ok(())

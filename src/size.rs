@@ -15,7 +15,6 @@ pub enum Body {
     Vcm,
 }
 
-/// Devices that make up a throw: both types, or one type alone where the other never conducts.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Gate {
@@ -35,7 +34,6 @@ impl Gate {
 }
 
 // THROWS
-// Name, switch, position, common node, far node and body of every throw of the block.
 pub const THROWS: [(&str, u8, u8, &str, &str, Body); 6] = [
     ("s1_vref", 1, 1, "P", "VREF", Body::Vss),
     ("s1_vss", 1, 2, "P", "VSS", Body::Vss),
@@ -56,7 +54,7 @@ pub struct ThrowSpec {
     pub load_f: f64,
 }
 
-/// S1 and S2 drive the larger sensor plate with its lead stray, and S3 the whole sensor pair with the summing node.
+// S1 and S2 drive the larger sensor plate with its lead stray, and S3 the whole sensor pair with the summing node
 pub fn throw_specs(design: &Design) -> Vec<ThrowSpec> {
     let (largest_plate, sensor_sum) = design.sensor_extremes_f();
     let lead = largest_plate + design.conditions.stray_pf * 1e-12;
@@ -94,7 +92,6 @@ fn body_voltage(design: &Design, corner: &Corner, body: Body, polarity: Polarity
     }
 }
 
-/// Biases of the nfet and pfet of a conducting throw, with vds = 0.
 pub fn throw_biases(design: &Design, corner: &Corner, throw: &ThrowSpec) -> Result<(Bias, Bias)> {
     let voltage = net_voltage(design, corner, throw.to)?;
     let l_um = design.layout.switch_l_um;
@@ -113,7 +110,6 @@ pub fn throw_biases(design: &Design, corner: &Corner, throw: &ThrowSpec) -> Resu
     Ok((nfet, pfet))
 }
 
-/// Conductance of one nfet finger and one pfet finger of a throw.
 pub fn finger_conductances(
     design: &Design,
     corner: &Corner,
@@ -126,8 +122,7 @@ pub fn finger_conductances(
     Ok((nfet, pfet))
 }
 
-/// Conductance of a finger whose channel sits between two terminals of the drawn cell, each with its contacts,
-/// diffusion and wiring in series.
+// Each terminal of a drawn finger adds its contacts, diffusion and wiring in series with the channel
 pub fn with_terminals(channel: f64, terminal_ohm: f64) -> f64 {
     if channel > 0.0 {
         1.0 / (1.0 / channel + 2.0 * terminal_ohm)
@@ -169,13 +164,12 @@ pub fn throw_ron(
     ron_from(design, conductances, nfets, pfets, throw.name, &corner.name)
 }
 
-/// Time to settle a step to the residue: R C ln(1 / residue).
 pub fn settle_time(ron: f64, load_f: f64, residue: f64) -> f64 {
     ron * load_f * (1.0 / residue).ln()
 }
 
 // SELECTION
-/// The index of the least key; on a tie, the first.
+// Ties go to the first
 pub fn least<T: PartialOrd + Copy>(keys: &[T]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (index, key) in keys.iter().enumerate() {
@@ -187,7 +181,6 @@ pub fn least<T: PartialOrd + Copy>(keys: &[T]) -> Option<usize> {
     best
 }
 
-/// The index of the greatest key; on a tie, the first.
 pub fn greatest<T: PartialOrd + Copy>(keys: &[T]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (index, key) in keys.iter().enumerate() {
@@ -200,8 +193,8 @@ pub fn greatest<T: PartialOrd + Copy>(keys: &[T]) -> Option<usize> {
 }
 
 // GATE CHOICE
-/// A device type is left out where, at every corner, one finger of it conducts less than `idle_ratio` of one finger
-/// of the other type. The share returned is the largest over the corners, for the report.
+// A type is left out where one finger of it conducts less than idle_ratio of one finger of the other type at
+// every corner. The largest share is returned for the report.
 pub fn choose_gate(
     design: &Design,
     corners: &[Corner],
@@ -258,7 +251,6 @@ fn finger_counts(gate: Gate, most: u32) -> Vec<(u32, u32)> {
     counts
 }
 
-/// The candidate with the shortest worst-corner settling; on a tie, the first.
 pub fn fastest(candidates: &[Candidate]) -> Option<&Candidate> {
     let times: Vec<f64> = candidates.iter().map(|c| c.worst_settle).collect();
     least(&times).map(|index| &candidates[index])
@@ -281,7 +273,7 @@ pub fn unreachable_message(throw: &str, available_s: f64, candidates: &[Candidat
     }
 }
 
-/// Least drawn area that settles at every corner; of equal areas, the faster.
+// Least drawn area that settles at every corner, and of equal areas the faster
 pub fn size_throw(
     design: &Design,
     corners: &[Corner],
@@ -361,7 +353,6 @@ pub struct SwitchSizing {
     pub inverter: Vec<SizedInverter>,
 }
 
-/// Pin voltages that the predictions assume, which the benches must apply.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct OperatingPoint {
@@ -402,7 +393,6 @@ impl Sizing {
         ))
     }
 
-    /// Refuses a sizing that the netlister or the tiler would turn into a wrong block.
     pub fn check(&self, source: &str) -> Result<()> {
         if let Err(error) = kit_devices(&self.kit) {
             return fail(format!("{}: kit: {}", source, error));

@@ -5,7 +5,7 @@ use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStru
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
-// SKY130 GDS layers
+// SKY130 GDS LAYERS
 pub const MET1: (i16, i16) = (68, 20);
 pub const MET1_LABEL: (i16, i16) = (68, 5);
 pub const VIA1: (i16, i16) = (68, 44);
@@ -14,7 +14,7 @@ pub const MET2_LABEL: (i16, i16) = (69, 5);
 pub const MET2_PIN: (i16, i16) = (69, 16);
 pub const BOUNDARY: (i16, i16) = (235, 4);
 
-// ROUTING RULES, in nm
+// ROUTING RULES
 const STUB_WIDTH: i32 = 260; // met1 wide enough to enclose via1 by 55 on each side
 const VIA_SIZE: i32 = 150;
 const VIA_END_ENCLOSURE: i32 = 85;
@@ -59,7 +59,7 @@ impl Rect {
     }
 }
 
-/// A drawn unit cell: its abutment box and its met1 labels, in the cell's own nm.
+// Abutment box and met1 labels, in the cell's own nm
 #[derive(Debug, Clone)]
 pub struct UnitCell {
     pub name: String,
@@ -80,7 +80,6 @@ impl UnitCell {
     }
 }
 
-/// The unit cells read from their GDS files, and every struct those files hold.
 pub struct CellLibrary {
     pub cells: BTreeMap<String, UnitCell>,
     structs: Vec<GdsStruct>,
@@ -188,7 +187,7 @@ impl Default for CellLibrary {
     }
 }
 
-/// Size in um as the cell names carry it: 0.15 -> 0p15, 1.0 -> 1p0.
+// 0.15 becomes 0p15 and 1.0 becomes 1p0
 pub fn size_tag(value: f64) -> String {
     let mut text = format!("{:.3}", value);
     while text.ends_with('0') && !text.ends_with(".0") {
@@ -205,7 +204,6 @@ pub fn finger_cell(polarity: Polarity, w_um: f64, l_um: f64) -> String {
     format!("{}_w{}_l{}", kind, size_tag(w_um), size_tag(l_um))
 }
 
-/// Parameters of the unit cells that the Magic scripts draw for this block.
 pub fn cell_parameters(block: &Block) -> String {
     let lengths: BTreeSet<String> = block
         .devices
@@ -239,7 +237,7 @@ pub fn cell_parameters(block: &Block) -> String {
     text
 }
 
-/// A terminal to be joined to its net's track: a point on the top of a met1 column.
+// The top of a met1 column, to be joined to its net's track
 #[derive(Debug, Clone)]
 struct Terminal {
     net: String,
@@ -247,7 +245,6 @@ struct Terminal {
     y: i32,
 }
 
-/// The top cell under construction.
 struct Canvas {
     elements: Vec<GdsElement>,
 }
@@ -284,7 +281,6 @@ impl Canvas {
     }
 }
 
-/// Places one finger and records its source, gate and drain columns as terminals of their nets.
 fn place_finger(
     canvas: &mut Canvas,
     finger: &UnitCell,
@@ -305,7 +301,7 @@ fn place_finger(
     Ok(())
 }
 
-/// Places a row of fingers abutted over a tap strip, with one spare strip segment at the left for the supply strap.
+// One spare strip segment at the left takes the supply strap
 fn place_section(
     canvas: &mut Canvas,
     cells: &CellLibrary,
@@ -351,7 +347,7 @@ fn fingers_in(block: &Block, region: Region) -> Vec<(String, &crate::block::Devi
     list
 }
 
-/// Tiles the switch block: a VDD n-well section, a substrate section and the isolated p-well frame in one row, under a channel of met2 tracks.
+// A VDD n-well section, a substrate section and the isolated p-well frame in one row, under a channel of met2 tracks
 pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     let mut cells = CellLibrary::new();
     let mut names: BTreeSet<String> = ["ptap_strip", "ntap_strip", "dnw_frame"]
@@ -387,7 +383,7 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     )?;
     cursor += to_nm(geometry.keepout.substrate_to_frame);
 
-    // Isolated p-well frame: pfets in its n-well bay, nfets in its p-well bay
+    // FRAME
     let frame = cells.get("dnw_frame")?;
     let frame_x = cursor - frame.bound.x0;
     let frame_y = 0 - frame.bound.y0;
@@ -427,7 +423,7 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
         bay_x += finger.bound.width();
     }
 
-    // Channel above the tallest cell
+    // CHANNEL
     let mut top = 0;
     for element in &canvas.elements {
         if let GdsElement::GdsStructRef(r) = element {
@@ -457,7 +453,7 @@ pub fn to_nm(um: f64) -> i32 {
     (um * 1000.0).round() as i32
 }
 
-/// Where the frame's bays lie, as the Magic script that drew it records them in cells.toml.
+// As the Magic script records them in cells.toml
 #[derive(Debug, serde::Deserialize)]
 struct FrameGeometry {
     pfets: u32,
@@ -466,7 +462,7 @@ struct FrameGeometry {
     nfet_bay: [f64; 2],
 }
 
-/// Least spacings between abutment boxes in x, from the rules that the cell script applies.
+// Least spacings between abutment boxes in x
 #[derive(Debug, serde::Deserialize)]
 struct Keepout {
     vdd_to_substrate: f64,
@@ -504,7 +500,7 @@ impl CellGeometry {
 
 const METAL_SPACING: i32 = 140;
 
-/// Assigns each net a track by the left-edge rule: nets whose spans leave a spacing between them share a track.
+// Left-edge rule, so nets whose spans leave a spacing between them share a track
 pub fn pack_tracks(spans: &[(String, i32, i32)]) -> Vec<usize> {
     let mut order: Vec<usize> = (0..spans.len()).collect();
     order.sort_by(|&a, &b| spans[a].1.cmp(&spans[b].1).then_with(|| spans[a].0.cmp(&spans[b].0)));
