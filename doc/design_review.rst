@@ -64,9 +64,11 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
      - S3 is placed in the isolated p-well of row 3 and is at least 1 um wide. borlet prints the VCM margins against
        S3 conduction and against the input pair's tail once the OTA is sized.
      - Bench switch_ron at every corner, held to borlet's prediction by the row switch_ron_agreement.
-     - yes. On the extracted switch block, one 1 um finger of S3 gives 2.43 kOhm at tt, 19.9 kOhm at ss_cold and
-       1.44 kOhm at ff_hot, and the worst simulated-over-predicted ratio is 1.05 (S3 at ss_cold), from
-       ``signoff run signoff/frontend.toml``. The VCM margins come with the OTA.
+     - yes. On the switch block extracted with wire resistance (``parasitics = "rc"``), one 1 um finger of S3
+       gives 2.65 kOhm at tt, 20.1 kOhm at ss_cold and 1.64 kOhm at ff_hot, and the simulated-over-predicted
+       ratios lie between 1.007 and 1.046, the worst S3 at ss_cold (``signoff run signoff/frontend.toml`` and
+       ``signoff sim signoff/frontend.toml switch_ron`` at each corner). The prediction includes the contacts,
+       diffusion and wiring of each finger terminal. The VCM margins come with the OTA.
    * - 5
      - CF was counted at the nominal MIM value. 51 units of 10 um give 10.5 pF nominal but 9.18 pF at the low corner,
        where the excursion is 0.397 V against the 0.35 V swing limit, and 0.417 V with a 3 sigma comparator threshold.
@@ -136,8 +138,8 @@ Two smaller points were taken into the plan without a row:
 Cases from the second plan review
 ---------------------------------
 
-These cases concern parts that are not built yet. The plan has not been changed for them, and each stands open in
-``signoff/pending`` under its own key until its fix is designed in and its run passes.
+These cases concern parts that are not built yet. The plan has since been changed for each of them, and each
+stands open in ``signoff/pending`` under its own key until its fix is designed in and its run passes.
 
 AZ feedback switch and the lateral npn
    The AZ switch that joins the OTA's inverting input to its output sits in a well tied to VCM. On the inverse law at
@@ -146,10 +148,11 @@ AZ feedback switch and the lateral npn
    input diffusion form a lateral npn that discharges COS. The residual-offset allowance of 26 uV on 2 pF is 52 aC, or
    about 1 pA over the 50 us near the peak. The MOS model contains no such npn, so simulation will not show it, and a
    pfet in the same place does the same on positive swings. The proposed fix splits the switch into two devices in
-   series whose middle node is held at VCM while AZ is low. Only the input-side device stays in the VCM well, and the
-   output-side device goes into ordinary wells.
+   series whose middle node is held at VCM while AZ is low. Only the input-side device stays in the common VCM well.
+   The plan places the output-side device in an isolated p-well of its own, also tied to VCM, because in ordinary
+   wells it would hardly conduct at ss_cold.
 
-   Status: open. The AZ switch is not designed yet, and the split is to be taken into its design.
+   Status: open. The AZ switches are not designed yet, and the split is to be taken into their design.
 
 Mismatch between S3's throws
    The net charge that S3 leaves per cycle is half the difference between the channel charges of its two throws. A
@@ -161,20 +164,25 @@ Mismatch between S3's throws
    cancel there and the error stays hidden. The proposed fix budgets q at 3 sigma of throw mismatch, sizes S3 and VR
    for it, and runs s3_charge and conversion_full with mismatch at fixed seeds.
 
-   A study run on the schematic switch block at ff (125 C, 1.98 V) bears the case out
-   (``doc/studies/s3_charge_mismatch.md``). With S3SELB driven as the exact complement of S3SEL, 40 fixed-seed
+   A study run on the schematic switch block at ff (125 C, 1.98 V) bears the case out (study note "S3 net charge
+   with throw mismatch"). With S3SELB driven as the exact complement of S3SEL, 40 fixed-seed
    mismatch samples give a mean of 0.6 aC and a sigma of 19 aC, and 35 of the 40 exceed 5 aC. The kit's threshold
    difference between the throws is 28 mV rms for the nfets, about three times the figure assumed above. The same run
    shows a larger error without mismatch. The cell's single inverter makes S3SELB lag S3SEL by 44 ps, which leaves
    122 aC per cycle at ff and 63 aC at tt, so the S3 drive must come from the timing driver with aligned edges.
 
-   Status: still open, and listed in ``signoff/pending``. S3 is not yet budgeted for throw mismatch, and the bench
-   s3_charge with mismatch comes with the front-end netlist.
+   The plan answers the case by swapping S3's two throws, each with its own driver, under the CLU's S3SWAP.
+
+   Status: still open, and listed in ``signoff/pending``. The throw swapping and the bench s3_charge with mismatch
+   come with the switch drivers.
 
 One start state per conversion point
    Each conversion row runs one start state per corner and step size, so a total error of 1.5 counts can still pass.
    For example, the start state u = 0.8 gives an error of 1 at kx = +-0.52, where u = 0.3 gives 2. The proposed
    fix derives the continuous conversion error from VOI at the start of T1 and at the end of T2 together with the step
    size, and prints error_counts for the worst start state.
+
+   The plan takes this fix, with the continuous result formed from the signed count before the negative count is
+   reduced by one.
 
    Status: open. The conversion benches are not written yet.

@@ -28,6 +28,21 @@ The pitch is set by the implants, not by the diffusion. Magic grows nsdm and psd
 
 Both finger types have the same height. The gate contact sits 0.235 um above the diffusion, the pfet's licon.9 spacing, so the nfet carries the same 0.045 um to keep one row height.
 
+## Terminal resistance
+
+With wire resistance extracted, each source or drain terminal of a finger adds a resistance in series with the channel, which the gm/ID tables do not contain. borlet adds its estimate twice to every finger's channel resistance (design input `terminal_ohm_nfet` and `terminal_ohm_pfet`). The estimate for W = 1.0 um and L = 0.15 um is built from the resistances in the kit's Magic extraction rules.
+
+| part | nfet, ohm | pfet, ohm |
+| --- | --- | --- |
+| 3 licon at 185 ohm (ndc) or 585 ohm (pdc) each | 61.7 | 195.0 |
+| 0.32 um of diffusion between the gate edge and the contacts, 1 um wide, at 120 or 197 ohm per square | 38.4 | 63.0 |
+| 3 mcon at 9.3 ohm each | 3.1 | 3.1 |
+| via1 at 4.5 ohm | 4.5 | 4.5 |
+| met1 column and stub, met2 track | 6 | 6 |
+| total | 114 | 272 |
+
+On the extracted switch block, the nfet terminals came out at 120 to 127 ohm each (signoff's pex netlist of `switches`). The estimate holds for the drawn finger only, so it must be worked out again when the finger width or its contacts change.
+
 ## Tap strips
 
 A strip segment is one finger pitch wide, and its tap, li and rail reach both edges, so a row of segments forms one tap, one li line and one rail. The finger above keeps 0.27 um between its diffusion and the tap (diff/tap.3), which sets the strip height. The ntap strip's n-well rises 0.345 um above its box to meet the 0.84 um well width on its own, and lies inside the pfet's well when a finger sits on it.
