@@ -370,6 +370,7 @@ pub fn tile_switches(block: &Block, directory: &Path) -> Result<GdsLibrary> {
     let sub_list: Vec<(&str, &crate::block::Device)> = sub_fingers.iter().map(|(n, d)| (n.as_str(), *d)).collect();
 
     let geometry = CellGeometry::load(directory)?;
+    geometry.check_strips(block)?;
     let mut cursor = place_section(&mut canvas, &cells, &vdd_list, "ntap_strip", "VDD", 0, &mut terminals)?;
     cursor += to_nm(geometry.keepout.vdd_to_substrate);
     cursor = place_section(
@@ -469,10 +470,17 @@ struct Keepout {
     substrate_to_frame: f64,
 }
 
+#[derive(Debug, serde::Deserialize)]
+struct FingerGeometry {
+    name: String,
+    sd_length: f64,
+}
+
 #[derive(Debug)]
 struct CellGeometry {
     frame: FrameGeometry,
     keepout: Keepout,
+    fingers: Vec<FingerGeometry>,
 }
 
 impl CellGeometry {
@@ -494,7 +502,37 @@ impl CellGeometry {
         let keepout = part("keepout")?.try_into().map_err(|error: toml::de::Error| {
             Error(format!("{}: [keepout]: {}", path.display(), error.to_string().trim()))
         })?;
-        Ok(CellGeometry { frame, keepout })
+        let mut fingers = Vec::new();
+        for entry in table.get("finger").and_then(|v| v.as_array()).into_iter().flatten() {
+            fingers.push(entry.clone().try_into().map_err(|error: toml::de::Error| {
+                Error(format!("{}: [[finger]]: {}", path.display(), error.to_string().trim()))
+            })?);
+        }
+        Ok(CellGeometry {
+            frame,
+            keepout,
+            fingers,
+        })
+    }
+
+    // The netlist's AD, AS, PD and PS come from the sizing's strip, so the drawn strip must be the same
+    fn check_strips(&self, block: &Block) -> Result<()> {
+        for device in &block.devices {
+            let name = finger_cell(device.polarity, device.w_um, device.l_um);
+            let Some(finger) = self.fingers.iter().find(|f| f.name == name) else {
+                return fail(format!(
+                    "cells.toml has no [[finger]] entry for {}; redraw the cells",
+                    name
+                ));
+            };
+            if to_nm(finger.sd_length) != to_nm(block.sd_length_um) {
+                return fail(format!(
+                    "cells.toml: {} is drawn with a {} um source and drain strip, but the netlist gives {} um",
+                    name, finger.sd_length, block.sd_length_um
+                ));
+            }
+        }
+        Ok(())
     }
 }
 

@@ -79,7 +79,7 @@ fn write_cells(directory: &Path, pitch: i32, columns: [i32; 3]) {
     );
     std::fs::write(
         directory.join("cells.toml"),
-        "[frame]\nname = \"dnw_frame\"\npfets = 2\nnfets = 2\npfet_bay = [0.0, 0.0]\nnfet_bay = [4.2, 0.0]\n[keepout]\nvdd_to_substrate = 0.315\nsubstrate_to_frame = 0.135\n",
+        "[[finger]]\nname = \"nfet_w1p0_l0p15\"\nsd_length = 0.550\n[[finger]]\nname = \"pfet_w1p0_l0p15\"\nsd_length = 0.550\n[frame]\nname = \"dnw_frame\"\npfets = 2\nnfets = 2\npfet_bay = [0.0, 0.0]\nnfet_bay = [4.2, 0.0]\n[keepout]\nvdd_to_substrate = 0.315\nsubstrate_to_frame = 0.135\n",
     )
     .unwrap();
 }
@@ -208,4 +208,30 @@ fn nets_share_a_track_only_with_a_spacing_between() {
         ("C".to_string(), 1200, 1500),
     ];
     assert_eq!(pack_tracks(&three), vec![0, 1, 0]);
+}
+
+#[test]
+fn a_finger_drawn_with_another_strip_is_refused() {
+    let directory = folder("strip");
+    write_cells(&directory, 1880, [460, 940, 1420]);
+    let mut block = switches(&common::sizing());
+    block.sd_length_um = 0.56;
+    let error = tile_switches(&block, &directory).unwrap_err().0;
+    assert!(
+        error.contains("0.55 um source and drain strip") && error.contains("0.56 um"),
+        "{}",
+        error
+    );
+    block.sd_length_um = 0.55;
+    assert!(tile_switches(&block, &directory).is_ok());
+
+    let path = directory.join("cells.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(
+        &path,
+        text.replacen("name = \"pfet_w1p0_l0p15\"", "name = \"pfet_w2p0_l0p15\"", 1),
+    )
+    .unwrap();
+    let error = tile_switches(&block, &directory).unwrap_err().0;
+    assert!(error.contains("no [[finger]] entry for pfet_w1p0_l0p15"), "{}", error);
 }
