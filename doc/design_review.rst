@@ -186,3 +186,19 @@ One start state per conversion point
    reduced by one.
 
    Status: open. The conversion benches are not written yet.
+
+Cases from the crossing runs
+----------------------------
+
+S3 at fs, 1.62 V and -40 C
+   ss_cold is not the slowest point for S3. At fs, 1.62 V and -40 C, outside the sign-off corners, both S3 throws
+   show 21.42 kOhm on the netlist extracted with wire resistance (21.25 kOhm on the schematic). That is 1.063 times
+   the 20.14 kOhm simulated at ss_cold on the same netlist, and 1.112 times borlet's ss_cold prediction of
+   19,253 ohm. The kit's fs section slows the nfet_01v8 more than its ss section does (+27 mV of threshold and -5 %
+   of mobility, against +15 mV and -2 %), and the nfet carries most of S3's current at VCM near the low supply. The
+   faster fs pfet recovers only part of that. With its 474.12 fF load each S3 throw still settles to 1e-4 in 93.5 ns
+   of the 498 ns available, so no throw misses at any of the eleven crossing points (record "switch_ron crossing
+   runs" in ``runs/``).
+
+   Status: kept as a case. The sizing margin covers it today. Once S3 is resized for throw swapping, the same
+   script must be run again at this point, since the sign-off corners do not reach it.
