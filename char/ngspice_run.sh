@@ -22,3 +22,14 @@ ngspice_run() {
         return 1
     fi
 }
+
+# Joins the result.tsv of every run named in the first column of a list, in list order, below a header.
+ngspice_collect() {
+    local tag=$1 runs=$2 list=$3 header=$4 name result
+    printf '%s\n' "$header"
+    while read -r name _; do
+        result=$runs/$name/result.tsv
+        [ -s "$result" ] || { echo "$tag: $result is missing" >&2; return 1; }
+        cat "$result"
+    done < "$list"
+}

@@ -150,14 +150,7 @@ xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one < "$list
 
 # TABLE
 table=$out/results.tsv
-{
-    printf "point\tprocess\tvdd_v\ttemp_c\tthrow\tron_ohm\n"
-    while read -r name _; do
-        result=$out/run/$name/result.tsv
-        [ -s "$result" ] || { echo "switch_ron.sh: $result is missing" >&2; exit 1; }
-        cat "$result"
-    done < "$list"
-} > "$table"
+ngspice_collect switch_ron.sh "$out/run" "$list" "$(printf 'point\tprocess\tvdd_v\ttemp_c\tthrow\tron_ohm')" > "$table"
 
 # SUMMARY
 status=0

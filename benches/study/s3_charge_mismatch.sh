@@ -133,16 +133,10 @@ xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one < "$list
 
 # TABLE
 table=$out/results.tsv
-{
-    printf "run\tsection\tdrive\ts3sel\tseed\tmax_step\tq_total_aC\tq_connect_aC\tq_release_aC\tleak_aC"
-    printf "\tq_switching_aC\tdvt_vcm_n_mV\tdvt_sum_n_mV\tdvt_vcm_p_mV\tdvt_sum_p_mV"
-    printf "\tskew_connect_ps\tskew_release_ps\tpoints\n"
-    while read -r name _; do
-        result=$out/run/$name/result.tsv
-        [ -s "$result" ] || { echo "s3_charge_mismatch.sh: $result is missing" >&2; exit 1; }
-        cat "$result"
-    done < "$list"
-} > "$table"
+header=$(printf 'run\tsection\tdrive\ts3sel\tseed\tmax_step\tq_total_aC\tq_connect_aC\tq_release_aC\tleak_aC')
+header+=$(printf '\tq_switching_aC\tdvt_vcm_n_mV\tdvt_sum_n_mV\tdvt_vcm_p_mV\tdvt_sum_p_mV')
+header+=$(printf '\tskew_connect_ps\tskew_release_ps\tpoints')
+ngspice_collect s3_charge_mismatch.sh "$out/run" "$list" "$header" > "$table"
 
 # SUMMARY
 awk -f "$(dirname "${BASH_SOURCE[0]}")/s3_charge_summary.awk" -v limit=5 -v seeds="$seeds" -v step="$max_step" \
