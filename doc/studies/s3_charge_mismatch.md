@@ -6,7 +6,7 @@ Because the throws are identical, the channel charge that one throw leaves on Q 
 
 ## Testbench
 
-The deck is `benches/study/s3_charge_mismatch.sp` and the runner is `benches/study/s3_charge_mismatch.sh`. The netlist is `build/netlist/switches.spice`, identical to the committed `views/netlist/switches.spice` (sha256 144320d7...f214f).
+The deck is `benches/study/s3_charge_mismatch.sp` and the runner is `benches/study/s3_charge_mismatch.sh`. The netlist is `build/netlist/switches.spice` as committed in `views/netlist/switches.spice` at the time of the study (sha256 144320d7...f214f), when S1 and S2 still carried a pfet finger on each throw. S3 is the same in the present block, and P and R sit at VSS in this testbench.
 
 | item | value |
 | --- | --- |
