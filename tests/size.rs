@@ -218,6 +218,10 @@ fn s1_and_s2_leave_out_the_pfet_and_s3_keeps_both() {
     assert!(!report.contains("s3_vcm: nfet only"), "{}", report);
 }
 
+// S3's pfet share, per finger, is largest at ff_hot (1.98 V, both bodies at VCM = 0.8 V).
+// nfet, vgs = 1.18 V: 6.040390e-4 S at 1.17 and 6.494272e-4 S at 1.215, so 6.141253e-4 S.
+// pfet, vsg = 0.8 V: 7.041515e-5 S at 0.765 and 8.133408e-5 S at 0.81, so 7.890765e-5 S.
+// The share is 0.12849 there, against 0.06243 at tt and 0.02939 at ss_cold.
 #[test]
 fn the_pfet_of_s3_is_left_out_just_past_the_idle_ratio() {
     let corners = corners();
@@ -227,7 +231,10 @@ fn the_pfet_of_s3_is_left_out_just_past_the_idle_ratio() {
     let (gate, share) = choose_gate(&loose, &corners, &tables, throw).unwrap();
     let share = share.unwrap();
     assert_eq!(gate, Gate::Nfet);
-    assert!(share > 0.01 && share < 0.9, "{}", share);
+    assert!((share / 0.12849 - 1.0).abs() < 0.005, "{}", share);
+    let reversed: Vec<_> = corners.iter().rev().cloned().collect();
+    let (_, backward) = choose_gate(&loose, &reversed, &common::tables(&reversed), throw).unwrap();
+    assert_eq!(backward, Some(share), "the largest share whichever corner comes first");
 
     let above = edited(
         "idle_ratio = 0.01 ",
