@@ -349,6 +349,7 @@ pub struct SwitchSizing {
     pub l_um: f64,
     pub sd_length_um: f64,
     pub available_ns: f64,
+    pub settle_error: f64,
     pub throw: Vec<SizedThrow>,
     pub inverter: Vec<SizedInverter>,
 }
@@ -426,6 +427,7 @@ impl Sizing {
                 Range::open_closed(0.0, 10.0),
             ),
             ("switches.available_ns", switches.available_ns, Range::open(0.0, 1e9)),
+            ("switches.settle_error", switches.settle_error, Range::open(0.0, 1.0)),
         ] {
             range.check(source, key, value)?;
         }
@@ -610,6 +612,7 @@ pub fn size_switches(design: &Design, corners: &[Corner], tables: &[CornerTables
             l_um: design.layout.switch_l_um,
             sd_length_um: design.layout.sd_length_um,
             available_ns: round_sig(design.half_period_s() * 1e9, 6),
+            settle_error: design.switches.settle_error,
             throw: throws,
             inverter,
         },

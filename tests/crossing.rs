@@ -164,6 +164,20 @@ fn summary_matches_the_hand_calculation() {
     }
 }
 
+// With a residue of 1e-2 the settling takes ln(100)/ln(1e4) = half as long: 221.05 ns for s3_sum at fs_cold.
+#[test]
+fn the_settling_follows_the_residue_of_the_sizing() {
+    let sizing = edited("residue", "sizing.toml", |text| {
+        text.replace("settle_error = 1.0e-4", "settle_error = 1.0e-2")
+    });
+    let text = accepted(&summary(&sizing, &results_case()));
+    assert!(
+        text.contains("slowest throw: fs_cold s3_sum 221.05 ns of 498 ns"),
+        "{}",
+        text
+    );
+}
+
 #[test]
 fn worst_picks_do_not_depend_on_the_order_of_the_lines() {
     let results = edited("reversed", "results.tsv", |text| {
@@ -290,7 +304,7 @@ fn garbled_or_missing_results_are_refused() {
 
 #[test]
 fn a_garbled_or_incomplete_sizing_is_refused() {
-    let cases: [Edit; 5] = [
+    let cases: [Edit; 7] = [
         (
             "no-load",
             |text| text.replace("load_ff = 2000\n", ""),
@@ -310,6 +324,16 @@ fn a_garbled_or_incomplete_sizing_is_refused() {
             "no-time",
             |text| text.replace("available_ns = 498.0\n", ""),
             "no available_ns",
+        ),
+        (
+            "no-residue",
+            |text| text.replace("settle_error = 1.0e-4\n", ""),
+            "no settle_error",
+        ),
+        (
+            "residue-one",
+            |text| text.replace("settle_error = 1.0e-4", "settle_error = 1.0"),
+            "settle_error must lie in (0, 1)",
         ),
         ("no-s3", |text| text.replace("\"s3_", "\"s4_"), "no S3 throw"),
     ];

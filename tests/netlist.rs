@@ -187,6 +187,11 @@ fn a_sizing_that_would_make_a_wrong_block_is_refused() {
             .contains("operating_point.vcm_v = NaN")
     );
     assert!(parsed(|s| s.kit = "nokit".into()).unwrap_err().contains("nokit"));
+    assert!(
+        parsed(|s| s.switches.settle_error = 1.0)
+            .unwrap_err()
+            .contains("switches.settle_error = 1 is outside (0, 1)")
+    );
     let garbled = Sizing::parse(Path::new("case.toml"), "kit = \"sky130A\"\ncorners = [\n")
         .unwrap_err()
         .0;

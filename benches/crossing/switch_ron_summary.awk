@@ -17,6 +17,7 @@ function value(line) {
 
 function close_sizing(    k) {
     if (available == "") fail("no available_ns in [switches]")
+    if (residue == "") fail("no settle_error in [switches]")
     if (throws == 0) fail("no [[switches.throw]]")
     for (k = 1; k <= throws; k++) {
         if (!(k in throw_name)) fail("throw " k " has no name")
@@ -34,7 +35,6 @@ function fixed(ron, digits) {
 
 BEGIN {
     header = "point\tprocess\tvdd_v\ttemp_c\tthrow\tron_ohm"
-    log_ratio = log(1e4)
 }
 
 FNR == 1 { file++ }
@@ -53,6 +53,11 @@ file == 1 {
     if (section == "[switches]" && line ~ /^available_ns[ \t]*=/) {
         available = number(value(line), "available_ns")
         if (available <= 0) fail("available_ns must be positive")
+    }
+    if (section == "[switches]" && line ~ /^settle_error[ \t]*=/) {
+        residue = number(value(line), "settle_error")
+        if (residue <= 0 || residue >= 1) fail("settle_error must lie in (0, 1)")
+        log_ratio = log(1 / residue)
     }
     if (section == "[[switches.throw]]" && line ~ /^name[ \t]*=/) throw_name[throws] = value(line)
     if (section == "[[switches.throw]]" && line ~ /^load_ff[ \t]*=/) {

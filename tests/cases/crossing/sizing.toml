@@ -5,6 +5,7 @@ corners = ["tt", "ss_cold", "ff_hot"]
 [switches]
 finger_w_um = 1.0
 available_ns = 498.0
+settle_error = 1.0e-4
 
 [[switches.throw]]
 name = "s1_vref"
