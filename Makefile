@@ -27,8 +27,8 @@ build/sizing.toml: $(BORLET) build/tables/.done design/frontend.toml signoff/fro
 	$(BORLET) size --design design/frontend.toml --tables build/tables --out $@
 
 # NETLISTS
-netlists: build/netlist/switches.spice build/bench/bias.spice
-build/netlist/switches.spice: $(BORLET) build/sizing.toml
+netlists: build/netlist/switches.spice build/netlist/ota.spice build/bench/bias.spice
+build/netlist/switches.spice build/netlist/ota.spice &: $(BORLET) build/sizing.toml
 	$(BORLET) netlist --sizing build/sizing.toml --out build/netlist
 build/bench/bias.spice: $(BORLET) build/sizing.toml
 	$(BORLET) bias --sizing build/sizing.toml --out $@

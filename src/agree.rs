@@ -40,3 +40,21 @@ pub fn switch_ron_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec
     }
     Ok(ratios)
 }
+
+// Gain is compared in V/V, as the specification asks
+pub fn ota_ac_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'static str, f64)>> {
+    let predicted = sizing
+        .ota()?
+        .predicted
+        .get(corner)
+        .ok_or_else(|| Error(format!("no OTA prediction at corner '{}'", corner)))?;
+    let gain_db = printed_value(log, "gain_db")?;
+    let gbw_hz = printed_value(log, "gbw_hz")?;
+    if gbw_hz.is_nan() || gbw_hz <= 0.0 {
+        return fail(format!("gbw_hz = {} is not a frequency", gbw_hz));
+    }
+    Ok(vec![
+        ("gain_per_predicted", 10f64.powf(gain_db / 20.0) / predicted.gain_vv),
+        ("gbw_per_predicted", gbw_hz / predicted.gbw_hz),
+    ])
+}

@@ -1,3 +1,5 @@
+use crate::error::{Error, Result};
+use crate::ota::{self, OtaSizing};
 use crate::size::{Body, Gate, Sizing};
 use crate::table::Polarity;
 
@@ -129,4 +131,34 @@ pub fn switches(sizing: &Sizing) -> Block {
         devices,
         sd_length_um: sized.sd_length_um,
     }
+}
+
+pub fn ota(sized: &OtaSizing) -> Result<Block> {
+    let mut devices = Vec::new();
+    for (name, group, drain, gate, source, body) in ota::DEVICES {
+        let size = sized.group(group)?;
+        let polarity = ota::group_polarity(group).ok_or_else(|| Error(format!("no OTA group '{}'", group)))?;
+        devices.push(Device {
+            name: name.to_string(),
+            polarity,
+            fingers: size.fingers,
+            w_um: size.finger_w_um,
+            l_um: size.l_um,
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+            body: body.to_string(),
+            region: if polarity == Polarity::P {
+                Region::VddWell
+            } else {
+                Region::Substrate
+            },
+        });
+    }
+    Ok(Block {
+        name: "ota".to_string(),
+        ports: ota::OTA_PORTS.iter().map(|p| p.to_string()).collect(),
+        devices,
+        sd_length_um: sized.sd_length_um,
+    })
 }

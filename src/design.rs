@@ -11,6 +11,8 @@ pub struct Design {
     pub limits: String,
     pub conditions: Conditions,
     pub switches: SwitchRules,
+    pub cf: CfRules,
+    pub ota: OtaRules,
     pub layout: LayoutRules,
 }
 
@@ -40,12 +42,39 @@ pub struct SwitchRules {
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct CfRules {
+    pub unit_low_ff: f64,
+    pub bottom_plate_ff: f64,
+    pub swing_v: f64,
+    pub comparator_sigma_mv: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaRules {
+    pub gain_allowance_counts: f64,
+    pub swing_drop_db: f64,
+    pub phase_margin_deg: f64,
+    pub phase_allowance_deg: f64,
+    pub tail_min_v: f64,
+    pub saturation_margin_v: f64,
+    pub comparator_input_ff: f64,
+    pub wiring_ff: f64,
+    pub max_fingers: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct LayoutRules {
     pub finger_w_um: f64,
     pub switch_l_um: f64,
     pub sd_length_um: f64,
     pub terminal_ohm_nfet: f64,
     pub terminal_ohm_pfet: f64,
+    pub junction_ff_nfet: f64,
+    pub junction_ff_pfet: f64,
+    pub overlap_ff_nfet: f64,
+    pub overlap_ff_pfet: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -146,6 +175,76 @@ impl Design {
                 self.layout.terminal_ohm_pfet,
                 Range::closed(0.0, 1e4),
             ),
+            (
+                "layout.junction_ff_nfet",
+                self.layout.junction_ff_nfet,
+                Range::closed(0.0, 100.0),
+            ),
+            (
+                "layout.junction_ff_pfet",
+                self.layout.junction_ff_pfet,
+                Range::closed(0.0, 100.0),
+            ),
+            (
+                "layout.overlap_ff_nfet",
+                self.layout.overlap_ff_nfet,
+                Range::closed(0.0, 100.0),
+            ),
+            (
+                "layout.overlap_ff_pfet",
+                self.layout.overlap_ff_pfet,
+                Range::closed(0.0, 100.0),
+            ),
+        ] {
+            range.check(&source, key, value)?;
+        }
+
+        // CF AND OTA
+        let cf = &self.cf;
+        let ota = &self.ota;
+        let swing_ceiling = conditions.vcm_v.min(conditions.vdd_v - conditions.vcm_v);
+        for (key, value, range) in [
+            ("cf.unit_low_ff", cf.unit_low_ff, Range::open_closed(0.0, 1e4)),
+            ("cf.bottom_plate_ff", cf.bottom_plate_ff, Range::closed(0.0, 1e3)),
+            ("cf.swing_v", cf.swing_v, Range::open(0.0, swing_ceiling)),
+            (
+                "cf.comparator_sigma_mv",
+                cf.comparator_sigma_mv,
+                Range::closed_open(0.0, cf.swing_v * 1e3 / 3.0),
+            ),
+            (
+                "ota.gain_allowance_counts",
+                ota.gain_allowance_counts,
+                Range::open_closed(0.0, 1.0),
+            ),
+            ("ota.swing_drop_db", ota.swing_drop_db, Range::closed(0.0, 40.0)),
+            (
+                "ota.phase_margin_deg",
+                ota.phase_margin_deg,
+                Range::closed_open(0.0, 90.0),
+            ),
+            (
+                "ota.phase_allowance_deg",
+                ota.phase_allowance_deg,
+                Range::closed_open(0.0, 90.0 - ota.phase_margin_deg),
+            ),
+            (
+                "ota.tail_min_v",
+                ota.tail_min_v,
+                Range::closed_open(0.0, conditions.vcm_v),
+            ),
+            (
+                "ota.saturation_margin_v",
+                ota.saturation_margin_v,
+                Range::closed_open(0.0, conditions.vdd_v),
+            ),
+            (
+                "ota.comparator_input_ff",
+                ota.comparator_input_ff,
+                Range::closed(0.0, 1e4),
+            ),
+            ("ota.wiring_ff", ota.wiring_ff, Range::closed(0.0, 1e4)),
+            ("ota.max_fingers", ota.max_fingers as f64, Range::closed(1.0, 64.0)),
         ] {
             range.check(&source, key, value)?;
         }
@@ -164,6 +263,13 @@ impl Design {
         let c2 = c0 / (1.0 + kx);
         let linear_sum = 2.0 * c0;
         (c1.max(c0 * (1.0 + kx)), (c1 + c2).max(linear_sum))
+    }
+
+    // The inverse law gives the larger difference, 142.5 fF at kx = 0.52
+    pub fn largest_difference_f(&self) -> f64 {
+        let c0 = self.conditions.c0_ff * 1e-15;
+        let kx = self.conditions.kx_max;
+        (c0 / (1.0 - kx) - c0 / (1.0 + kx)).max(2.0 * c0 * kx)
     }
 }
 
@@ -223,4 +329,38 @@ pub fn parse_corners(path: &Path, text: &str) -> Result<Vec<Corner>> {
         return fail(format!("{}: no [[corner]] tables", path.display()));
     }
     Ok(corners)
+}
+
+// SPECIFICATION ROWS
+pub fn load_spec_bound(path: &Path, row: &str, bound: &str) -> Result<f64> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| Error(format!("{}: cannot read limits: {}", path.display(), error)))?;
+    parse_spec_bound(path, &text, row, bound)
+}
+
+pub fn parse_spec_bound(path: &Path, text: &str, row: &str, bound: &str) -> Result<f64> {
+    let value: toml::Table = text
+        .parse()
+        .map_err(|error: toml::de::Error| Error(format!("{}: {}", path.display(), error.to_string().trim())))?;
+    let rows = value
+        .get("spec")
+        .and_then(|v| v.as_array())
+        .map_or(&[][..], |v| v.as_slice());
+    let found: Vec<&toml::Value> = rows
+        .iter()
+        .filter(|entry| entry.get("name").and_then(|n| n.as_str()) == Some(row))
+        .collect();
+    let [entry] = found.as_slice() else {
+        return fail(format!(
+            "{}: expected one [[spec]] named '{}', found {}",
+            path.display(),
+            row,
+            found.len()
+        ));
+    };
+    let number = entry
+        .get(bound)
+        .and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)))
+        .filter(|v| v.is_finite());
+    number.ok_or_else(|| Error(format!("{}: spec '{}' has no numeric '{}'", path.display(), row, bound)))
 }

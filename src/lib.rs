@@ -3,6 +3,7 @@ pub mod block;
 pub mod design;
 pub mod error;
 pub mod netlist;
+pub mod ota;
 pub mod range;
 pub mod size;
 pub mod table;

@@ -1,6 +1,6 @@
-use borlet::design::{Design, load_corners};
+use borlet::design::{Design, load_corners, load_spec_bound};
 use borlet::error::{Error, Result};
-use borlet::size::{Sizing, size_switches};
+use borlet::size::{Sizing, size_frontend};
 use borlet::{agree, block, netlist, tile, write_atomic};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -75,22 +75,30 @@ fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Size { design, tables, out } => {
             let design = Design::load(&design)?;
-            let corners = load_corners(&PathBuf::from(&design.limits))?;
+            let limits = PathBuf::from(&design.limits);
+            let corners = load_corners(&limits)?;
+            let row_gain_db = load_spec_bound(&limits, "ota_gain", "min")?;
             let tables = borlet::load_tables(&tables, &design, &corners)?;
-            let sizing = size_switches(&design, &corners, &tables)?;
+            let sizing = size_frontend(&design, &corners, &tables, row_gain_db)?;
             write_atomic(&out, sizing.to_text()?.as_bytes())?;
             print!("{}", borlet::size::report(&sizing));
             Ok(())
         }
         Command::Netlist { sizing, out } => {
             let sizing = Sizing::load(&sizing)?;
-            let cell = block::switches(&sizing);
-            let text = netlist::write_block(&cell, &sizing.kit)?;
-            write_atomic(&out.join(format!("{}.spice", cell.name)), text.as_bytes())
+            let cells = [block::switches(&sizing), block::ota(sizing.ota()?)?];
+            let mut texts = Vec::new();
+            for cell in &cells {
+                texts.push((cell.name.clone(), netlist::write_block(cell, &sizing.kit)?));
+            }
+            for (name, text) in texts {
+                write_atomic(&out.join(format!("{}.spice", name)), text.as_bytes())?;
+            }
+            Ok(())
         }
         Command::Bias { sizing, out } => {
             let sizing = Sizing::load(&sizing)?;
-            write_atomic(&out, netlist::bias_parameters(&sizing).as_bytes())
+            write_atomic(&out, netlist::bias_parameters(&sizing)?.as_bytes())
         }
         Command::Cells { sizing, out } => {
             let sizing = Sizing::load(&sizing)?;
@@ -128,6 +136,12 @@ fn run(cli: Cli) -> Result<()> {
                     for (throw, ratio) in agree::switch_ron_ratios(&sizing, &corner, &text)? {
                         println!("{}_ron_per_predicted = {:.6}", throw, ratio);
                         println!("ron_per_predicted = {:.6}", ratio);
+                    }
+                    Ok(())
+                }
+                "ota_ac" => {
+                    for (name, ratio) in agree::ota_ac_ratios(&sizing, &corner, &text)? {
+                        println!("{} = {:.6}", name, ratio);
                     }
                     Ok(())
                 }

@@ -1,5 +1,6 @@
 use crate::design::{Corner, Design};
 use crate::error::{Error, Result, fail};
+use crate::ota::{self, OtaSizing};
 use crate::range::Range;
 use crate::table::{Bias, CornerTables, Figure, Polarity, kit_devices};
 use serde::{Deserialize, Serialize};
@@ -359,6 +360,7 @@ pub struct SwitchSizing {
 pub struct OperatingPoint {
     pub vcm_v: f64,
     pub vref_v: f64,
+    pub ibias_ua: f64,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -368,6 +370,8 @@ pub struct Sizing {
     pub corners: Vec<String>,
     pub operating_point: OperatingPoint,
     pub switches: SwitchSizing,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub ota: Option<OtaSizing>,
 }
 
 const MOST_FINGERS: f64 = 1000.0;
@@ -418,6 +422,11 @@ impl Sizing {
                 "operating_point.vref_v",
                 self.operating_point.vref_v,
                 Range::closed_open(0.0, 1.98),
+            ),
+            (
+                "operating_point.ibias_ua",
+                self.operating_point.ibias_ua,
+                Range::open_closed(0.0, 1000.0),
             ),
             ("switches.finger_w_um", switches.finger_w_um, Range::closed(0.42, 100.0)),
             ("switches.l_um", switches.l_um, Range::closed(0.15, 100.0)),
@@ -529,7 +538,18 @@ impl Sizing {
                 source
             ));
         }
+
+        // OTA
+        if let Some(ota) = &self.ota {
+            ota.check(source, &self.corners)?;
+        }
         Ok(())
+    }
+
+    pub fn ota(&self) -> Result<&OtaSizing> {
+        self.ota
+            .as_ref()
+            .ok_or_else(|| Error("the sizing has no [ota]; run borlet size".into()))
     }
 }
 
@@ -606,6 +626,7 @@ pub fn size_switches(design: &Design, corners: &[Corner], tables: &[CornerTables
         operating_point: OperatingPoint {
             vcm_v: design.conditions.vcm_v,
             vref_v: design.conditions.vr_v,
+            ibias_ua: design.conditions.ibias_ua,
         },
         switches: SwitchSizing {
             finger_w_um: design.layout.finger_w_um,
@@ -616,7 +637,25 @@ pub fn size_switches(design: &Design, corners: &[Corner], tables: &[CornerTables
             throw: throws,
             inverter,
         },
+        ota: None,
     };
+    sizing.check("sizing")?;
+    Ok(sizing)
+}
+
+// The switches first, since S3's settling shares the transfer with the OTA
+pub fn size_frontend(design: &Design, corners: &[Corner], tables: &[CornerTables], row_gain_db: f64) -> Result<Sizing> {
+    let mut sizing = size_switches(design, corners, tables)?;
+    let requirements = ota::requirements(
+        design,
+        row_gain_db,
+        design.half_period_s(),
+        design.switches.settle_error,
+    )?;
+    let s3 = ota::s3_time_constants(&sizing.switches, corners)?;
+    let sized = ota::size_ota(design, corners, tables, &requirements, &s3)?;
+    let margin = ota::s3_margin(design, corners, tables, &sizing.switches, &sized.figures, &s3)?;
+    sizing.ota = Some(ota::ota_sizing(design, corners, &sized, &requirements, margin));
     sizing.check("sizing")?;
     Ok(sizing)
 }
@@ -668,6 +707,9 @@ pub fn report(sizing: &Sizing) -> String {
                 throw.name, kept, left_out, share, kept
             ));
         }
+    }
+    if let Some(ota) = &sizing.ota {
+        text.push_str(&ota::report(ota, &sizing.corners));
     }
     text
 }

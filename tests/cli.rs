@@ -47,11 +47,30 @@ fn size(design: &Path, tables: &Path, out: &Path) -> (bool, String, bool) {
     )
 }
 
+// The OTA's search needs every length and drain voltage, which the slices leave out
+fn full_tables() -> &'static Path {
+    let path = Path::new("build/tables");
+    assert!(
+        path.join("nfet_01v8_tt.tsv").exists(),
+        "build/tables is missing; run make tables"
+    );
+    path
+}
+
 #[test]
-fn sizes_from_the_slices() {
+fn sizes_from_the_tables() {
     let out = folder("good").join("out").join("sizing.toml");
-    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), Path::new("tests/cases/tables"), &out);
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), full_tables(), &out);
     assert!(ok && wrote, "{}", error);
+}
+
+#[test]
+fn slices_alone_cannot_size_the_ota() {
+    let out = folder("slices").join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), Path::new("tests/cases/tables"), &out);
+    assert!(!ok && !wrote);
+    assert!(error.contains("ota"), "{}", error);
 }
 
 #[test]
@@ -100,6 +119,8 @@ fn an_unknown_kit_stops_sizing() {
 fn a_request_outside_the_tables_stops_sizing() {
     let directory = folder("outside");
     let design = design_with(&directory, "vcm_v = 0.80", "vcm_v = 1.70");
+    let text = std::fs::read_to_string(&design).unwrap();
+    std::fs::write(&design, text.replace("swing_v = 0.35", "swing_v = 0.05")).unwrap();
     let out = directory.join("out").join("sizing.toml");
     std::fs::create_dir_all(out.parent().unwrap()).unwrap();
     let (ok, error, wrote) = size(&design, Path::new("tests/cases/tables"), &out);
@@ -111,14 +132,7 @@ fn a_request_outside_the_tables_stops_sizing() {
 fn netlist_with(name: &str, from: &str, to: &str, nth: usize) -> (bool, String, bool) {
     let directory = folder(name);
     let sizing = directory.join("sizing.toml");
-    let good = directory.join("good.toml");
-    let (ok, error, _) = size(
-        Path::new("design/frontend.toml"),
-        Path::new("tests/cases/tables"),
-        &good,
-    );
-    assert!(ok, "{}", error);
-    let text = std::fs::read_to_string(&good).unwrap();
+    let text = std::fs::read_to_string("tests/cases/sizing/frontend.toml").unwrap();
     let at = text
         .match_indices(from)
         .nth(nth)
@@ -167,6 +181,26 @@ fn a_spoilt_sizing_file_writes_no_netlist() {
             "finger_w_um = -1.0",
             0,
             "switches.finger_w_um = -1 is outside",
+        ),
+        ("name = \"input\"", "name = \"x\"", 0, "groups are [\"x\""),
+        (
+            "fingers = 12",
+            "fingers = 0",
+            0,
+            "ota.input: fingers = 0 is outside [1, 1000]",
+        ),
+        (
+            "finger_w_um = 1.0",
+            "finger_w_um = 0.41",
+            1,
+            "ota.input: finger_w_um = 0.41 is outside",
+        ),
+        ("gain_db = 80", "gain_db = 70", 0, "does not match gain_vv"),
+        (
+            "[ota.predicted.ss_cold]",
+            "[ota.predicted.ss_hot]",
+            0,
+            "predictions are for",
         ),
     ] {
         let (ok, error, wrote) = netlist_with("spoilt", from, to, nth);

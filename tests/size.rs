@@ -287,7 +287,7 @@ fn the_whole_block_sizes_the_same_every_time() {
 
 // DESIGN INPUT
 // Each key with a value just outside its range, then one just inside.
-const JUST_PAST: [(&str, &str, &str, &str); 22] = [
+const JUST_PAST: [(&str, &str, &str, &str); 39] = [
     ("vdd_v = 1.8", "vdd_v = 1.6199", "vdd_v = 1.62", "[1.62, 1.98]"),
     ("vdd_v = 1.8", "vdd_v = 1.9801", "vdd_v = 1.98", "[1.62, 1.98]"),
     (
@@ -301,7 +301,8 @@ const JUST_PAST: [(&str, &str, &str, &str); 22] = [
     ("kx_max = 0.52", "kx_max = 1.0", "kx_max = 0.999", "[0, 1)"),
     ("kx_max = 0.52", "kx_max = -0.001", "kx_max = 0.0", "[0, 1)"),
     ("stray_pf = 1.0 ", "stray_pf = -0.001 ", "stray_pf = 0.0 ", "[0, 100]"),
-    ("vcm_v = 0.80", "vcm_v = 1.8", "vcm_v = 1.79", "(0, 1.8)"),
+    // Just inside 1.8 the swing of 0.35 V would no longer fit above VCM, so the case inside is 1.44
+    ("vcm_v = 0.80", "vcm_v = 1.8", "vcm_v = 1.44", "(0, 1.8)"),
     ("vr_v = 0.10", "vr_v = 0.0", "vr_v = 0.001", "(0, 1.8)"),
     ("ibias_ua = 2.0", "ibias_ua = 0.0", "ibias_ua = 0.01", "(0, 1000]"),
     (
@@ -350,6 +351,98 @@ const JUST_PAST: [(&str, &str, &str, &str); 22] = [
         "terminal_ohm_pfet = 10000.0",
         "[0, 10000]",
     ),
+    (
+        "junction_ff_nfet = 0.9",
+        "junction_ff_nfet = -0.001",
+        "junction_ff_nfet = 0.0",
+        "[0, 100]",
+    ),
+    (
+        "junction_ff_pfet = 0.75",
+        "junction_ff_pfet = 100.1",
+        "junction_ff_pfet = 100.0",
+        "[0, 100]",
+    ),
+    (
+        "overlap_ff_nfet = 0.245",
+        "overlap_ff_nfet = -0.001",
+        "overlap_ff_nfet = 0.0",
+        "[0, 100]",
+    ),
+    (
+        "overlap_ff_pfet = 0.052",
+        "overlap_ff_pfet = 100.1",
+        "overlap_ff_pfet = 100.0",
+        "[0, 100]",
+    ),
+    (
+        "unit_low_ff = 180.0",
+        "unit_low_ff = 0.0",
+        "unit_low_ff = 0.001",
+        "(0, 10000]",
+    ),
+    (
+        "bottom_plate_ff = 3.0",
+        "bottom_plate_ff = -0.001",
+        "bottom_plate_ff = 0.0",
+        "[0, 1000]",
+    ),
+    ("swing_v = 0.35", "swing_v = 0.8", "swing_v = 0.79", "(0, 0.8)"),
+    (
+        "comparator_sigma_mv = 5.0",
+        "comparator_sigma_mv = 116.7",
+        "comparator_sigma_mv = 116.6",
+        "[0, 116.6",
+    ),
+    (
+        "gain_allowance_counts = 0.15",
+        "gain_allowance_counts = 0.0",
+        "gain_allowance_counts = 0.001",
+        "(0, 1]",
+    ),
+    (
+        "swing_drop_db = 3.0",
+        "swing_drop_db = 40.1",
+        "swing_drop_db = 40.0",
+        "[0, 40]",
+    ),
+    (
+        "phase_margin_deg = 60.0",
+        "phase_margin_deg = 90.0",
+        "phase_margin_deg = 84.9",
+        "[0, 90)",
+    ),
+    (
+        "phase_allowance_deg = 5.0",
+        "phase_allowance_deg = 30.0",
+        "phase_allowance_deg = 29.9",
+        "[0, 30)",
+    ),
+    (
+        "tail_min_v = 0.1 ",
+        "tail_min_v = 0.8 ",
+        "tail_min_v = 0.79 ",
+        "[0, 0.8)",
+    ),
+    (
+        "saturation_margin_v = 0.1",
+        "saturation_margin_v = -0.001",
+        "saturation_margin_v = 0.0",
+        "[0, 1.8)",
+    ),
+    (
+        "comparator_input_ff = 20.0",
+        "comparator_input_ff = -0.001",
+        "comparator_input_ff = 0.0",
+        "[0, 10000]",
+    ),
+    (
+        "wiring_ff = 30.0",
+        "wiring_ff = 10000.1",
+        "wiring_ff = 10000.0",
+        "[0, 10000]",
+    ),
+    ("max_fingers = 16", "max_fingers = 65", "max_fingers = 64", "[1, 64]"),
 ];
 
 #[test]

@@ -24,3 +24,9 @@ pub fn sizing() -> Sizing {
     let corners = corners();
     size_switches(&design(), &corners, &tables(&corners)).unwrap()
 }
+
+/// A whole sizing written by borlet size from the full tables, kept in tests/cases/sizing.
+#[allow(dead_code)]
+pub fn frontend_sizing() -> Sizing {
+    Sizing::load(Path::new("tests/cases/sizing/frontend.toml")).unwrap()
+}

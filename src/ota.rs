@@ -1,0 +1,1805 @@
+use crate::design::{Corner, Design};
+use crate::error::{Error, Result, fail};
+use crate::range::Range;
+use crate::size::{SwitchSizing, least, round_sig};
+use crate::table::{Bias, CornerTables, Figure, Polarity, Table};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+
+// TOPOLOGY
+// Every device of a group has the group's length, finger width and finger count.
+pub const GROUPS: [(&str, Polarity); 8] = [
+    ("input", Polarity::N),
+    ("tail", Polarity::N),
+    ("source", Polarity::P),
+    ("pcascode", Polarity::P),
+    ("ncascode", Polarity::N),
+    ("mirror", Polarity::N),
+    ("pbias", Polarity::P),
+    ("nbias", Polarity::N),
+];
+
+// device, group, drain, gate, source, body
+pub const DEVICES: [(&str, &str, &str, &str, &str, &str); 18] = [
+    ("in_p", "input", "F1", "INP", "TAIL", "VSS"),
+    ("in_n", "input", "F2", "INN", "TAIL", "VSS"),
+    ("tail", "tail", "TAIL", "IBIAS", "VSS", "VSS"),
+    ("bias_in", "tail", "IBIAS", "IBIAS", "VSS", "VSS"),
+    ("bias_vbp_sink", "tail", "VBP", "IBIAS", "VSS", "VSS"),
+    ("bias_vbpc_sink", "tail", "VBPC", "IBIAS", "VSS", "VSS"),
+    ("source_left", "source", "F1", "VBP", "VDD", "VDD"),
+    ("source_right", "source", "F2", "VBP", "VDD", "VDD"),
+    ("bias_vbp", "source", "VBP", "VBP", "VDD", "VDD"),
+    ("bias_vbnc_source", "source", "VBNC", "VBP", "VDD", "VDD"),
+    ("pcascode_left", "pcascode", "X", "VBPC", "F1", "VDD"),
+    ("pcascode_right", "pcascode", "OUT", "VBPC", "F2", "VDD"),
+    ("ncascode_left", "ncascode", "X", "VBNC", "Y1", "VSS"),
+    ("ncascode_right", "ncascode", "OUT", "VBNC", "Y2", "VSS"),
+    ("mirror_left", "mirror", "Y1", "X", "VSS", "VSS"),
+    ("mirror_right", "mirror", "Y2", "X", "VSS", "VSS"),
+    ("bias_vbpc", "pbias", "VBPC", "VBPC", "VDD", "VDD"),
+    ("bias_vbnc", "nbias", "VBNC", "VBNC", "VSS", "VSS"),
+];
+
+pub const OTA_PORTS: [&str; 6] = ["VDD", "VSS", "IBIAS", "INP", "INN", "OUT"];
+
+pub const FINGER_CHOICES: [u32; 8] = [1, 2, 3, 4, 6, 8, 12, 16];
+pub const BIAS_FINGER_CHOICES: [u32; 2] = [1, 2];
+const GAIN_SPLITS: [f64; 5] = [0.3, 0.4, 0.5, 0.6, 0.7];
+const POLE_FACTORS: [f64; 4] = [2.0, 3.0, 5.0, 8.0];
+const FRONT_CANDIDATES: usize = 6;
+
+pub fn group_count(group: &str) -> usize {
+    DEVICES.iter().filter(|device| device.1 == group).count()
+}
+
+pub fn group_polarity(group: &str) -> Option<Polarity> {
+    GROUPS.iter().find(|entry| entry.0 == group).map(|entry| entry.1)
+}
+
+// DEVICE MODEL
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Size {
+    pub l_um: f64,
+    pub finger_w_um: f64,
+    pub fingers: u32,
+}
+
+impl Size {
+    // Gate length plus a source and a drain strip, for each finger
+    pub fn area_um2(&self, sd_length_um: f64) -> f64 {
+        self.fingers as f64 * self.finger_w_um * (self.l_um + 2.0 * sd_length_um)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Small {
+    pub id: f64,
+    pub gm: f64,
+    pub gmb: f64,
+    pub gds: f64,
+    pub cgg: f64,
+    pub cgs: f64,
+    pub cgd: f64,
+    pub vdsat: f64,
+}
+
+const BODY_STEP_V: f64 = 0.01;
+const BISECTIONS: usize = 40;
+
+#[derive(Clone, Copy)]
+pub struct Device<'a> {
+    pub table: &'a Table,
+    pub size: Size,
+    pub overlap_f: f64, // gate overlap of one finger at one edge
+}
+
+impl<'a> Device<'a> {
+    pub fn new(design: &Design, tables: &'a CornerTables, polarity: Polarity, size: Size) -> Device<'a> {
+        let overlap_ff = match polarity {
+            Polarity::N => design.layout.overlap_ff_nfet,
+            Polarity::P => design.layout.overlap_ff_pfet,
+        };
+        Device {
+            table: tables.table(polarity),
+            size,
+            overlap_f: overlap_ff * 1e-15 * size.finger_w_um,
+        }
+    }
+
+    fn scale(&self) -> f64 {
+        self.size.fingers as f64 * self.size.finger_w_um / self.table.w_um
+    }
+
+    fn bias(&self, vgs: f64, vds: f64, vsb: f64) -> Bias {
+        Bias {
+            l_um: self.size.l_um,
+            vsb,
+            vgs,
+            vds,
+        }
+    }
+
+    pub fn current(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
+        Ok(self.table.lookup(Figure::IdPerW, self.bias(vgs, vds, vsb))? * self.table.w_um * self.scale())
+    }
+
+    // The gate-source voltage that carries the current; with no drain voltage the device is a diode
+    pub fn vgs_for(&self, current: f64, vds: Option<f64>, vsb: f64) -> Result<f64> {
+        let axis = &self.table.axes[2];
+        let (mut low, mut high) = (axis[0], axis[axis.len() - 1]);
+        let at = |vgs: f64| self.current(vgs, vds.unwrap_or(vgs), vsb);
+        if current.is_nan() || current <= 0.0 {
+            return fail(format!(
+                "{}: a current of {} A cannot be carried",
+                self.table.device, current
+            ));
+        }
+        if at(high)? < current {
+            return fail(format!(
+                "{} at L = {} um with {} fingers needs more than the table's vgs = {} V for {:.3e} A ({} {})",
+                self.table.device,
+                self.size.l_um,
+                self.size.fingers,
+                high,
+                current,
+                self.table.device,
+                self.table.corner
+            ));
+        }
+        for _ in 0..BISECTIONS {
+            let middle = 0.5 * (low + high);
+            if at(middle)? < current {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(0.5 * (low + high))
+    }
+
+    pub fn small(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Small> {
+        let point = self.bias(vgs, vds, vsb);
+        let scale = self.scale();
+        let table = self.table;
+        let id = table.lookup(Figure::IdPerW, point)? * table.w_um * scale;
+        let gm = table.lookup(Figure::GmId, point)? * id;
+
+        // gmb from the source-bulk axis, one-sided at zero bias
+        let (lower, upper) = if vsb >= BODY_STEP_V {
+            (vsb - BODY_STEP_V, vsb + BODY_STEP_V)
+        } else {
+            (vsb, vsb + BODY_STEP_V)
+        };
+        let gmb = (self.current(vgs, vds, lower)? - self.current(vgs, vds, upper)?) / (upper - lower);
+
+        // The tables hold the intrinsic capacitances, so each gate edge adds its overlap
+        let overlap = self.overlap_f * self.size.fingers as f64;
+        Ok(Small {
+            id,
+            gm,
+            gmb: gmb.max(0.0),
+            gds: table.lookup(Figure::Gds, point)? * scale,
+            cgg: table.lookup(Figure::Cgg, point)?.abs() * scale + 2.0 * overlap,
+            cgs: table.lookup(Figure::Cgs, point)?.abs() * scale + overlap,
+            cgd: table.lookup(Figure::Cgd, point)?.abs() * scale + overlap,
+            vdsat: table.lookup(Figure::Vdsat, point)?,
+        })
+    }
+}
+
+// SMALL-SIGNAL MODEL
+// Half the signal reaches the output through the fold node on its own side, and half through the other fold
+// node, the mirror and the output-side cascode node. The mirror's input is a loop through its own cascode
+// node, which gives 1 / (1 + s/px) with px = gm/C at the gate node, turned into
+// (1 + s/py) / (1 + s/px + s^2/(px py)) by the pole py of that cascode node. Poles are in rad/s.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Response {
+    pub gm: f64,
+    pub r_out: f64,
+    pub c_out: f64,
+    pub direct_poles: Vec<f64>,
+    pub mirror_poles: Vec<f64>,
+    pub mirror_loop: Option<(f64, f64)>,
+}
+
+impl Response {
+    pub fn dc_gain(&self) -> f64 {
+        self.gm * self.r_out
+    }
+
+    // Magnitude and phase in degrees, the phase continuous from 0 at DC
+    pub fn at(&self, omega: f64) -> (f64, f64) {
+        let path = |poles: &[f64]| {
+            let (mut re, mut im) = (1.0f64, 0.0f64);
+            for &pole in poles {
+                // multiply by 1 / (1 + j omega / pole)
+                let (a, b) = (1.0, omega / pole);
+                let norm = a * a + b * b;
+                let (pr, pi) = (a / norm, -b / norm);
+                (re, im) = (re * pr - im * pi, re * pi + im * pr);
+            }
+            (re, im)
+        };
+        let (dr, di) = path(&self.direct_poles);
+        let (mut mr, mut mi) = path(&self.mirror_poles);
+        if let Some((gate, cascode)) = self.mirror_loop {
+            // (1 + j w/py) / (1 - w^2/(px py) + j w/px)
+            let (nr, ni) = (1.0, omega / cascode);
+            let (dr2, di2) = (1.0 - omega * omega / (gate * cascode), omega / gate);
+            let norm = dr2 * dr2 + di2 * di2;
+            let (lr, li) = ((nr * dr2 + ni * di2) / norm, (ni * dr2 - nr * di2) / norm);
+            (mr, mi) = (mr * lr - mi * li, mr * li + mi * lr);
+        }
+        let (br, bi) = (0.5 * (dr + mr), 0.5 * (di + mi));
+        let mut bracket_phase = bi.atan2(br).to_degrees();
+        if bracket_phase > 0.0 {
+            bracket_phase -= 360.0;
+        }
+        let output = omega * self.r_out * self.c_out;
+        let magnitude = self.gm * self.r_out * (br * br + bi * bi).sqrt() / (1.0 + output * output).sqrt();
+        (magnitude, bracket_phase - output.atan().to_degrees())
+    }
+
+    // Unity-gain frequency in Hz and the phase margin in degrees
+    pub fn unity_gain(&self) -> Result<(f64, f64)> {
+        let (mut low, mut high) = (1.0f64, 1e13f64);
+        let start = self.at(low).0;
+        if start.is_nan() || start <= 1.0 {
+            return fail(format!("the OTA's gain {:.3} V/V does not exceed 1", self.dc_gain()));
+        }
+        if self.at(high).0 >= 1.0 {
+            return fail("the OTA's gain stays above 1 beyond 1.6 THz");
+        }
+        for _ in 0..200 {
+            let middle = (low * high).sqrt();
+            if self.at(middle).0 > 1.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+            if high / low < 1.0 + 1e-9 {
+                break;
+            }
+        }
+        let omega = (low * high).sqrt();
+        Ok((omega / (2.0 * PI), 180.0 + self.at(omega).1))
+    }
+}
+
+// Output resistance of a cascode over a source conductance
+pub fn cascode_resistance(cascode: &Small, below: f64) -> f64 {
+    let ro = 1.0 / cascode.gds;
+    let rs = 1.0 / below;
+    ro + rs + (cascode.gm + cascode.gmb) * ro * rs
+}
+
+pub fn parallel(a: f64, b: f64) -> f64 {
+    a * b / (a + b)
+}
+
+// REQUIREMENTS
+#[derive(Debug, Clone, PartialEq)]
+pub struct Requirements {
+    pub cf_units: u32,
+    pub cf_f: f64,
+    pub gain_vv: f64,
+    pub budget_gain_vv: f64,
+    pub row_gain_vv: f64,
+    pub swing_gain_vv: f64,
+    pub load_f: f64,
+    pub summing_f: f64,
+    pub available_s: f64,
+    pub residue: f64,
+    pub phase_margin_deg: f64,
+    pub tail_min_v: f64,
+    pub saturation_margin_v: f64,
+}
+
+// Units of CF at the low MIM corner, so that N1 VR dC / CF plus 3 sigma of the comparator stays in the swing
+pub fn cf_units(design: &Design) -> Result<u32> {
+    let conditions = &design.conditions;
+    let cf = &design.cf;
+    let room = cf.swing_v - 3.0 * cf.comparator_sigma_mv * 1e-3;
+    let charge = conditions.n1 as f64 * conditions.vr_v * design.largest_difference_f();
+    let units = (charge / (room * cf.unit_low_ff * 1e-15)).ceil();
+    if !(1.0..=10000.0).contains(&units) {
+        return fail(format!("CF would need {} units of {} fF", units, cf.unit_low_ff));
+    }
+    Ok(units as u32)
+}
+
+// Finite-gain term of the error budget: (N1 + N2) N1 dC / (2 A CF) at full scale
+pub fn budget_gain(design: &Design, cf_f: f64) -> f64 {
+    let conditions = &design.conditions;
+    let n1 = conditions.n1 as f64;
+    let n2 = n1 * conditions.kx_max;
+    (n1 + n2) * n1 * design.largest_difference_f() / (2.0 * design.ota.gain_allowance_counts * cf_f)
+}
+
+pub fn requirements(design: &Design, row_gain_db: f64, available_s: f64, residue: f64) -> Result<Requirements> {
+    let units = cf_units(design)?;
+    let cf_f = units as f64 * design.cf.unit_low_ff * 1e-15;
+    let budget = budget_gain(design, cf_f);
+    let row = 10f64.powf(row_gain_db / 20.0);
+    let gain = budget.max(row);
+    let load_f =
+        (units as f64 * design.cf.bottom_plate_ff + design.ota.comparator_input_ff + design.ota.wiring_ff) * 1e-15;
+    let (_, sensor_sum) = design.sensor_extremes_f();
+    Ok(Requirements {
+        cf_units: units,
+        cf_f,
+        gain_vv: gain,
+        budget_gain_vv: budget,
+        row_gain_vv: row,
+        swing_gain_vv: gain * 10f64.powf(-design.ota.swing_drop_db / 20.0),
+        load_f,
+        summing_f: sensor_sum + design.switches.summing_node_ff * 1e-15,
+        available_s,
+        residue,
+        phase_margin_deg: design.ota.phase_margin_deg + design.ota.phase_allowance_deg,
+        tail_min_v: design.ota.tail_min_v,
+        saturation_margin_v: design.ota.saturation_margin_v,
+    })
+}
+
+// Closed-loop time constant of the integrator in a transfer: the output carries its own load and CF in series
+// with the summing node, and the feedback factor is CF over CF plus the summing node
+pub fn transfer_time_constant(gm: f64, c_out: f64, cf: f64, summing: f64) -> f64 {
+    let beta = cf / (cf + summing);
+    let series = cf * summing / (cf + summing);
+    (c_out + series) / (beta * gm)
+}
+
+// EVALUATION
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sizes {
+    pub groups: BTreeMap<String, Size>,
+}
+
+impl Sizes {
+    pub fn get(&self, group: &str) -> Result<Size> {
+        self.groups
+            .get(group)
+            .copied()
+            .ok_or_else(|| Error(format!("the OTA has no group '{}'", group)))
+    }
+
+    pub fn area_um2(&self, sd_length_um: f64) -> f64 {
+        GROUPS
+            .iter()
+            .filter_map(|(group, _)| self.groups.get(*group))
+            .zip(GROUPS.iter())
+            .map(|(size, (group, _))| size.area_um2(sd_length_um) * group_count(group) as f64)
+            .sum()
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figures {
+    pub gain_vv: f64,
+    pub gain_swing_vv: f64,
+    pub gbw_hz: f64,
+    pub single_pole_gbw_hz: f64,
+    pub pm_deg: f64,
+    pub tail_v: f64,
+    pub saturation_v: f64,
+    pub settle_s: f64,
+    pub supply_a: f64,
+    pub gm_in_s: f64,
+    pub c_out_f: f64,
+    pub response: Response,
+}
+
+struct Devices<'a> {
+    input: Device<'a>,
+    tail: Device<'a>,
+    source: Device<'a>,
+    pcascode: Device<'a>,
+    ncascode: Device<'a>,
+    mirror: Device<'a>,
+    pbias: Device<'a>,
+    nbias: Device<'a>,
+}
+
+fn devices<'a>(design: &Design, sizes: &Sizes, tables: &'a CornerTables) -> Result<Devices<'a>> {
+    let device = |group: &str| -> Result<Device<'a>> {
+        let polarity = group_polarity(group).ok_or_else(|| Error(format!("no OTA group '{}'", group)))?;
+        Ok(Device::new(design, tables, polarity, sizes.get(group)?))
+    };
+    Ok(Devices {
+        input: device("input")?,
+        tail: device("tail")?,
+        source: device("source")?,
+        pcascode: device("pcascode")?,
+        ncascode: device("ncascode")?,
+        mirror: device("mirror")?,
+        pbias: device("pbias")?,
+        nbias: device("nbias")?,
+    })
+}
+
+const ITERATIONS: usize = 12;
+const FLOOR_V: f64 = 0.005;
+
+#[derive(Debug, Clone, Copy)]
+struct Point {
+    vdd: f64,
+    vcm: f64,
+    source_vsg: f64,
+    vbpc: f64,
+    vbnc: f64,
+    tail_v: f64,
+    input_vgs: f64,
+    fold_a: f64,
+    mirror_vgs: f64,
+    supply_a: f64,
+}
+
+fn operating_point(design: &Design, corner: &Corner, d: &Devices) -> Result<Point> {
+    let vdd = corner.vdd;
+    let vcm = design.conditions.vcm_v;
+    let reference = design.conditions.ibias_ua * 1e-6;
+
+    // BIAS BRANCHES
+    let vbn = d.tail.vgs_for(reference, None, 0.0)?;
+    let mut vbp = vdd - 0.9;
+    let mut vbp_a = reference;
+    for _ in 0..ITERATIONS {
+        vbp_a = d.tail.current(vbn, vbp.max(0.0), 0.0)?;
+        vbp = vdd - d.source.vgs_for(vbp_a, None, 0.0)?;
+    }
+    let source_vsg = vdd - vbp;
+    let mut vbpc = vdd - 0.9;
+    let mut vbpc_a = reference;
+    for _ in 0..ITERATIONS {
+        vbpc_a = d.tail.current(vbn, vbpc.max(0.0), 0.0)?;
+        vbpc = vdd - d.pbias.vgs_for(vbpc_a, None, 0.0)?;
+    }
+    let mut vbnc = 0.9;
+    let mut vbnc_a = reference;
+    for _ in 0..ITERATIONS {
+        vbnc_a = d.source.current(source_vsg, (vdd - vbnc).max(0.0), 0.0)?;
+        vbnc = d.nbias.vgs_for(vbnc_a, None, 0.0)?;
+    }
+
+    // INPUT, TAIL AND FOLD
+    let mut fold_v = vdd - 0.25;
+    let mut tail_v = 0.15;
+    let (mut tail_a, mut fold_a, mut input_vgs) = (reference, 0.5 * reference, vcm);
+    for _ in 0..ITERATIONS {
+        tail_a = d.tail.current(vbn, tail_v, 0.0)?;
+        input_vgs = d
+            .input
+            .vgs_for(0.5 * tail_a, Some((fold_v - tail_v).max(0.0)), tail_v)?;
+        tail_v = (vcm - input_vgs).max(FLOOR_V);
+        let source_a = d.source.current(source_vsg, (vdd - fold_v).max(0.0), 0.0)?;
+        fold_a = source_a - 0.5 * tail_a;
+        if fold_a.is_nan() || fold_a <= 0.0 {
+            return fail(format!(
+                "the sources carry {:.3e} A, less than half the tail's {:.3e} A, at {}",
+                source_a, tail_a, corner.name
+            ));
+        }
+        let cascode_vsg = d
+            .pcascode
+            .vgs_for(fold_a, Some((fold_v - vcm).max(0.0)), vdd - fold_v)?;
+        fold_v = (vbpc + cascode_vsg).min(vdd - FLOOR_V);
+    }
+
+    // MIRROR
+    let mut mirror_drain = 0.2;
+    let mut mirror_vgs = 0.6;
+    for _ in 0..ITERATIONS {
+        mirror_vgs = d.mirror.vgs_for(fold_a, Some(mirror_drain), 0.0)?;
+        let cascode_vgs = d
+            .ncascode
+            .vgs_for(fold_a, Some((mirror_vgs - mirror_drain).max(0.0)), mirror_drain)?;
+        mirror_drain = (vbnc - cascode_vgs).max(FLOOR_V);
+    }
+
+    let sources = 2.0 * (0.5 * tail_a + fold_a);
+    Ok(Point {
+        vdd,
+        vcm,
+        source_vsg,
+        vbpc,
+        vbnc,
+        tail_v,
+        input_vgs,
+        fold_a,
+        mirror_vgs,
+        supply_a: sources + vbp_a + vbpc_a + vbnc_a,
+    })
+}
+
+struct OutputSide {
+    r_out: f64,
+    saturation_v: f64,
+    gm_in: f64,
+    input: Small,
+    source: Small,
+    pcascode: Small,
+    ncascode: Small,
+    mirror: Small,
+}
+
+// The output side with OUT held at a voltage by the bench's loop
+fn output_side(d: &Devices, p: &Point, out: f64) -> Result<OutputSide> {
+    let mut fold_v = p.vdd - 0.25;
+    let mut cascode_vsg = 0.0;
+    for _ in 0..ITERATIONS {
+        cascode_vsg = d
+            .pcascode
+            .vgs_for(p.fold_a, Some((fold_v - out).max(0.0)), p.vdd - fold_v)?;
+        fold_v = (p.vbpc + cascode_vsg).min(p.vdd - FLOOR_V);
+    }
+    let mut drain = 0.2;
+    let mut ncascode_vgs = 0.0;
+    for _ in 0..ITERATIONS {
+        ncascode_vgs = d.ncascode.vgs_for(p.fold_a, Some((out - drain).max(0.0)), drain)?;
+        drain = (p.vbnc - ncascode_vgs).max(FLOOR_V);
+    }
+    let input = d.input.small(p.input_vgs, (fold_v - p.tail_v).max(0.0), p.tail_v)?;
+    let source = d.source.small(p.source_vsg, p.vdd - fold_v, 0.0)?;
+    let pcascode = d.pcascode.small(cascode_vsg, (fold_v - out).max(0.0), p.vdd - fold_v)?;
+    let ncascode = d.ncascode.small(ncascode_vgs, (out - drain).max(0.0), drain)?;
+    let mirror = d.mirror.small(p.mirror_vgs, drain, 0.0)?;
+    let up = cascode_resistance(&pcascode, source.gds + input.gds);
+    let down = cascode_resistance(&ncascode, mirror.gds);
+    let margins = [
+        fold_v - p.tail_v - input.vdsat,
+        p.vdd - fold_v - source.vdsat,
+        fold_v - out - pcascode.vdsat,
+        out - drain - ncascode.vdsat,
+        drain - mirror.vdsat,
+    ];
+    Ok(OutputSide {
+        r_out: parallel(up, down),
+        saturation_v: margins.into_iter().fold(f64::INFINITY, f64::min),
+        gm_in: input.gm,
+        input,
+        source,
+        pcascode,
+        ncascode,
+        mirror,
+    })
+}
+
+pub fn evaluate(
+    design: &Design,
+    corner: &Corner,
+    tables: &CornerTables,
+    sizes: &Sizes,
+    requirements: &Requirements,
+    s3_time_constant: f64,
+) -> Result<Figures> {
+    let d = devices(design, sizes, tables)?;
+    let p = operating_point(design, corner, &d)?;
+    let centre = output_side(&d, &p, p.vcm)?;
+    let swing = design.cf.swing_v;
+    let low = output_side(&d, &p, p.vcm - swing)?;
+    let high = output_side(&d, &p, p.vcm + swing)?;
+
+    // CAPACITANCES
+    let layout = &design.layout;
+    let junction_n = layout.junction_ff_nfet * 1e-15;
+    let junction_p = layout.junction_ff_pfet * 1e-15;
+    let fingers = |group: &Device| group.size.fingers as f64;
+    let fold_c = centre.input.cgd
+        + fingers(&d.input) * junction_n
+        + centre.source.cgd
+        + fingers(&d.source) * junction_p
+        + centre.pcascode.cgs
+        + fingers(&d.pcascode) * junction_p;
+    let drains_c = centre.pcascode.cgd
+        + fingers(&d.pcascode) * junction_p
+        + centre.ncascode.cgd
+        + fingers(&d.ncascode) * junction_n;
+    let mirror_c = 2.0 * centre.mirror.cgg + drains_c;
+    let cascode_node_c =
+        centre.mirror.cgd + fingers(&d.mirror) * junction_n + centre.ncascode.cgs + fingers(&d.ncascode) * junction_n;
+    let c_out = requirements.load_f + drains_c;
+
+    let fold_pole = (centre.pcascode.gm + centre.pcascode.gmb + centre.source.gds + centre.input.gds) / fold_c;
+    let mirror_pole = centre.mirror.gm / mirror_c;
+    let cascode_pole = (centre.ncascode.gm + centre.ncascode.gmb) / cascode_node_c;
+    let response = Response {
+        gm: centre.gm_in,
+        r_out: centre.r_out,
+        c_out,
+        direct_poles: vec![fold_pole],
+        mirror_poles: vec![fold_pole, cascode_pole],
+        mirror_loop: Some((mirror_pole, cascode_pole)),
+    };
+    let (gbw_hz, pm_deg) = response.unity_gain()?;
+
+    let tau = transfer_time_constant(centre.gm_in, c_out, requirements.cf_f, requirements.summing_f);
+    let settle_s = (1.0 / requirements.residue).ln() * (tau + s3_time_constant);
+    Ok(Figures {
+        gain_vv: response.dc_gain(),
+        gain_swing_vv: (low.gm_in * low.r_out).min(high.gm_in * high.r_out),
+        gbw_hz,
+        single_pole_gbw_hz: centre.gm_in / (2.0 * PI * c_out),
+        pm_deg,
+        tail_v: p.tail_v,
+        saturation_v: centre.saturation_v,
+        settle_s,
+        supply_a: p.supply_a,
+        gm_in_s: centre.gm_in,
+        c_out_f: c_out,
+        response,
+    })
+}
+
+// CONSTRAINTS
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shortfall {
+    pub constraint: &'static str,
+    pub corner: String,
+    pub figure: String,
+    pub limit: String,
+    pub ratio: f64, // figure over limit, in the sense where 1 just meets it
+}
+
+pub fn shortfalls(corner: &str, figures: &Figures, requirements: &Requirements) -> Vec<Shortfall> {
+    let db = |gain: f64| 20.0 * gain.log10();
+    let mut misses = Vec::new();
+    let mut check = |constraint, met: bool, figure: String, limit: String, ratio: f64| {
+        if !met {
+            misses.push(Shortfall {
+                constraint,
+                corner: corner.to_string(),
+                figure,
+                limit,
+                ratio,
+            });
+        }
+    };
+    check(
+        "DC gain at VCM",
+        figures.gain_vv >= requirements.gain_vv,
+        format!("{:.2} dB", db(figures.gain_vv)),
+        format!("{:.2} dB", db(requirements.gain_vv)),
+        figures.gain_vv / requirements.gain_vv,
+    );
+    check(
+        "DC gain at the ends of the swing",
+        figures.gain_swing_vv >= requirements.swing_gain_vv,
+        format!("{:.2} dB", db(figures.gain_swing_vv)),
+        format!("{:.2} dB", db(requirements.swing_gain_vv)),
+        figures.gain_swing_vv / requirements.swing_gain_vv,
+    );
+    check(
+        "settling of a transfer",
+        figures.settle_s <= requirements.available_s,
+        format!("{:.1} ns", figures.settle_s * 1e9),
+        format!("{:.1} ns", requirements.available_s * 1e9),
+        requirements.available_s / figures.settle_s,
+    );
+    check(
+        "phase margin",
+        figures.pm_deg >= requirements.phase_margin_deg,
+        format!("{:.1} deg", figures.pm_deg),
+        format!("{:.1} deg", requirements.phase_margin_deg),
+        figures.pm_deg / requirements.phase_margin_deg,
+    );
+    check(
+        "drain voltage above saturation in the signal path",
+        figures.saturation_v >= requirements.saturation_margin_v,
+        format!("{:.3} V", figures.saturation_v),
+        format!("{:.3} V", requirements.saturation_margin_v),
+        figures.saturation_v / requirements.saturation_margin_v,
+    );
+    check(
+        "voltage across the tail",
+        figures.tail_v >= requirements.tail_min_v,
+        format!("{:.3} V", figures.tail_v),
+        format!("{:.3} V", requirements.tail_min_v),
+        figures.tail_v / requirements.tail_min_v,
+    );
+    misses
+}
+
+// SEARCH
+// The front stage (input pair and tail) is taken from the least-area candidates that leave the tail its
+// voltage and reach the transconductance for settling. The gain is split between the upper half (sources and
+// pcascodes) and the lower half (mirror and ncascodes) at several shares, each half is the least-area one that
+// holds its share with its poles above a multiple of the unity-gain frequency, and every resulting OTA is then
+// evaluated whole. The least-area OTA that meets every constraint at every corner is kept.
+#[derive(Debug, Clone, Copy)]
+struct Choice {
+    l_um: f64,
+    fingers: u32,
+}
+
+fn options(tables: &[CornerTables], choices: &[u32], most: u32) -> Vec<Choice> {
+    let lengths = &tables[0].nfet.axes[0];
+    let mut list = Vec::new();
+    for &l_um in lengths {
+        for &fingers in choices.iter().filter(|&&f| f <= most) {
+            list.push(Choice { l_um, fingers });
+        }
+    }
+    list
+}
+
+struct Front {
+    input: Choice,
+    tail: Choice,
+    area: f64,
+    gm: Vec<f64>,
+    input_gds: Vec<f64>,
+    input_drain_c: Vec<f64>,
+}
+
+struct Half {
+    parts: [Choice; 3],
+    area: f64,
+    // per corner and per output voltage (low, centre, high): conductance below the cascode and the cascode's
+    // gm + gmb and gds; per corner: the node capacitance that sets the half's slowest pole, and that pole's gm
+    below: Vec<[f64; 3]>,
+    cascode_gm: Vec<[f64; 3]>,
+    cascode_gds: Vec<[f64; 3]>,
+    node_c: Vec<f64>,
+    node_g: Vec<f64>,
+    second_c: Vec<f64>,
+    second_g: Vec<f64>,
+    margin: f64, // least drain voltage above saturation, at VCM and every corner
+}
+
+fn size_of(option: Choice, design: &Design) -> Size {
+    Size {
+        l_um: option.l_um,
+        finger_w_um: design.layout.finger_w_um,
+        fingers: option.fingers,
+    }
+}
+
+fn option_area(option: Choice, design: &Design) -> f64 {
+    size_of(option, design).area_um2(design.layout.sd_length_um)
+}
+
+fn fronts(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    requirements: &Requirements,
+    s3_time_constants: &[f64],
+) -> Result<Vec<Front>> {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let vcm = design.conditions.vcm_v;
+    let junction_n = design.layout.junction_ff_nfet * 1e-15;
+    let most = design.ota.max_fingers;
+    let tau_floor = (1.0 / requirements.residue).ln();
+
+    // INPUT PAIRS
+    struct InputFigures {
+        tail_v: f64,
+        gm: f64,
+        gds: f64,
+        drain_c: f64,
+    }
+    let mut inputs = Vec::new();
+    for option in options(tables, &FINGER_CHOICES, most) {
+        let mut per_corner = Vec::new();
+        for (corner, table) in corners.iter().zip(tables) {
+            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            let fold_v = corner.vdd - 0.25;
+            let mut tail_v = 0.15;
+            let mut vgs = vcm;
+            let mut ok = true;
+            for _ in 0..4 {
+                match device.vgs_for(0.5 * reference, Some(fold_v - tail_v), tail_v) {
+                    Ok(value) => vgs = value,
+                    Err(_) => {
+                        ok = false;
+                        break;
+                    }
+                }
+                tail_v = (vcm - vgs).max(FLOOR_V);
+            }
+            if !ok {
+                break;
+            }
+            let Ok(small) = device.small(vgs, fold_v - tail_v, tail_v) else {
+                break;
+            };
+            per_corner.push(InputFigures {
+                tail_v,
+                gm: small.gm,
+                gds: small.gds,
+                drain_c: small.cgd + option.fingers as f64 * junction_n,
+            });
+        }
+        if per_corner.len() == corners.len() {
+            inputs.push((option, per_corner));
+        }
+    }
+
+    // TAILS
+    let mut tails = Vec::new();
+    for option in options(tables, &FINGER_CHOICES, most) {
+        let mut vbn = Vec::new();
+        for table in tables {
+            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            match device.vgs_for(reference, None, 0.0) {
+                Ok(value) => vbn.push(value),
+                Err(_) => break,
+            }
+        }
+        if vbn.len() == corners.len() {
+            tails.push((option, vbn));
+        }
+    }
+
+    let mut list = Vec::new();
+    for (input, figures) in &inputs {
+        let enough = (0..corners.len()).all(|index| {
+            let tau = (requirements.available_s / tau_floor - s3_time_constants[index]).max(0.0);
+            let needed =
+                transfer_time_constant(1.0, requirements.load_f, requirements.cf_f, requirements.summing_f) / tau;
+            figures[index].tail_v >= requirements.tail_min_v && figures[index].gm >= needed
+        });
+        if !enough {
+            continue;
+        }
+        for (tail, vbn) in &tails {
+            // The tail must carry nearly its mirrored current across the voltage that the pair leaves it
+            let saturated = tables.iter().enumerate().all(|(index, table)| {
+                let device = Device::new(design, table, Polarity::N, size_of(*tail, design));
+                device
+                    .current(vbn[index], figures[index].tail_v, 0.0)
+                    .is_ok_and(|current| current >= 0.9 * reference)
+            });
+            if !saturated {
+                continue;
+            }
+            list.push(Front {
+                input: *input,
+                tail: *tail,
+                area: group_count("input") as f64 * option_area(*input, design)
+                    + group_count("tail") as f64 * option_area(*tail, design),
+                gm: figures.iter().map(|f| f.gm).collect(),
+                input_gds: figures.iter().map(|f| f.gds).collect(),
+                input_drain_c: figures.iter().map(|f| f.drain_c).collect(),
+            });
+        }
+    }
+    list.sort_by(|a, b| a.area.total_cmp(&b.area));
+    Ok(list)
+}
+
+fn swing_outputs(design: &Design) -> [f64; 3] {
+    let vcm = design.conditions.vcm_v;
+    let swing = design.cf.swing_v;
+    [vcm - swing, vcm, vcm + swing]
+}
+
+// Sources, pcascodes and the pcascodes' bias diode
+fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let most = design.ota.max_fingers;
+    let junction_p = design.layout.junction_ff_pfet * 1e-15;
+    let outputs = swing_outputs(design);
+
+    // Cascode and diode pairs set the fold voltage
+    struct Fold {
+        fold_v: [f64; 3],
+        gm: [f64; 3],
+        gds: [f64; 3],
+        source_c: f64,
+        drain_c: f64,
+        margin: f64,
+    }
+    let bias_options = options(tables, &BIAS_FINGER_CHOICES, most);
+    let cascode_options = options(tables, &FINGER_CHOICES, most);
+    let mut folds: Vec<(Choice, Choice, Vec<Fold>)> = Vec::new();
+    for &diode in &bias_options {
+        for &cascode in &cascode_options {
+            let mut per_corner = Vec::new();
+            for (corner, table) in corners.iter().zip(tables) {
+                let diode_device = Device::new(design, table, Polarity::P, size_of(diode, design));
+                let cascode_device = Device::new(design, table, Polarity::P, size_of(cascode, design));
+                let Ok(vsg) = diode_device.vgs_for(reference, None, 0.0) else {
+                    break;
+                };
+                let vbpc = corner.vdd - vsg;
+                let mut fold = Fold {
+                    fold_v: [0.0; 3],
+                    gm: [0.0; 3],
+                    gds: [0.0; 3],
+                    source_c: 0.0,
+                    drain_c: 0.0,
+                    margin: 0.0,
+                };
+                let mut ok = true;
+                for (slot, &out) in outputs.iter().enumerate() {
+                    let mut fold_v = corner.vdd - 0.25;
+                    let mut cascode_vsg = 0.0;
+                    for _ in 0..4 {
+                        if fold_v <= out {
+                            ok = false;
+                            break;
+                        }
+                        match cascode_device.vgs_for(0.5 * reference, Some(fold_v - out), corner.vdd - fold_v) {
+                            Ok(value) => cascode_vsg = value,
+                            Err(_) => {
+                                ok = false;
+                                break;
+                            }
+                        }
+                        fold_v = (vbpc + cascode_vsg).min(corner.vdd - FLOOR_V);
+                    }
+                    if !ok || fold_v <= out {
+                        ok = false;
+                        break;
+                    }
+                    match cascode_device.small(cascode_vsg, fold_v - out, corner.vdd - fold_v) {
+                        Ok(small) => {
+                            fold.fold_v[slot] = fold_v;
+                            fold.gm[slot] = small.gm + small.gmb;
+                            fold.gds[slot] = small.gds;
+                            if slot == 1 {
+                                fold.source_c = small.cgs + cascode.fingers as f64 * junction_p;
+                                fold.drain_c = small.cgd + cascode.fingers as f64 * junction_p;
+                                fold.margin = fold_v - out - small.vdsat;
+                            }
+                        }
+                        Err(_) => {
+                            ok = false;
+                            break;
+                        }
+                    }
+                }
+                if !ok {
+                    break;
+                }
+                per_corner.push(fold);
+            }
+            if per_corner.len() == corners.len() {
+                folds.push((diode, cascode, per_corner));
+            }
+        }
+    }
+
+    let mut halves = Vec::new();
+    for source in options(tables, &FINGER_CHOICES, most) {
+        let mut vsg = Vec::new();
+        for table in tables {
+            let device = Device::new(design, table, Polarity::P, size_of(source, design));
+            match device.vgs_for(reference, None, 0.0) {
+                Ok(value) => vsg.push(value),
+                Err(_) => break,
+            }
+        }
+        if vsg.len() != corners.len() {
+            continue;
+        }
+        'fold: for (diode, cascode, per_corner) in &folds {
+            let mut below = Vec::new();
+            let mut node_c = Vec::new();
+            let mut margin = f64::INFINITY;
+            for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
+                let device = Device::new(design, table, Polarity::P, size_of(source, design));
+                let fold = &per_corner[index];
+                let mut conductances = [0.0; 3];
+                for (slot, conductance) in conductances.iter_mut().enumerate() {
+                    let drain = corner.vdd - fold.fold_v[slot];
+                    if slot == 1 {
+                        let Ok(small) = device.small(vsg[index], drain, 0.0) else {
+                            continue 'fold;
+                        };
+                        *conductance = small.gds;
+                        node_c.push(fold.source_c + small.cgd + source.fingers as f64 * junction_p);
+                        margin = margin.min(drain - small.vdsat).min(fold.margin);
+                    } else {
+                        let point = Bias {
+                            l_um: source.l_um,
+                            vsb: 0.0,
+                            vgs: vsg[index],
+                            vds: drain,
+                        };
+                        let Ok(gds) = table.pfet.lookup(Figure::Gds, point) else {
+                            continue 'fold;
+                        };
+                        *conductance = gds * device.size.fingers as f64 * device.size.finger_w_um / table.pfet.w_um;
+                    }
+                }
+                below.push(conductances);
+            }
+            halves.push(Half {
+                parts: [source, *cascode, *diode],
+                area: group_count("source") as f64 * option_area(source, design)
+                    + group_count("pcascode") as f64 * option_area(*cascode, design)
+                    + group_count("pbias") as f64 * option_area(*diode, design),
+                below,
+                cascode_gm: per_corner.iter().map(|f| f.gm).collect(),
+                cascode_gds: per_corner.iter().map(|f| f.gds).collect(),
+                node_g: per_corner.iter().map(|f| f.gm[1]).collect(),
+                node_c,
+                second_c: per_corner.iter().map(|f| f.drain_c).collect(),
+                second_g: vec![0.0; corners.len()],
+                margin,
+            });
+        }
+    }
+    halves.sort_by(|a, b| a.area.total_cmp(&b.area));
+    halves
+}
+
+// Mirror, ncascodes and the ncascodes' bias diode
+fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let most = design.ota.max_fingers;
+    let junction_n = design.layout.junction_ff_nfet * 1e-15;
+    let outputs = swing_outputs(design);
+
+    struct Cascode {
+        drain_v: [f64; 3],
+        gm: [f64; 3],
+        gds: [f64; 3],
+        source_c: f64,
+        drain_c: f64,
+        margin: f64,
+    }
+    let mut cascodes: Vec<(Choice, Choice, Vec<Cascode>)> = Vec::new();
+    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
+        for &cascode in &options(tables, &FINGER_CHOICES, most) {
+            let mut per_corner = Vec::new();
+            for table in tables {
+                let diode_device = Device::new(design, table, Polarity::N, size_of(diode, design));
+                let cascode_device = Device::new(design, table, Polarity::N, size_of(cascode, design));
+                let Ok(vbnc) = diode_device.vgs_for(reference, None, 0.0) else {
+                    break;
+                };
+                let mut entry = Cascode {
+                    drain_v: [0.0; 3],
+                    gm: [0.0; 3],
+                    gds: [0.0; 3],
+                    source_c: 0.0,
+                    drain_c: 0.0,
+                    margin: 0.0,
+                };
+                let mut ok = true;
+                for (slot, &out) in outputs.iter().enumerate() {
+                    let mut drain = 0.2;
+                    let mut vgs = 0.0;
+                    for _ in 0..4 {
+                        if drain >= out {
+                            ok = false;
+                            break;
+                        }
+                        match cascode_device.vgs_for(0.5 * reference, Some(out - drain), drain) {
+                            Ok(value) => vgs = value,
+                            Err(_) => {
+                                ok = false;
+                                break;
+                            }
+                        }
+                        drain = (vbnc - vgs).max(FLOOR_V);
+                    }
+                    if !ok || drain >= out {
+                        ok = false;
+                        break;
+                    }
+                    match cascode_device.small(vgs, out - drain, drain) {
+                        Ok(small) => {
+                            entry.drain_v[slot] = drain;
+                            entry.gm[slot] = small.gm + small.gmb;
+                            entry.gds[slot] = small.gds;
+                            if slot == 1 {
+                                entry.source_c = small.cgs + cascode.fingers as f64 * junction_n;
+                                entry.drain_c = small.cgd + cascode.fingers as f64 * junction_n;
+                                entry.margin = out - drain - small.vdsat;
+                            }
+                        }
+                        Err(_) => {
+                            ok = false;
+                            break;
+                        }
+                    }
+                }
+                if !ok {
+                    break;
+                }
+                per_corner.push(entry);
+            }
+            if per_corner.len() == corners.len() {
+                cascodes.push((diode, cascode, per_corner));
+            }
+        }
+    }
+
+    let mut halves = Vec::new();
+    for mirror in options(tables, &FINGER_CHOICES, most) {
+        let grids: Vec<DrainGrid> = tables
+            .iter()
+            .map(|table| {
+                let device = Device::new(design, table, Polarity::N, size_of(mirror, design));
+                DrainGrid::new(&device, 0.5 * reference)
+            })
+            .collect();
+        'cascode: for (diode, cascode, per_corner) in &cascodes {
+            let mut below = Vec::new();
+            let mut node_c = Vec::new();
+            let mut node_g = Vec::new();
+            let mut second_c = Vec::new();
+            let mut second_g = Vec::new();
+            let mut margin = f64::INFINITY;
+            for (index, grid) in grids.iter().enumerate() {
+                let entry = &per_corner[index];
+                let mut conductances = [0.0; 3];
+                for (slot, conductance) in conductances.iter_mut().enumerate() {
+                    let drain = entry.drain_v[slot];
+                    let Some(small) = grid.at(drain) else {
+                        continue 'cascode;
+                    };
+                    *conductance = small.gds;
+                    if slot == 1 {
+                        // Mirror gate node, and the cascode's source node on the output side
+                        node_c.push(2.0 * small.cgg + entry.drain_c);
+                        node_g.push(small.gm);
+                        second_c.push(small.cgd + mirror.fingers as f64 * junction_n + entry.source_c);
+                        second_g.push(entry.gm[1]);
+                        margin = margin.min(drain - small.vdsat).min(entry.margin);
+                    }
+                }
+                below.push(conductances);
+            }
+            halves.push(Half {
+                parts: [mirror, *cascode, *diode],
+                area: group_count("mirror") as f64 * option_area(mirror, design)
+                    + group_count("ncascode") as f64 * option_area(*cascode, design)
+                    + group_count("nbias") as f64 * option_area(*diode, design),
+                below,
+                cascode_gm: per_corner.iter().map(|f| f.gm).collect(),
+                cascode_gds: per_corner.iter().map(|f| f.gds).collect(),
+                node_c,
+                node_g,
+                second_c,
+                second_g,
+                margin,
+            });
+        }
+    }
+    halves.sort_by(|a, b| a.area.total_cmp(&b.area));
+    halves
+}
+
+// A device carrying a fixed current, on a grid of drain voltages, for the many cascodes that set its drain
+struct DrainGrid {
+    step: f64,
+    points: Vec<Option<Small>>,
+}
+
+const DRAIN_STEP_V: f64 = 0.01;
+const DRAIN_POINTS: usize = 100;
+
+impl DrainGrid {
+    fn new(device: &Device, current: f64) -> DrainGrid {
+        let points = (0..DRAIN_POINTS)
+            .map(|k| {
+                let drain = k as f64 * DRAIN_STEP_V;
+                let vgs = device.vgs_for(current, Some(drain), 0.0).ok()?;
+                device.small(vgs, drain, 0.0).ok()
+            })
+            .collect();
+        DrainGrid {
+            step: DRAIN_STEP_V,
+            points,
+        }
+    }
+
+    fn at(&self, drain: f64) -> Option<Small> {
+        let position = drain / self.step;
+        if position.is_nan() || position < 0.0 {
+            return None;
+        }
+        let index = position.floor() as usize;
+        let (a, b) = (self.points.get(index)?.as_ref()?, self.points.get(index + 1)?.as_ref()?);
+        let t = position - index as f64;
+        let mix = |x: f64, y: f64| x + t * (y - x);
+        Some(Small {
+            id: mix(a.id, b.id),
+            gm: mix(a.gm, b.gm),
+            gmb: mix(a.gmb, b.gmb),
+            gds: mix(a.gds, b.gds),
+            cgg: mix(a.cgg, b.cgg),
+            cgs: mix(a.cgs, b.cgs),
+            cgd: mix(a.cgd, b.cgd),
+            vdsat: mix(a.vdsat, b.vdsat),
+        })
+    }
+}
+
+// The least-area half whose output resistance reaches the target at every corner and output voltage, with
+// its poles at least the given angular frequencies
+fn least_half<'a>(
+    halves: &'a [Half],
+    targets: &[[f64; 3]],
+    extra_below: &[f64],
+    extra_node_c: &[f64],
+    pole_floor: &[f64],
+    upper: bool,
+    margin: f64,
+) -> Option<&'a Half> {
+    'half: for half in halves {
+        if half.margin < margin {
+            continue;
+        }
+        for corner in 0..targets.len() {
+            let node_pole = if upper {
+                half.node_g[corner] / (half.node_c[corner] + extra_node_c[corner])
+            } else {
+                half.node_g[corner] / half.node_c[corner]
+            };
+            if node_pole < pole_floor[corner] {
+                continue 'half;
+            }
+            if !upper && half.second_g[corner] / half.second_c[corner] < pole_floor[corner] {
+                continue 'half;
+            }
+            for (slot, target) in targets[corner].iter().enumerate() {
+                let below = half.below[corner][slot] + extra_below[corner];
+                let ro = 1.0 / half.cascode_gds[corner][slot];
+                let rs = 1.0 / below;
+                let resistance = ro + rs + half.cascode_gm[corner][slot] * ro * rs;
+                if resistance < *target {
+                    continue 'half;
+                }
+            }
+        }
+        return Some(half);
+    }
+    None
+}
+
+#[derive(Debug, Clone)]
+pub struct Sized {
+    pub sizes: Sizes,
+    pub area_um2: f64,
+    pub figures: Vec<Figures>,
+}
+
+pub fn sizes_from(parts: &[(&str, Size)]) -> Sizes {
+    Sizes {
+        groups: parts.iter().map(|(name, size)| (name.to_string(), *size)).collect(),
+    }
+}
+
+// Least area first, and of equal areas the first found
+pub fn least_area(areas: &[f64]) -> Option<usize> {
+    least(areas)
+}
+
+pub fn size_ota(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    requirements: &Requirements,
+    s3_time_constants: &[f64],
+) -> Result<Sized> {
+    let fronts = fronts(design, corners, tables, requirements, s3_time_constants)?;
+    if fronts.is_empty() {
+        return fail(front_message(design, corners, tables, requirements));
+    }
+    let uppers = upper_halves(design, corners, tables);
+    let lowers = lower_halves(design, corners, tables);
+    if uppers.is_empty() || lowers.is_empty() {
+        return fail(format!(
+            "ota: no {} half biases up at every corner within the tables",
+            if uppers.is_empty() { "upper" } else { "lower" }
+        ));
+    }
+
+    let mut evaluated: Vec<Sized> = Vec::new();
+    let mut nearest: Option<Shortfall> = None;
+    let mut last_error: Option<Error> = None;
+    let corner_count = corners.len();
+    for front in fronts.iter().take(FRONT_CANDIDATES) {
+        let omega: Vec<f64> = (0..corner_count).map(|c| front.gm[c] / requirements.load_f).collect();
+        for &share in &GAIN_SPLITS {
+            for &factor in &POLE_FACTORS {
+                let floor: Vec<f64> = omega.iter().map(|w| factor * w).collect();
+                let target = |portion: f64| -> Vec<[f64; 3]> {
+                    (0..corner_count)
+                        .map(|c| {
+                            let needed = |gain: f64| gain / (portion * front.gm[c]);
+                            [
+                                needed(requirements.swing_gain_vv),
+                                needed(requirements.gain_vv),
+                                needed(requirements.swing_gain_vv),
+                            ]
+                        })
+                        .collect()
+                };
+                let Some(upper) = least_half(
+                    &uppers,
+                    &target(share),
+                    &front.input_gds,
+                    &front.input_drain_c,
+                    &floor,
+                    true,
+                    requirements.saturation_margin_v,
+                ) else {
+                    continue;
+                };
+                let zeros = vec![0.0; corner_count];
+                let Some(lower) = least_half(
+                    &lowers,
+                    &target(1.0 - share),
+                    &zeros,
+                    &zeros,
+                    &floor,
+                    false,
+                    requirements.saturation_margin_v,
+                ) else {
+                    continue;
+                };
+                let sizes = sizes_from(&[
+                    ("input", size_of(front.input, design)),
+                    ("tail", size_of(front.tail, design)),
+                    ("source", size_of(upper.parts[0], design)),
+                    ("pcascode", size_of(upper.parts[1], design)),
+                    ("pbias", size_of(upper.parts[2], design)),
+                    ("mirror", size_of(lower.parts[0], design)),
+                    ("ncascode", size_of(lower.parts[1], design)),
+                    ("nbias", size_of(lower.parts[2], design)),
+                ]);
+                if evaluated.iter().any(|done| done.sizes == sizes) {
+                    continue;
+                }
+                let mut figures = Vec::new();
+                let mut misses = Vec::new();
+                for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
+                    match evaluate(design, corner, table, &sizes, requirements, s3_time_constants[index]) {
+                        Ok(result) => {
+                            misses.extend(shortfalls(&corner.name, &result, requirements));
+                            figures.push(result);
+                        }
+                        Err(error) => {
+                            last_error = Some(error);
+                            break;
+                        }
+                    }
+                }
+                if figures.len() != corner_count {
+                    continue;
+                }
+                if misses.is_empty() {
+                    let area_um2 = sizes.area_um2(design.layout.sd_length_um);
+                    evaluated.push(Sized {
+                        sizes,
+                        area_um2,
+                        figures,
+                    });
+                } else {
+                    let worst = misses
+                        .into_iter()
+                        .min_by(|a, b| a.ratio.total_cmp(&b.ratio))
+                        .expect("misses is not empty");
+                    if nearest.as_ref().is_none_or(|best| worst.ratio > best.ratio) {
+                        nearest = Some(worst);
+                    }
+                }
+            }
+        }
+    }
+
+    let areas: Vec<f64> = evaluated.iter().map(|s| s.area_um2).collect();
+    match least_area(&areas) {
+        Some(index) => Ok(evaluated.swap_remove(index)),
+        None => match (nearest, last_error) {
+            (Some(miss), _) => fail(format!(
+                "ota cannot be sized: {} at {} is {} at best, against {}",
+                miss.constraint, miss.corner, miss.figure, miss.limit
+            )),
+            (None, Some(error)) => fail(format!("ota cannot be sized: {}", error)),
+            (None, None) => fail(
+                "ota cannot be sized: no upper and lower half reach the gain with their poles clear of the \
+                 unity-gain frequency"
+                    .to_string(),
+            ),
+        },
+    }
+}
+
+// Names the front-stage constraint that nothing met, with the best figure found
+fn front_message(design: &Design, corners: &[Corner], tables: &[CornerTables], requirements: &Requirements) -> String {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let vcm = design.conditions.vcm_v;
+    let mut best_tail: Vec<f64> = vec![f64::NEG_INFINITY; corners.len()];
+    for option in options(tables, &FINGER_CHOICES, design.ota.max_fingers) {
+        for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
+            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            if let Ok(vgs) = device.vgs_for(0.5 * reference, Some(corner.vdd - 0.4), 0.0) {
+                best_tail[index] = best_tail[index].max(vcm - vgs);
+            }
+        }
+    }
+    for (index, corner) in corners.iter().enumerate() {
+        if best_tail[index] < requirements.tail_min_v {
+            return format!(
+                "ota cannot be sized: voltage across the tail at {} is {:.3} V at best, against {:.3} V",
+                corner.name, best_tail[index], requirements.tail_min_v
+            );
+        }
+    }
+    format!(
+        "ota cannot be sized: no input pair and tail leave {:.3} V across the tail and reach the \
+         transconductance for settling within {:.1} ns at every corner",
+        requirements.tail_min_v,
+        requirements.available_s * 1e9
+    )
+}
+
+// SIZING FILE
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaGroup {
+    pub name: String,
+    pub l_um: f64,
+    pub finger_w_um: f64,
+    pub fingers: u32,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaCorner {
+    pub gain_vv: f64,
+    pub gain_db: f64,
+    pub gain_swing_db: f64,
+    pub gbw_hz: f64,
+    pub pm_deg: f64,
+    pub tail_v: f64,
+    pub settle_ns: f64,
+    pub supply_ua: f64,
+    pub gm_in_us: f64,
+    pub c_out_ff: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OtaSizing {
+    pub sd_length_um: f64,
+    pub area_um2: f64,
+    pub cf_units: u32,
+    pub cf_pf: f64,
+    pub load_ff: f64,
+    pub load_cf_ff: f64,
+    pub load_comparator_ff: f64,
+    pub load_wiring_ff: f64,
+    pub gain_required_vv: f64,
+    pub gain_swing_required_vv: f64,
+    pub phase_required_deg: f64,
+    pub vcm_tail_margin_v: f64,
+    pub vcm_s3_margin_v: f64,
+    pub vcm_searched_v: f64,
+    pub s3_limit_found: bool,
+    pub group: Vec<OtaGroup>,
+    pub predicted: BTreeMap<String, OtaCorner>,
+}
+
+const MOST_FINGERS: f64 = 1000.0;
+
+impl OtaSizing {
+    pub fn check(&self, source: &str, corners: &[String]) -> Result<()> {
+        let at = format!("{}: ota", source);
+        for (key, value, range) in [
+            ("sd_length_um", self.sd_length_um, Range::open_closed(0.0, 10.0)),
+            ("area_um2", self.area_um2, Range::open(0.0, 1e6)),
+            ("cf_units", self.cf_units as f64, Range::closed(1.0, 10000.0)),
+            ("cf_pf", self.cf_pf, Range::open(0.0, 1e4)),
+            ("load_ff", self.load_ff, Range::closed(0.0, 1e6)),
+            ("load_cf_ff", self.load_cf_ff, Range::closed(0.0, 1e6)),
+            ("load_comparator_ff", self.load_comparator_ff, Range::closed(0.0, 1e6)),
+            ("load_wiring_ff", self.load_wiring_ff, Range::closed(0.0, 1e6)),
+            (
+                "phase_required_deg",
+                self.phase_required_deg,
+                Range::closed_open(0.0, 90.0),
+            ),
+            ("gain_required_vv", self.gain_required_vv, Range::closed(1.0, 1e9)),
+            (
+                "gain_swing_required_vv",
+                self.gain_swing_required_vv,
+                Range::closed(1.0, 1e9),
+            ),
+            ("vcm_tail_margin_v", self.vcm_tail_margin_v, Range::closed(-2.0, 2.0)),
+            ("vcm_s3_margin_v", self.vcm_s3_margin_v, Range::closed(-2.0, 2.0)),
+            ("vcm_searched_v", self.vcm_searched_v, Range::closed(0.0, 2.0)),
+        ] {
+            range.check(&at, key, value)?;
+        }
+        let parts = self.load_cf_ff + self.load_comparator_ff + self.load_wiring_ff;
+        if (parts - self.load_ff).abs() > 1e-3 * self.load_ff.max(1.0) {
+            return fail(format!(
+                "{}: load_ff = {} is not the sum of its parts, {}",
+                at, self.load_ff, parts
+            ));
+        }
+        let names: Vec<&str> = self.group.iter().map(|g| g.name.as_str()).collect();
+        let expected: Vec<&str> = GROUPS.iter().map(|g| g.0).collect();
+        if names != expected {
+            return fail(format!(
+                "{}: groups are {:?}, expected {:?} in that order",
+                at, names, expected
+            ));
+        }
+        for group in &self.group {
+            let place = format!("{}.{}", at, group.name);
+            Range::closed(0.15, 100.0).check(&place, "l_um", group.l_um)?;
+            Range::closed(0.42, 100.0).check(&place, "finger_w_um", group.finger_w_um)?;
+            Range::closed(1.0, MOST_FINGERS).check(&place, "fingers", group.fingers as f64)?;
+        }
+        let listed: Vec<&String> = self.predicted.keys().collect();
+        let mut wanted: Vec<&String> = corners.iter().collect();
+        wanted.sort();
+        if listed != wanted {
+            return fail(format!(
+                "{}: predictions are for {:?}, but the corners are {:?}",
+                at, listed, wanted
+            ));
+        }
+        for (corner, figures) in &self.predicted {
+            let place = format!("{}.predicted.{}", at, corner);
+            for (key, value, range) in [
+                ("gain_vv", figures.gain_vv, Range::open(1.0, 1e9)),
+                ("gain_db", figures.gain_db, Range::open(0.0, 180.0)),
+                ("gain_swing_db", figures.gain_swing_db, Range::open(-200.0, 180.0)),
+                ("gbw_hz", figures.gbw_hz, Range::open(0.0, 1e12)),
+                ("pm_deg", figures.pm_deg, Range::closed(-180.0, 180.0)),
+                ("tail_v", figures.tail_v, Range::closed(0.0, 2.0)),
+                ("settle_ns", figures.settle_ns, Range::open(0.0, 1e9)),
+                ("supply_ua", figures.supply_ua, Range::open(0.0, 1e6)),
+                ("gm_in_us", figures.gm_in_us, Range::open(0.0, 1e6)),
+                ("c_out_ff", figures.c_out_ff, Range::open(0.0, 1e9)),
+            ] {
+                range.check(&place, key, value)?;
+            }
+            let db = 20.0 * figures.gain_vv.log10();
+            if (db - figures.gain_db).abs() > 0.01 {
+                return fail(format!(
+                    "{}: gain_db = {} does not match gain_vv = {} ({:.3} dB)",
+                    place, figures.gain_db, figures.gain_vv, db
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn group(&self, name: &str) -> Result<&OtaGroup> {
+        self.group
+            .iter()
+            .find(|g| g.name == name)
+            .ok_or_else(|| Error(format!("sizing has no OTA group '{}'", name)))
+    }
+
+    pub fn sizes(&self) -> Sizes {
+        Sizes {
+            groups: self
+                .group
+                .iter()
+                .map(|g| {
+                    (
+                        g.name.clone(),
+                        Size {
+                            l_um: g.l_um,
+                            finger_w_um: g.finger_w_um,
+                            fingers: g.fingers,
+                        },
+                    )
+                })
+                .collect(),
+        }
+    }
+}
+
+// MARGINS OF VCM
+// How far VCM can fall at ss_cold before the tail has less than its minimum, taken as the tail's excess
+pub fn tail_margin(figures: &[Figures], requirements: &Requirements) -> f64 {
+    figures
+        .iter()
+        .map(|f| f.tail_v - requirements.tail_min_v)
+        .fold(f64::INFINITY, f64::min)
+}
+
+pub fn ota_sizing(
+    design: &Design,
+    corners: &[Corner],
+    sized: &Sized,
+    requirements: &Requirements,
+    s3_margin: (f64, f64, bool),
+) -> OtaSizing {
+    let group = GROUPS
+        .iter()
+        .map(|(name, _)| {
+            let size = sized.sizes.groups[*name];
+            OtaGroup {
+                name: name.to_string(),
+                l_um: size.l_um,
+                finger_w_um: size.finger_w_um,
+                fingers: size.fingers,
+            }
+        })
+        .collect();
+    let predicted = corners
+        .iter()
+        .zip(&sized.figures)
+        .map(|(corner, f)| {
+            (
+                corner.name.clone(),
+                OtaCorner {
+                    gain_vv: round_sig(f.gain_vv, 6),
+                    gain_db: round_sig(20.0 * round_sig(f.gain_vv, 6).log10(), 6),
+                    gain_swing_db: round_sig(20.0 * f.gain_swing_vv.log10(), 6),
+                    gbw_hz: round_sig(f.gbw_hz, 6),
+                    pm_deg: round_sig(f.pm_deg, 4),
+                    tail_v: round_sig(f.tail_v, 4),
+                    settle_ns: round_sig(f.settle_s * 1e9, 4),
+                    supply_ua: round_sig(f.supply_a * 1e6, 4),
+                    gm_in_us: round_sig(f.gm_in_s * 1e6, 4),
+                    c_out_ff: round_sig(f.c_out_f * 1e15, 4),
+                },
+            )
+        })
+        .collect();
+    OtaSizing {
+        sd_length_um: design.layout.sd_length_um,
+        area_um2: round_sig(sized.area_um2, 6),
+        cf_units: requirements.cf_units,
+        cf_pf: round_sig(requirements.cf_f * 1e12, 6),
+        load_ff: round_sig(requirements.load_f * 1e15, 6),
+        load_cf_ff: round_sig(requirements.cf_units as f64 * design.cf.bottom_plate_ff, 6),
+        load_comparator_ff: design.ota.comparator_input_ff,
+        load_wiring_ff: design.ota.wiring_ff,
+        phase_required_deg: requirements.phase_margin_deg,
+        gain_required_vv: round_sig(requirements.gain_vv, 6),
+        gain_swing_required_vv: round_sig(requirements.swing_gain_vv, 6),
+        vcm_tail_margin_v: round_sig(tail_margin(&sized.figures, requirements), 3),
+        vcm_s3_margin_v: round_sig(s3_margin.0, 3),
+        vcm_searched_v: round_sig(s3_margin.1, 4),
+        s3_limit_found: s3_margin.2,
+        group,
+        predicted,
+    }
+}
+
+// S3's settling time constants per corner, from the switch sizing's transfer throw
+pub fn s3_time_constants(switches: &SwitchSizing, corners: &[Corner]) -> Result<Vec<f64>> {
+    let throw = switches
+        .throw
+        .iter()
+        .find(|t| t.name == "s3_sum")
+        .ok_or_else(|| Error("the switch sizing has no s3_sum throw".into()))?;
+    let residue_log = (1.0 / switches.settle_error).ln();
+    corners
+        .iter()
+        .map(|corner| {
+            throw
+                .settle_ns
+                .get(&corner.name)
+                .map(|ns| ns * 1e-9 / residue_log)
+                .ok_or_else(|| Error(format!("s3_sum has no settling time at {}", corner.name)))
+        })
+        .collect()
+}
+
+// How far VCM can rise before S3, as sized, and the OTA no longer settle a transfer in time, at the corner
+// where that comes first, and the highest VCM searched, 50 mV below the lowest supply.
+pub fn s3_margin(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    switches: &SwitchSizing,
+    figures: &[Figures],
+    s3_time_constants: &[f64],
+) -> Result<(f64, f64, bool)> {
+    let specs = crate::size::throw_specs(design);
+    let residue_log = (1.0 / switches.settle_error).ln();
+    let available = design.half_period_s();
+    let settles = |vcm: f64| -> Result<bool> {
+        let mut shifted = design.clone();
+        shifted.conditions.vcm_v = vcm;
+        for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
+            let ota_tau = figures[index].settle_s / residue_log - s3_time_constants[index];
+            for spec in specs.iter().filter(|spec| spec.switch == 3) {
+                let throw = switches
+                    .throw
+                    .iter()
+                    .find(|t| t.name == spec.name)
+                    .ok_or_else(|| Error(format!("the switch sizing has no {} throw", spec.name)))?;
+                let ron =
+                    match crate::size::throw_ron(&shifted, corner, table, spec, throw.nfet_fingers, throw.pfet_fingers)
+                    {
+                        Ok(ron) => ron,
+                        Err(_) => return Ok(false),
+                    };
+                if residue_log * (ron * spec.load_f + ota_tau) > available {
+                    return Ok(false);
+                }
+            }
+        }
+        Ok(true)
+    };
+    let start = design.conditions.vcm_v;
+    let top = corners.iter().map(|c| c.vdd).fold(f64::INFINITY, f64::min) - 0.05;
+    if !settles(start)? {
+        return Ok((0.0, top, true));
+    }
+    if settles(top)? {
+        return Ok((top - start, top, false));
+    }
+    let (mut low, mut high) = (start, top);
+    for _ in 0..40 {
+        let middle = 0.5 * (low + high);
+        if settles(middle)? {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low - start, top, true))
+}
+
+// REPORT
+pub fn report(ota: &OtaSizing, corners: &[String]) -> String {
+    let db = |gain: f64| 20.0 * gain.log10();
+    let mut text = format!(
+        "ota: needs {:.0} V/V ({:.2} dB) at VCM and {:.2} dB over VCM +- the swing, CF = {} units, {:.2} pF at the low MIM corner\n",
+        ota.gain_required_vv,
+        db(ota.gain_required_vv),
+        db(ota.gain_swing_required_vv),
+        ota.cf_units,
+        ota.cf_pf
+    );
+    text.push_str(&format!(
+        "ota load {:.1} fF: CF bottom plates {:.1} fF, comparator input {:.1} fF (estimate), wiring {:.1} fF (estimate)\n",
+        ota.load_ff, ota.load_cf_ff, ota.load_comparator_ff, ota.load_wiring_ff
+    ));
+    text.push_str("group       L_um  fingers  devices\n");
+    for group in &ota.group {
+        text.push_str(&format!(
+            "{:<10} {:>5}  {:>7}  {:>7}\n",
+            group.name,
+            group.l_um,
+            group.fingers,
+            group_count(&group.name)
+        ));
+    }
+    text.push_str(&format!("ota area {:.1} um2 of fingers\n", ota.area_um2));
+    text.push_str("corner      gain_dB  swing_dB  gbw_MHz  pm_deg  tail_V  settle_ns  supply_uA\n");
+    for corner in corners {
+        if let Some(p) = ota.predicted.get(corner) {
+            text.push_str(&format!(
+                "{:<10} {:>8.2} {:>9.2} {:>8.2} {:>7.1} {:>7.3} {:>10.1} {:>10.2}\n",
+                corner,
+                p.gain_db,
+                p.gain_swing_db,
+                p.gbw_hz * 1e-6,
+                p.pm_deg,
+                p.tail_v,
+                p.settle_ns,
+                p.supply_ua
+            ));
+        }
+    }
+    text.push_str(&format!(
+        "VCM may fall {:.3} V before the tail has less than its minimum at some corner\n",
+        ota.vcm_tail_margin_v
+    ));
+    if ota.s3_limit_found {
+        text.push_str(&format!(
+            "VCM may rise {:.3} V before S3 and the OTA no longer settle a transfer at some corner\n",
+            ota.vcm_s3_margin_v
+        ));
+    } else {
+        text.push_str(&format!(
+            "VCM may rise at least {:.3} V, to {:.3} V where the search stops, and S3 and the OTA still settle a transfer\n",
+            ota.vcm_s3_margin_v, ota.vcm_searched_v
+        ));
+    }
+    text
+}
