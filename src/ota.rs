@@ -1281,6 +1281,7 @@ pub fn size_ota(
     requirements: &Requirements,
     s3_time_constants: &[f64],
 ) -> Result<Sized> {
+    within_tables(design, corners, tables)?;
     let fronts = fronts(design, corners, tables, requirements, s3_time_constants)?;
     if fronts.is_empty() {
         return fail(front_message(design, corners, tables, requirements));
@@ -1404,6 +1405,33 @@ pub fn size_ota(
             ),
         },
     }
+}
+
+// Every pin voltage must lie on the tables' vgs and vds axes, so that no search point is refused for that alone
+pub fn within_tables(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Result<()> {
+    for (corner, table) in corners.iter().zip(tables) {
+        for table in [&table.nfet, &table.pfet] {
+            for (axis, name) in [(2, "vgs"), (3, "vds")] {
+                let values = &table.axes[axis];
+                let (first, last) = (values[0], values[values.len() - 1]);
+                for (what, value) in [("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)] {
+                    if value < first || value > last {
+                        return fail(format!(
+                            "ota: {} = {} V at {} is outside {}'s {} range {} to {} V",
+                            what,
+                            value,
+                            corner.name,
+                            table.path.display(),
+                            name,
+                            first,
+                            last
+                        ));
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 // Names the front-stage constraint that nothing met, with the best figure found
