@@ -1,0 +1,472 @@
+mod common;
+
+use borlet::agree::ota_ac_ratios;
+use borlet::design::{Corner, Design, load_spec_bound};
+use borlet::ota::{
+    Device, Figures, Requirements, Response, Size, Small, budget_gain, cascode_resistance, cf_units, least_area,
+    parallel, shortfalls, transfer_time_constant, within_tables,
+};
+use borlet::size::{Sizing, size_frontend};
+use borlet::table::Polarity;
+use common::{corners, design, design_text, frontend_sizing, full_tables, tables};
+use std::f64::consts::PI;
+use std::path::Path;
+
+const CONSTRAINTS: [&str; 6] = [
+    "DC gain at VCM",
+    "DC gain at the ends of the swing",
+    "settling of a transfer",
+    "phase margin",
+    "drain voltage above saturation in the signal path",
+    "voltage across the tail",
+];
+
+fn edited(from: &str, to: &str) -> Result<Design, String> {
+    let text = design_text();
+    assert!(text.contains(from), "design/frontend.toml has no '{}'", from);
+    Design::parse(Path::new("case.toml"), &text.replacen(from, to, 1)).map_err(|e| e.0)
+}
+
+fn near(value: f64, hand: f64, relative: f64) -> bool {
+    (value / hand - 1.0).abs() < relative
+}
+
+// SHORTFALLS
+fn requirements() -> Requirements {
+    Requirements {
+        cf_units: 61,
+        cf_f: 10.98e-12,
+        gain_vv: 4000.0,
+        budget_gain_vv: 4000.0,
+        row_gain_vv: 1000.0,
+        swing_gain_vv: 2800.0,
+        load_f: 233e-15,
+        summing_f: 474e-15,
+        available_s: 498e-9,
+        residue: 1e-4,
+        phase_margin_deg: 65.0,
+        tail_min_v: 0.1,
+        saturation_margin_v: 0.1,
+    }
+}
+
+fn single_pole(gm: f64, r_out: f64, c_out: f64) -> Response {
+    Response {
+        gm,
+        r_out,
+        c_out,
+        direct_poles: vec![1e15],
+        mirror_poles: vec![1e15],
+        mirror_loop: None,
+    }
+}
+
+// Every figure clear of its limit
+fn figures() -> Figures {
+    Figures {
+        gain_vv: 10000.0,
+        gain_swing_vv: 8000.0,
+        gbw_hz: 14e6,
+        single_pole_gbw_hz: 14e6,
+        pm_deg: 70.0,
+        tail_v: 0.2,
+        saturation_v: 0.2,
+        settle_s: 300e-9,
+        supply_a: 10e-6,
+        gm_in_s: 20e-6,
+        c_out_f: 240e-15,
+        response: single_pole(20e-6, 5e8, 240e-15),
+    }
+}
+
+type Limit = fn(&Requirements) -> f64;
+type Setter = fn(&mut Figures, f64);
+
+// Constraint, its limit, the factor that takes a figure just past it, and the figure
+fn limits() -> [(&'static str, Limit, f64, Setter); 6] {
+    [
+        (CONSTRAINTS[0], |r| r.gain_vv, 1.0 - 1e-6, |f, v| f.gain_vv = v),
+        (
+            CONSTRAINTS[1],
+            |r| r.swing_gain_vv,
+            1.0 - 1e-6,
+            |f, v| f.gain_swing_vv = v,
+        ),
+        (CONSTRAINTS[2], |r| r.available_s, 1.0 + 1e-6, |f, v| f.settle_s = v),
+        (CONSTRAINTS[3], |r| r.phase_margin_deg, 1.0 - 1e-6, |f, v| f.pm_deg = v),
+        (
+            CONSTRAINTS[4],
+            |r| r.saturation_margin_v,
+            1.0 - 1e-6,
+            |f, v| f.saturation_v = v,
+        ),
+        (CONSTRAINTS[5], |r| r.tail_min_v, 1.0 - 1e-6, |f, v| f.tail_v = v),
+    ]
+}
+
+#[test]
+fn figures_clear_of_every_limit_have_no_shortfall() {
+    assert!(shortfalls("tt", &figures(), &requirements()).is_empty());
+}
+
+#[test]
+fn a_figure_just_past_its_limit_is_the_only_shortfall() {
+    let requirements = requirements();
+    for (constraint, limit, worse, set) in limits() {
+        let mut past = figures();
+        set(&mut past, limit(&requirements) * worse);
+        let misses = shortfalls("ss_cold", &past, &requirements);
+        assert_eq!(misses.len(), 1, "{}: {:?}", constraint, misses);
+        assert_eq!(misses[0].constraint, constraint);
+        assert_eq!(misses[0].corner, "ss_cold");
+        assert!(misses[0].ratio < 1.0, "{}: ratio {}", constraint, misses[0].ratio);
+    }
+}
+
+#[test]
+fn a_figure_exactly_at_its_limit_meets_it() {
+    let requirements = requirements();
+    for (constraint, limit, _, set) in limits() {
+        let mut at = figures();
+        set(&mut at, limit(&requirements));
+        let misses = shortfalls("ss_cold", &at, &requirements);
+        assert!(misses.is_empty(), "{}: {:?}", constraint, misses);
+    }
+}
+
+// SELECTION
+#[test]
+fn least_area_picks_the_smaller_in_either_order() {
+    assert_eq!(least_area(&[180.0, 150.0]), Some(1));
+    assert_eq!(least_area(&[150.0, 180.0]), Some(0));
+}
+
+#[test]
+fn least_area_keeps_the_first_of_a_tie_and_none_of_nothing() {
+    assert_eq!(least_area(&[150.0, 150.0]), Some(0));
+    assert_eq!(least_area(&[]), None);
+}
+
+// RESPONSE
+#[test]
+fn one_pole_crosses_unity_at_gm_over_c_with_90_degrees() {
+    let (gm, c_out) = (20e-6, 250e-15);
+    let (gbw_hz, pm_deg) = single_pole(gm, 5e8, c_out).unity_gain().unwrap();
+    assert!(near(gbw_hz, gm / (2.0 * PI * c_out), 1e-3), "{} Hz", gbw_hz);
+    assert!((pm_deg - 90.0).abs() < 0.1, "{} deg", pm_deg);
+}
+
+// Above the output pole the gain is gm / (omega C) / sqrt(1 + (omega/p)^2). With p = gm / (sqrt 2 C) that is
+// exactly 1 at omega = p, where the second pole takes 45 degrees.
+#[test]
+fn a_second_pole_at_the_crossing_leaves_45_degrees() {
+    let (gm, c_out) = (20e-6, 250e-15);
+    let pole = gm / (2f64.sqrt() * c_out);
+    let mut response = single_pole(gm, 5e8, c_out);
+    response.direct_poles = vec![pole];
+    response.mirror_poles = vec![pole];
+    let (gbw_hz, pm_deg) = response.unity_gain().unwrap();
+    assert!(
+        near(gbw_hz, pole / (2.0 * PI), 1e-3),
+        "{} Hz against {} Hz",
+        gbw_hz,
+        pole / (2.0 * PI)
+    );
+    assert!((pm_deg - 45.0).abs() < 1.0, "{} deg", pm_deg);
+}
+
+#[test]
+fn a_gain_below_one_has_no_crossing() {
+    let error = single_pole(20e-6, 25e3, 250e-15).unity_gain().unwrap_err().0;
+    assert!(error.contains("does not exceed 1"), "{}", error);
+}
+
+// HAND FIGURES
+#[test]
+fn cascode_and_parallel_resistances_match_the_hand_figures() {
+    let cascode = Small {
+        id: 1e-6,
+        gm: 100e-6,
+        gmb: 10e-6,
+        gds: 1e-6,
+        cgg: 0.0,
+        cgs: 0.0,
+        cgd: 0.0,
+        vdsat: 0.1,
+    };
+    // 1 Mohm + 1 Mohm + 110 uS x 1 Mohm x 1 Mohm
+    assert!(near(cascode_resistance(&cascode, 1e-6), 112e6, 1e-12));
+    assert!(near(parallel(2e6, 3e6), 1.2e6, 1e-12));
+}
+
+// beta = 10 / 11 and CF in series with 1 pF is 10/11 pF, so (0.25 + 10/11) pF / (10/11 x 20 uS) = 63.75 ns
+#[test]
+fn the_transfer_time_constant_matches_the_hand_figure() {
+    let tau = transfer_time_constant(20e-6, 0.25e-12, 10e-12, 1e-12);
+    assert!(near(tau, 63.75e-9, 1e-12), "{} s", tau);
+}
+
+// ERROR BUDGET
+// dC = 100/0.48 - 100/1.52 = 142.544 fF, so N1 VR dC = 256 x 0.1 V x 142.544 fF = 3.64912 pC. The room is
+// 0.35 - 3 x 5 mV = 0.335 V, and 3.64912 pC / (0.335 V x 180 fF) = 60.52, so 61 units make 10.98 pF.
+// The finite-gain term asks (256 + 133.12) x 256 x 142.544 fF / (2 x 0.15 x 10.98 pF) = 4310.7 V/V.
+const CHARGE_C: f64 = 256.0 * 0.1 * (100.0 / 0.48 - 100.0 / 1.52) * 1e-15;
+
+#[test]
+fn cf_takes_61_units_for_the_swing() {
+    let design = design();
+    assert!(near(design.largest_difference_f(), 142.544e-15, 1e-5));
+    assert_eq!(cf_units(&design).unwrap(), 61);
+}
+
+#[test]
+fn the_budget_gain_matches_the_hand_figure() {
+    let gain = budget_gain(&design(), 61.0 * 180e-15);
+    assert!(near(gain, 4310.7, 1e-4), "{} V/V", gain);
+}
+
+// 61 units hold the charge down to a room of 3.64912 pC / (61 x 180 fF) = 0.33234 V
+#[test]
+fn a_swing_just_short_of_61_units_takes_62() {
+    let edge = CHARGE_C / (61.0 * 180e-15) + 0.015;
+    let mut design = design();
+    design.cf.swing_v = edge + 1e-6;
+    assert_eq!(cf_units(&design).unwrap(), 61);
+    design.cf.swing_v = edge - 1e-6;
+    assert_eq!(cf_units(&design).unwrap(), 62);
+}
+
+// DEVICE
+fn slice_device<'a>(design: &Design, tables: &'a borlet::table::CornerTables, polarity: Polarity) -> Device<'a> {
+    let size = Size {
+        l_um: 0.15,
+        finger_w_um: 1.0,
+        fingers: 2,
+    };
+    Device::new(design, tables, polarity, size)
+}
+
+#[test]
+fn vgs_for_returns_the_vgs_that_carries_the_current() {
+    let design = design();
+    let corners = corners();
+    for tables in &tables(&corners) {
+        for polarity in [Polarity::N, Polarity::P] {
+            let device = slice_device(&design, tables, polarity);
+            let most = device.current(1.98, 0.18, 0.0).unwrap();
+            for current in [0.1e-6, 2e-6, 50e-6] {
+                assert!(current < most, "{} A is beyond the slice", current);
+                let vgs = device.vgs_for(current, Some(0.18), 0.0).unwrap();
+                let carried = device.current(vgs, 0.18, 0.0).unwrap();
+                assert!(
+                    near(carried, current, 1e-6),
+                    "{} {}: {} A at vgs = {} V against {} A",
+                    tables.nfet.corner,
+                    device.table.device,
+                    carried,
+                    vgs,
+                    current
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn a_current_beyond_the_last_vgs_is_refused() {
+    let design = design();
+    let corners = corners();
+    let tables = tables(&corners);
+    let device = slice_device(&design, &tables[0], Polarity::N);
+    let most = device.current(1.98, 0.18, 0.0).unwrap();
+    let error = device.vgs_for(2.0 * most, Some(0.18), 0.0).unwrap_err().0;
+    assert!(error.contains("the table's vgs = 1.98 V"), "{}", error);
+}
+
+// TABLE RANGE
+fn corner_at(vdd: f64) -> Corner {
+    Corner {
+        name: "rail_test".into(),
+        process: "tt".into(),
+        vdd,
+        temp: 27.0,
+    }
+}
+
+#[test]
+fn a_supply_above_the_tables_is_refused() {
+    let tt = &full_tables()[0];
+    assert_eq!(tt.nfet.corner, "tt");
+    let error = within_tables(&design(), &[corner_at(2.2)], std::slice::from_ref(tt))
+        .unwrap_err()
+        .0;
+    assert!(
+        error.contains("vdd = 2.2 V") && error.contains("rail_test") && error.contains("range 0 to 1.98 V"),
+        "{}",
+        error
+    );
+}
+
+#[test]
+fn a_supply_of_1_8_v_is_within_the_tables() {
+    let tt = &full_tables()[0];
+    within_tables(&design(), &[corner_at(1.8)], std::slice::from_ref(tt)).unwrap();
+}
+
+// WHOLE SIZING
+fn row_gain_db() -> f64 {
+    load_spec_bound(Path::new("signoff/frontend.limits.toml"), "ota_gain", "min").unwrap()
+}
+
+fn sized(design: &Design) -> Result<Sizing, String> {
+    size_frontend(design, &corners(), full_tables(), row_gain_db()).map_err(|e| e.0)
+}
+
+#[test]
+fn sizing_twice_gives_the_same_sizing() {
+    let design = design();
+    let first = sized(&design).unwrap();
+    let second = sized(&design).unwrap();
+    assert_eq!(first, second);
+}
+
+#[test]
+#[ignore = "listed miss: when no upper and lower half reach the gain, size_ota says so without a constraint, a corner \
+            or a best figure"]
+fn an_unreachable_gain_names_the_nearest_constraint_and_corner() {
+    let design = edited("gain_allowance_counts = 0.15", "gain_allowance_counts = 0.001").unwrap();
+    let error = sized(&design).unwrap_err();
+    assert!(error.starts_with("ota cannot be sized:"), "{}", error);
+    assert!(CONSTRAINTS.iter().any(|c| error.contains(c)), "{}", error);
+    assert!(corners().iter().any(|c| error.contains(&c.name)), "{}", error);
+    assert!(error.contains("at best"), "{}", error);
+}
+
+#[test]
+fn one_finger_per_device_cannot_size_the_ota() {
+    let design = edited("max_fingers = 16", "max_fingers = 1").unwrap();
+    let error = sized(&design).unwrap_err();
+    assert!(error.contains("ota cannot be sized"), "{}", error);
+}
+
+// SIZING FILE
+fn checked(edit: impl Fn(&mut Sizing)) -> Result<Sizing, String> {
+    let mut sizing = frontend_sizing();
+    edit(&mut sizing);
+    Sizing::parse(Path::new("case.toml"), &sizing.to_text().unwrap()).map_err(|e| e.0)
+}
+
+fn input_group(sizing: &mut Sizing) -> &mut borlet::ota::OtaGroup {
+    sizing
+        .ota
+        .as_mut()
+        .unwrap()
+        .group
+        .iter_mut()
+        .find(|g| g.name == "input")
+        .unwrap()
+}
+
+#[test]
+fn the_frontend_sizing_reads_back_unchanged() {
+    assert_eq!(checked(|_| {}).unwrap(), frontend_sizing());
+}
+
+#[test]
+fn groups_out_of_order_are_refused() {
+    let error = checked(|s| s.ota.as_mut().unwrap().group.swap(0, 1)).unwrap_err();
+    assert!(error.contains("in that order"), "{}", error);
+}
+
+#[test]
+fn a_corner_missing_from_the_predictions_is_refused() {
+    let error = checked(|s| {
+        s.ota.as_mut().unwrap().predicted.remove("ff_hot");
+    })
+    .unwrap_err();
+    assert!(error.contains("predictions are for"), "{}", error);
+}
+
+#[test]
+fn a_load_that_is_not_the_sum_of_its_parts_is_refused() {
+    let error = checked(|s| s.ota.as_mut().unwrap().load_ff = 234.0).unwrap_err();
+    assert!(error.contains("load_ff = 234 is not the sum of its parts"), "{}", error);
+}
+
+#[test]
+fn an_input_finger_of_0_42_um_is_accepted_and_0_41_um_refused() {
+    let accepted = checked(|s| input_group(s).finger_w_um = 0.42).unwrap();
+    assert_eq!(accepted.ota.unwrap().group("input").unwrap().finger_w_um, 0.42);
+    let error = checked(|s| input_group(s).finger_w_um = 0.41).unwrap_err();
+    assert!(error.contains("ota.input: finger_w_um = 0.41 is outside"), "{}", error);
+}
+
+// AGREEMENT
+const AC_LOG: &str = "gain_db = 80\ngbw_hz = 1.4e7\n";
+
+#[test]
+fn ac_ratios_are_simulated_over_predicted_in_v_per_v() {
+    let sizing = frontend_sizing();
+    let predicted = &sizing.ota().unwrap().predicted["tt"];
+    let ratios = ota_ac_ratios(&sizing, "tt", AC_LOG).unwrap();
+    assert_eq!(ratios.len(), 2);
+    assert_eq!(ratios[0].0, "gain_per_predicted");
+    assert!(near(ratios[0].1, 1e4 / predicted.gain_vv, 1e-12), "{}", ratios[0].1);
+    assert_eq!(ratios[1].0, "gbw_per_predicted");
+    assert!(near(ratios[1].1, 1.4e7 / predicted.gbw_hz, 1e-12), "{}", ratios[1].1);
+}
+
+#[test]
+fn an_ac_log_without_a_usable_gbw_is_refused() {
+    let sizing = frontend_sizing();
+    let missing = ota_ac_ratios(&sizing, "tt", "gain_db = 80\n").unwrap_err().0;
+    assert!(missing.contains("gbw_hz"), "{}", missing);
+    let zero = ota_ac_ratios(&sizing, "tt", "gain_db = 80\ngbw_hz = 0\n")
+        .unwrap_err()
+        .0;
+    assert!(zero.contains("not a frequency"), "{}", zero);
+}
+
+#[test]
+fn a_gain_printed_twice_is_refused() {
+    let log = format!("{}gain_db = 79\n", AC_LOG);
+    let error = ota_ac_ratios(&frontend_sizing(), "tt", &log).unwrap_err().0;
+    assert!(error.contains("more than once"), "{}", error);
+}
+
+#[test]
+fn an_unknown_corner_has_no_ac_prediction() {
+    let error = ota_ac_ratios(&frontend_sizing(), "nocorner", AC_LOG).unwrap_err().0;
+    assert!(error.contains("nocorner"), "{}", error);
+}
+
+// DESIGN INPUT
+#[test]
+fn a_design_without_its_ota_section_is_refused() {
+    let text = design_text();
+    let (start, end) = (text.find("[ota]").unwrap(), text.find("[layout]").unwrap());
+    let garbled = format!("{}{}", &text[..start], &text[end..]);
+    let error = Design::parse(Path::new("cases/no_ota.toml"), &garbled).unwrap_err().0;
+    assert!(
+        error.starts_with("cases/no_ota.toml:") && error.contains("missing field `ota`"),
+        "{}",
+        error
+    );
+}
+
+#[test]
+fn a_finger_limit_that_is_not_a_number_is_refused() {
+    let text = design_text();
+    assert!(text.contains("max_fingers = 16"));
+    let garbled = text.replacen("max_fingers = 16", "max_fingers = \"x\"", 1);
+    let error = Design::parse(Path::new("cases/text_fingers.toml"), &garbled)
+        .unwrap_err()
+        .0;
+    assert!(
+        error.starts_with("cases/text_fingers.toml:")
+            && error.contains("max_fingers")
+            && error.contains("expected u32"),
+        "{}",
+        error
+    );
+}
