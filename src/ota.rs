@@ -1398,12 +1398,53 @@ pub fn size_ota(
                 miss.constraint, miss.corner, miss.figure, miss.limit
             )),
             (None, Some(error)) => fail(format!("ota cannot be sized: {}", error)),
-            (None, None) => fail(
-                "ota cannot be sized: no upper and lower half reach the gain with their poles clear of the \
-                 unity-gain frequency"
-                    .to_string(),
-            ),
+            (None, None) => fail(halves_message(&fronts, &uppers, &lowers, corners, requirements)),
         },
+    }
+}
+
+// No pair of halves held its share of the gain, so the best gain that any pair gives at VCM, poles aside, is named
+fn halves_message(
+    fronts: &[Front],
+    uppers: &[Half],
+    lowers: &[Half],
+    corners: &[Corner],
+    requirements: &Requirements,
+) -> String {
+    let resistance = |half: &Half, corner: usize, extra: f64| {
+        let ro = 1.0 / half.cascode_gds[corner][1];
+        let rs = 1.0 / (half.below[corner][1] + extra);
+        ro + rs + half.cascode_gm[corner][1] * ro * rs
+    };
+    let mut nearest: Option<(f64, usize)> = None;
+    for (index, _) in corners.iter().enumerate() {
+        let best = fronts
+            .iter()
+            .take(FRONT_CANDIDATES)
+            .map(|front| {
+                let up = uppers
+                    .iter()
+                    .map(|half| resistance(half, index, front.input_gds[index]))
+                    .fold(0.0, f64::max);
+                let down = lowers
+                    .iter()
+                    .map(|half| resistance(half, index, 0.0))
+                    .fold(0.0, f64::max);
+                front.gm[index] * parallel(up, down)
+            })
+            .fold(0.0, f64::max);
+        if nearest.is_none_or(|(gain, _)| best < gain) {
+            nearest = Some((best, index));
+        }
+    }
+    match nearest {
+        Some((gain, index)) => format!(
+            "ota cannot be sized: DC gain at VCM at {} is {:.2} dB at best, against {:.2} dB",
+            corners[index].name,
+            20.0 * gain.log10(),
+            20.0 * requirements.gain_vv.log10()
+        ),
+        None => "ota cannot be sized: no corners to size at".to_string(),
     }
 }
 

@@ -331,8 +331,6 @@ fn sizing_twice_gives_the_same_sizing() {
 }
 
 #[test]
-#[ignore = "listed miss: when no upper and lower half reach the gain, size_ota says so without a constraint, a corner \
-            or a best figure"]
 fn an_unreachable_gain_names_the_nearest_constraint_and_corner() {
     let design = edited("gain_allowance_counts = 0.15", "gain_allowance_counts = 0.001").unwrap();
     let error = sized(&design).unwrap_err();

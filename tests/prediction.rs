@@ -50,5 +50,10 @@ fn gain_bandwidth_at_tt_agrees_with_gm_over_two_pi_cl() {
     let hand = INPUT_GM * fingers("input") / (2.0 * PI * load);
     assert!((hand - 14.30e6).abs() < 0.05e6, "{}", hand);
     let ratio = ota.predicted["tt"].gbw_hz / hand;
-    assert!((0.9..1.1).contains(&ratio), "predicted {} against {}", ota.predicted["tt"].gbw_hz, hand);
+    assert!(
+        (0.9..1.1).contains(&ratio),
+        "predicted {} against {}",
+        ota.predicted["tt"].gbw_hz,
+        hand
+    );
 }
