@@ -68,7 +68,9 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
        gives 2.65 kOhm at tt, 20.1 kOhm at ss_cold and 1.64 kOhm at ff_hot, and the simulated-over-predicted
        ratios lie between 1.007 and 1.046, the worst S3 at ss_cold (``signoff run signoff/frontend.toml`` and
        ``signoff sim signoff/frontend.toml switch_ron`` at each corner). The prediction includes the contacts,
-       diffusion and wiring of each finger terminal. The VCM margins come with the OTA.
+       diffusion and wiring of each finger terminal. ``borlet size`` prints the VCM margins with the OTA: VCM may
+       fall 0.061 V before the tail has less than 0.1 V (at ss_cold), and S3 with the OTA still settles a transfer
+       with VCM raised to 1.57 V, where the search stops, because the S3 pfet takes over as the nfet weakens.
    * - 5
      - CF was counted at the nominal MIM value. 51 units of 10 um give 10.5 pF nominal but 9.18 pF at the low corner,
        where the excursion is 0.397 V against the 0.35 V swing limit, and 0.417 V with a 3 sigma comparator threshold.
@@ -97,7 +99,14 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
        every corner before the entries are written. An escape stays as a listed miss, and the OTA is never weakened to
        catch it.
      - The fault runs against spec:ota_gain and spec:full_scale_error at the three corners.
-     - no, comes with the OTA
+     - partly. The OTA is sized for 72.7 dB and simulates 78.9 to 80.0 dB on the schematic. The patched copy (one
+       0.42 um finger per input device, L kept) keeps 74.2 dB at tt, 71.2 dB at ss_cold and 74.6 dB at ff_hot, so
+       it escapes spec:ota_gain at every corner (the fault runs of ``signoff run signoff/frontend.toml``). The
+       narrow pair leaves 49 mV across the tail at ss_cold in an operating-point run of the patched netlist, and the
+       gain still holds there. The escape is
+       listed in ``signoff/pending`` and the OTA is not weakened. A second entry on spec:ota_gain_agreement catches
+       it, with simulated over predicted gains of 0.40 to 0.62. The entry on spec:full_scale_error comes with that
+       bench.
    * - 8
      - The CI estimate is about 138 core-minutes: 12 full-length conversions of about 390 us at 0.27 s per us take 21,
        the two faults that repeat them 42, and the N1 = 32 sweep about 37. That is 69 minutes on 2 cores before any
@@ -131,7 +140,8 @@ Rows 9 to 11 were found with the charge model while the plan was written, before
 
 Two smaller points were taken into the plan without a row:
 
-- The OTA tail keeps only about 0.12 V at ss_cold with VCM = 0.8 V, so borlet prints that margin.
+- The OTA tail keeps only about 0.12 V at ss_cold with VCM = 0.8 V, so borlet prints that margin. The sized OTA
+  keeps 0.161 V there by prediction and 0.156 V in the ngspice operating point.
 - An AZ hold switch of minimum size settles CF and COS with a time constant of about 8.6 us at ss_cold, so the AZ
   switches are sized for the length of the AZ phase.
 

@@ -57,3 +57,61 @@ fn gain_bandwidth_at_tt_agrees_with_gm_over_two_pi_cl() {
         hand
     );
 }
+
+// From the same operating point: the tail node, and the current from VDD less the bench's 2 uA IBIAS source
+const TAIL_V: f64 = 0.2240023;
+const SUPPLY_A: f64 = 11.5641e-6 - 2.0e-6;
+
+// From ota_ac at tt in `signoff run signoff/frontend.toml`, the least gain over VCM +- 0.35 V
+const SWING_GAIN_DB: f64 = 77.9343;
+
+#[test]
+fn tail_voltage_and_supply_at_tt_agree_with_the_operating_point() {
+    let predicted = &common::frontend_sizing().ota.unwrap().predicted["tt"];
+    assert!(
+        (predicted.tail_v / TAIL_V - 1.0).abs() < 0.05,
+        "{} against {}",
+        predicted.tail_v,
+        TAIL_V
+    );
+    let supply = predicted.supply_ua * 1e-6;
+    assert!(
+        (supply / SUPPLY_A - 1.0).abs() < 0.05,
+        "{} against {}",
+        supply,
+        SUPPLY_A
+    );
+    let gm = predicted.gm_in_us * 1e-6;
+    let simulated = INPUT_GM * fingers("input");
+    assert!((gm / simulated - 1.0).abs() < 0.05, "{} against {}", gm, simulated);
+}
+
+#[test]
+fn least_gain_over_the_swing_at_tt_agrees_with_ota_ac() {
+    let predicted = common::frontend_sizing().ota.unwrap().predicted["tt"].gain_swing_db;
+    assert!(
+        (predicted - SWING_GAIN_DB).abs() < 1.0,
+        "{} against {}",
+        predicted,
+        SWING_GAIN_DB
+    );
+}
+
+#[test]
+fn settling_at_tt_agrees_with_a_hand_calculation() {
+    let sizing = common::frontend_sizing();
+    let ota = sizing.ota.as_ref().unwrap();
+
+    // CF of 10.98 pF against the summing node: the inverse law's 274.12 fF at kx = 0.52 and 200 fF of wiring
+    let cf = 10.98e-12;
+    let summing = 474.12e-15;
+    let beta = cf / (cf + summing);
+    let series = cf * summing / (cf + summing);
+    let load = ota.predicted["tt"].c_out_ff * 1e-15;
+    let ota_tau = (load + series) / (beta * INPUT_GM * fingers("input"));
+    let s3_tau = 11.4773e-9 / 1e4f64.ln();
+    let hand = 1e4f64.ln() * (ota_tau + s3_tau);
+    assert!((hand - 320.8e-9).abs() < 1e-9, "{}", hand);
+    let predicted = ota.predicted["tt"].settle_ns * 1e-9;
+    assert!((predicted / hand - 1.0).abs() < 0.05, "{} against {}", predicted, hand);
+}

@@ -59,3 +59,19 @@ Candidates of equal area keep the first found, so the same tables always give th
 borlet writes into build/sizing.toml, per corner, the DC gain at VCM and the least gain at the ends of the swing, the unity-gain frequency and phase margin with the estimated load, the voltage across the tail, the settling time of a transfer and the current from VDD.
 
 The gain is gm_in (R_up || R_down), with R = ro_c + ro_s + (gm_c + gmb_c) ro_c ro_s for each cascode over the conductance below it. The frequency response takes half the signal through the fold node on the output side, and half through the other fold node, the mirror and the output-side cascode node. The mirror's input is a loop through its own cascode node, which gives (1 + s/py) / (1 + s/px + s^2/(px py)) in place of one pole. Node capacitances add the tables' intrinsic gate capacitances, the gate overlap of each finger edge (cgdo of the kit's models) and a drain junction per finger.
+
+## Result
+
+The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 180 um2 of fingers. The simulated figures are those of bench ota_ac in `signoff run signoff/frontend.toml` on the schematic, with the estimated load of 233 fF.
+
+| corner | gain predicted, dB | gain simulated, dB | least gain over the swing, simulated, dB | unity gain predicted, MHz | unity gain simulated, MHz | phase margin predicted, deg | phase margin simulated, deg |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 80.46 | 80.00 | 77.93 | 14.04 | 13.88 | 68.0 | 66.5 |
+| ss_cold | 79.14 | 79.86 | 75.31 | 15.16 | 14.99 | 67.3 | 64.6 |
+| ff_hot | 78.75 | 78.88 | 73.64 | 11.82 | 11.68 | 70.6 | 69.2 |
+
+Simulated over predicted, the gain lies between 0.949 and 1.087 and the unity-gain frequency between 0.988 and 0.989. The settling of a transfer takes 319 to 374 ns by prediction against 498 ns, and the OTA draws 8.9 to 10.2 uA from VDD.
+
+The small-signal model read the phase margin 1.5 to 3.7 degrees above ac simulations of earlier sizings (scratch runs, not kept), so the sizing asks for 65 degrees (design/frontend.toml, phase_allowance_deg), and the own row ota_phase_margin holds the simulated margin to 60 degrees. The gds of a device near its saturation knee is the least accurate figure of the tables, whose vds grid steps by 90 mV, so every device of the signal path is kept 0.1 V above its saturation voltage.
+
+The margins of VCM are printed with the sizing. VCM may fall 0.061 V before the tail has less than 0.1 V. S3 and the OTA still settle a transfer with VCM raised to 1.57 V, where the search stops, since S3 is a transmission gate whose pfet takes over as the nfet weakens.
