@@ -877,92 +877,96 @@ fn swing_outputs(design: &Design) -> [f64; 3] {
     [vcm - swing, vcm, vcm + swing]
 }
 
-// Sources, pcascodes and the pcascodes' bias diode
-fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+// A cascode under the gate voltage of its bias diode, the diode at IBIAS and the cascode at half of it. The
+// cascode's source node, measured from the cascode's own rail, settles where the two gate-source voltages differ.
+struct Stack {
+    node_v: [f64; 3], // at the low end of the swing, VCM and the high end
+    gm: [f64; 3],     // gm + gmb
+    gds: [f64; 3],
+    source_c: f64,
+    drain_c: f64,
+    margin: f64,
+}
+
+fn stacks(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    polarity: Polarity,
+) -> Vec<(Choice, Choice, Vec<Stack>)> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let most = design.ota.max_fingers;
-    let junction_p = design.layout.junction_ff_pfet * 1e-15;
+    let (junction, start) = match polarity {
+        Polarity::N => (design.layout.junction_ff_nfet * 1e-15, 0.2),
+        Polarity::P => (design.layout.junction_ff_pfet * 1e-15, 0.25),
+    };
     let outputs = swing_outputs(design);
-
-    // Cascode and diode pairs set the fold voltage
-    struct Fold {
-        fold_v: [f64; 3],
-        gm: [f64; 3],
-        gds: [f64; 3],
-        source_c: f64,
-        drain_c: f64,
-        margin: f64,
-    }
-    let bias_options = options(tables, &BIAS_FINGER_CHOICES, most);
-    let cascode_options = options(tables, &FINGER_CHOICES, most);
-    let mut folds: Vec<(Choice, Choice, Vec<Fold>)> = Vec::new();
-    for &diode in &bias_options {
-        for &cascode in &cascode_options {
+    let mut list = Vec::new();
+    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
+        for &cascode in &options(tables, &FINGER_CHOICES, most) {
             let mut per_corner = Vec::new();
-            for (corner, table) in corners.iter().zip(tables) {
-                let diode_device = Device::new(design, table, Polarity::P, size_of(diode, design));
-                let cascode_device = Device::new(design, table, Polarity::P, size_of(cascode, design));
-                let Ok(vsg) = diode_device.vgs_for(reference, None, 0.0) else {
+            'corner: for (corner, table) in corners.iter().zip(tables) {
+                let diode_device = Device::new(design, table, polarity, size_of(diode, design));
+                let cascode_device = Device::new(design, table, polarity, size_of(cascode, design));
+                let Ok(bias) = diode_device.vgs_for(reference, None, 0.0) else {
                     break;
                 };
-                let vbpc = corner.vdd - vsg;
-                let mut fold = Fold {
-                    fold_v: [0.0; 3],
+                let mut stack = Stack {
+                    node_v: [0.0; 3],
                     gm: [0.0; 3],
                     gds: [0.0; 3],
                     source_c: 0.0,
                     drain_c: 0.0,
                     margin: 0.0,
                 };
-                let mut ok = true;
                 for (slot, &out) in outputs.iter().enumerate() {
-                    let mut fold_v = corner.vdd - 0.25;
-                    let mut cascode_vsg = 0.0;
+                    let out = match polarity {
+                        Polarity::N => out,
+                        Polarity::P => corner.vdd - out,
+                    };
+                    let mut node = start;
+                    let mut vgs = 0.0;
                     for _ in 0..4 {
-                        if fold_v <= out {
-                            ok = false;
-                            break;
+                        if node >= out {
+                            break 'corner;
                         }
-                        match cascode_device.vgs_for(0.5 * reference, Some(fold_v - out), corner.vdd - fold_v) {
-                            Ok(value) => cascode_vsg = value,
-                            Err(_) => {
-                                ok = false;
-                                break;
-                            }
-                        }
-                        fold_v = (vbpc + cascode_vsg).min(corner.vdd - FLOOR_V);
+                        let Ok(value) = cascode_device.vgs_for(0.5 * reference, Some(out - node), node) else {
+                            break 'corner;
+                        };
+                        vgs = value;
+                        node = (bias - vgs).max(FLOOR_V);
                     }
-                    if !ok || fold_v <= out {
-                        ok = false;
-                        break;
+                    if node >= out {
+                        break 'corner;
                     }
-                    match cascode_device.small(cascode_vsg, fold_v - out, corner.vdd - fold_v) {
-                        Ok(small) => {
-                            fold.fold_v[slot] = fold_v;
-                            fold.gm[slot] = small.gm + small.gmb;
-                            fold.gds[slot] = small.gds;
-                            if slot == 1 {
-                                fold.source_c = small.cgs + cascode.fingers as f64 * junction_p;
-                                fold.drain_c = small.cgd + cascode.fingers as f64 * junction_p;
-                                fold.margin = fold_v - out - small.vdsat;
-                            }
-                        }
-                        Err(_) => {
-                            ok = false;
-                            break;
-                        }
+                    let Ok(small) = cascode_device.small(vgs, out - node, node) else {
+                        break 'corner;
+                    };
+                    stack.node_v[slot] = node;
+                    stack.gm[slot] = small.gm + small.gmb;
+                    stack.gds[slot] = small.gds;
+                    if slot == 1 {
+                        stack.source_c = small.cgs + cascode.fingers as f64 * junction;
+                        stack.drain_c = small.cgd + cascode.fingers as f64 * junction;
+                        stack.margin = out - node - small.vdsat;
                     }
                 }
-                if !ok {
-                    break;
-                }
-                per_corner.push(fold);
+                per_corner.push(stack);
             }
             if per_corner.len() == corners.len() {
-                folds.push((diode, cascode, per_corner));
+                list.push((diode, cascode, per_corner));
             }
         }
     }
+    list
+}
+
+// Sources, pcascodes and the pcascodes' bias diode
+fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let most = design.ota.max_fingers;
+    let junction_p = design.layout.junction_ff_pfet * 1e-15;
+    let folds = stacks(design, corners, tables, Polarity::P);
 
     let mut halves = Vec::new();
     for source in options(tables, &FINGER_CHOICES, most) {
@@ -981,12 +985,12 @@ fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
             let mut below = Vec::new();
             let mut node_c = Vec::new();
             let mut margin = f64::INFINITY;
-            for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
+            for (index, table) in tables.iter().enumerate() {
                 let device = Device::new(design, table, Polarity::P, size_of(source, design));
                 let fold = &per_corner[index];
                 let mut conductances = [0.0; 3];
                 for (slot, conductance) in conductances.iter_mut().enumerate() {
-                    let drain = corner.vdd - fold.fold_v[slot];
+                    let drain = fold.node_v[slot];
                     if slot == 1 {
                         let Ok(small) = device.small(vsg[index], drain, 0.0) else {
                             continue 'fold;
@@ -1034,83 +1038,7 @@ fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
     let reference = design.conditions.ibias_ua * 1e-6;
     let most = design.ota.max_fingers;
     let junction_n = design.layout.junction_ff_nfet * 1e-15;
-    let outputs = swing_outputs(design);
-
-    struct Cascode {
-        drain_v: [f64; 3],
-        gm: [f64; 3],
-        gds: [f64; 3],
-        source_c: f64,
-        drain_c: f64,
-        margin: f64,
-    }
-    let mut cascodes: Vec<(Choice, Choice, Vec<Cascode>)> = Vec::new();
-    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
-        for &cascode in &options(tables, &FINGER_CHOICES, most) {
-            let mut per_corner = Vec::new();
-            for table in tables {
-                let diode_device = Device::new(design, table, Polarity::N, size_of(diode, design));
-                let cascode_device = Device::new(design, table, Polarity::N, size_of(cascode, design));
-                let Ok(vbnc) = diode_device.vgs_for(reference, None, 0.0) else {
-                    break;
-                };
-                let mut entry = Cascode {
-                    drain_v: [0.0; 3],
-                    gm: [0.0; 3],
-                    gds: [0.0; 3],
-                    source_c: 0.0,
-                    drain_c: 0.0,
-                    margin: 0.0,
-                };
-                let mut ok = true;
-                for (slot, &out) in outputs.iter().enumerate() {
-                    let mut drain = 0.2;
-                    let mut vgs = 0.0;
-                    for _ in 0..4 {
-                        if drain >= out {
-                            ok = false;
-                            break;
-                        }
-                        match cascode_device.vgs_for(0.5 * reference, Some(out - drain), drain) {
-                            Ok(value) => vgs = value,
-                            Err(_) => {
-                                ok = false;
-                                break;
-                            }
-                        }
-                        drain = (vbnc - vgs).max(FLOOR_V);
-                    }
-                    if !ok || drain >= out {
-                        ok = false;
-                        break;
-                    }
-                    match cascode_device.small(vgs, out - drain, drain) {
-                        Ok(small) => {
-                            entry.drain_v[slot] = drain;
-                            entry.gm[slot] = small.gm + small.gmb;
-                            entry.gds[slot] = small.gds;
-                            if slot == 1 {
-                                entry.source_c = small.cgs + cascode.fingers as f64 * junction_n;
-                                entry.drain_c = small.cgd + cascode.fingers as f64 * junction_n;
-                                entry.margin = out - drain - small.vdsat;
-                            }
-                        }
-                        Err(_) => {
-                            ok = false;
-                            break;
-                        }
-                    }
-                }
-                if !ok {
-                    break;
-                }
-                per_corner.push(entry);
-            }
-            if per_corner.len() == corners.len() {
-                cascodes.push((diode, cascode, per_corner));
-            }
-        }
-    }
+    let cascodes = stacks(design, corners, tables, Polarity::N);
 
     let mut halves = Vec::new();
     for mirror in options(tables, &FINGER_CHOICES, most) {
@@ -1132,7 +1060,7 @@ fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
                 let entry = &per_corner[index];
                 let mut conductances = [0.0; 3];
                 for (slot, conductance) in conductances.iter_mut().enumerate() {
-                    let drain = entry.drain_v[slot];
+                    let drain = entry.node_v[slot];
                     let Some(small) = grid.at(drain) else {
                         continue 'cascode;
                     };
