@@ -37,8 +37,6 @@ fn requirements() -> Requirements {
         cf_units: 61,
         cf_f: 10.98e-12,
         gain_vv: 4000.0,
-        budget_gain_vv: 4000.0,
-        row_gain_vv: 1000.0,
         swing_gain_vv: 2800.0,
         load_f: 233e-15,
         summing_f: 474e-15,
@@ -67,7 +65,6 @@ fn figures() -> Figures {
         gain_vv: 10000.0,
         gain_swing_vv: 8000.0,
         gbw_hz: 14e6,
-        single_pole_gbw_hz: 14e6,
         pm_deg: 70.0,
         tail_v: 0.2,
         saturation_v: 0.2,
@@ -467,4 +464,14 @@ fn a_finger_limit_that_is_not_a_number_is_refused() {
         "{}",
         error
     );
+}
+
+#[test]
+fn the_60_db_row_is_the_floor_under_the_budget_gain() {
+    // An allowance of one count asks the budget for 647 V/V, below the row's 1000
+    let loose = edited("gain_allowance_counts = 0.15", "gain_allowance_counts = 1.0").unwrap();
+    let floor = borlet::ota::requirements(&loose, 60.0, 498e-9, 1e-4).unwrap();
+    assert!((floor.gain_vv - 1000.0).abs() < 1e-9, "{}", floor.gain_vv);
+    let tight = borlet::ota::requirements(&design(), 60.0, 498e-9, 1e-4).unwrap();
+    assert!(near(tight.gain_vv, 4310.7, 1e-4), "{}", tight.gain_vv);
 }
