@@ -365,9 +365,10 @@ impl Sizes {
     pub fn area_um2(&self, sd_length_um: f64) -> f64 {
         GROUPS
             .iter()
-            .filter_map(|(group, _)| self.groups.get(*group))
-            .zip(GROUPS.iter())
-            .map(|(size, (group, _))| size.area_um2(sd_length_um) * group_count(group) as f64)
+            .filter_map(|(group, _)| {
+                let size = self.groups.get(*group)?;
+                Some(size.area_um2(sd_length_um) * group_count(group) as f64)
+            })
             .sum()
     }
 }
@@ -761,7 +762,7 @@ fn fronts(
     tables: &[CornerTables],
     requirements: &Requirements,
     s3_time_constants: &[f64],
-) -> Result<Vec<Front>> {
+) -> Vec<Front> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let vcm = design.conditions.vcm_v;
     let junction_n = design.layout.junction_ff_nfet * 1e-15;
@@ -862,7 +863,7 @@ fn fronts(
         }
     }
     list.sort_by(|a, b| a.area.total_cmp(&b.area));
-    Ok(list)
+    list
 }
 
 fn swing_outputs(design: &Design) -> [f64; 3] {
@@ -1204,7 +1205,7 @@ pub fn size_ota(
     s3_time_constants: &[f64],
 ) -> Result<Sized> {
     within_tables(design, corners, tables)?;
-    let fronts = fronts(design, corners, tables, requirements, s3_time_constants)?;
+    let fronts = fronts(design, corners, tables, requirements, s3_time_constants);
     if fronts.is_empty() {
         return fail(front_message(design, corners, tables, requirements));
     }
@@ -1218,6 +1219,7 @@ pub fn size_ota(
     }
 
     let mut evaluated: Vec<Sized> = Vec::new();
+    let mut tried: Vec<Sizes> = Vec::new();
     let mut nearest: Option<Shortfall> = None;
     let mut last_error: Option<Error> = None;
     let corner_count = corners.len();
@@ -1271,9 +1273,11 @@ pub fn size_ota(
                     ("ncascode", size_of(lower.parts[1], design)),
                     ("nbias", size_of(lower.parts[2], design)),
                 ]);
-                if evaluated.iter().any(|done| done.sizes == sizes) {
+                // Several shares and pole factors lead to the same OTA, which is evaluated once
+                if tried.contains(&sizes) {
                     continue;
                 }
+                tried.push(sizes.clone());
                 let mut figures = Vec::new();
                 let mut misses = Vec::new();
                 for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {

@@ -475,3 +475,20 @@ fn the_60_db_row_is_the_floor_under_the_budget_gain() {
     let tight = borlet::ota::requirements(&design(), 60.0, 498e-9, 1e-4).unwrap();
     assert!(near(tight.gain_vv, 4310.7, 1e-4), "{}", tight.gain_vv);
 }
+
+#[test]
+fn the_gain_row_is_read_once_and_whole_from_the_limits() {
+    use borlet::design::parse_spec_bound;
+    let path = Path::new("case.toml");
+    let row = "[[spec]]\nname = \"ota_gain\"\nmin = 60\n";
+    assert_eq!(parse_spec_bound(path, row, "ota_gain", "min").unwrap(), 60.0);
+    for (text, says) in [
+        ("", "found 0"),
+        (&format!("{}{}", row, row)[..], "found 2"),
+        ("[[spec]]\nname = \"ota_gain\"\nmin = \"sixty\"\n", "no numeric 'min'"),
+        ("[[spec]\nname = ", "case.toml"),
+    ] {
+        let error = parse_spec_bound(path, text, "ota_gain", "min").unwrap_err().0;
+        assert!(error.contains(says), "{}: {}", text, error);
+    }
+}
