@@ -11,6 +11,7 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 .DELETE_ON_ERROR:
 
 all: netlists gds
+all: mismatch
 
 $(BORLET): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -19,6 +20,12 @@ $(BORLET): $(SOURCES)
 tables: build/tables/.done
 build/tables/.done: char/gmid.spice char/sweep.sh char/table.awk char/ngspice_run.sh
 	char/sweep.sh build/tables $(JOBS)
+	touch $@
+
+.PHONY: mismatch
+mismatch: build/mismatch/.done
+build/mismatch/.done: char/mismatch.spice char/mismatch_deck.awk char/mismatch.sh char/mismatch.awk char/ngspice_run.sh
+	char/mismatch.sh build/mismatch $(JOBS)
 	touch $@
 
 # SIZING

@@ -2,6 +2,7 @@ pub mod agree;
 pub mod block;
 pub mod design;
 pub mod error;
+pub mod mismatch;
 pub mod netlist;
 pub mod ota;
 pub mod range;
