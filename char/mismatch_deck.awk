@@ -10,26 +10,30 @@ function trimmed(x,    text) {
     return text
 }
 
-# Node of one side of one pair, named after its length in nm, its fingers, its pair and side
-function node(type, length_um, fingers, pair, side) {
-    return sprintf("%s%d_%d_%d%s", type, length_um * 1000 + 0.5, fingers, pair, side)
+# Length in nm, as it appears in node and instance names
+function nm(length_um) {
+    return sprintf("%d", length_um * 1000 + 0.5)
 }
 
-function pairs_of(type, model, control,    l, f, k, s, name, finger, gain) {
+# Inner BSIM4 instance of one finger, whose parameters are saved
+function inner(finger, model) {
+    return "@m.x" finger ".m" model
+}
+
+function pairs_of(type, model,    l, f, k, s, name, finger, gate, drain) {
+    drain = "d" type
     for (l = 1; l <= length_count; l++) {
+        gate = "g" type nm(length_list[l])
         for (f = 1; f <= finger_count; f++) {
-            gain = trimmed(finger_list[f] * width_um / length_list[l])
             for (k = 1; k <= pairs; k++) {
                 for (s = 1; s <= 2; s++) {
-                    name = node(type, length_list[l], finger_list[f], k, s == 1 ? "a" : "b")
-                    if (type == "n")
-                        printf "G%s 0 %s %s 0 %s\n", name, name, control, gain
-                    else
-                        printf "G%s %s 0 %s 0 %s\n", name, name, control, gain
-                    for (finger = 1; finger <= finger_list[f]; finger++)
-                        printf "X%s_%d %s %s 0 0 %s w=%s l=%s nf=1 ad=%s as=%s pd=%s ps=%s\n", name, finger, name, name,
+                    name = sprintf("%s%s_%d_%d%s", type, nm(length_list[l]), finger_list[f], k, s == 1 ? "a" : "b")
+                    for (finger = 1; finger <= finger_list[f]; finger++) {
+                        printf "X%s_%d %s %s 0 0 %s w=%s l=%s nf=1 ad=%s as=%s pd=%s ps=%s\n", name, finger, drain, gate,
                             model, trimmed(width_um), trimmed(length_list[l]), area, area, perimeter, perimeter
-                    saved[++saved_count] = name
+                        saved[++saved_count] = inner(name "_" finger, model) "[id]"
+                        saved[++saved_count] = inner(name "_" finger, model) "[gm]"
+                    }
                 }
             }
         }
@@ -54,37 +58,50 @@ BEGIN {
     print ""
     print "* SETUP"
     print "* mismatch.sh writes setup.spice into the run folder. It loads the corner's"
-    print "* mismatch section, sets the temperature and the seed, and sets id_n_low,"
-    print "* id_n_high, id_p_low and id_p_high in A per square."
+    print "* mismatch section, sets the temperature and the seed, and sets vds and the"
+    print "* gate voltages vgs_n150_moderate, vgs_n150_strong and so on, one pair per"
+    print "* type and length, all as magnitudes in V."
     print ".include setup.spice"
-    print ".csparam id_n_high={id_n_high}"
-    print ".csparam id_p_high={id_p_high}"
+    for (l = 1; l <= length_count; l++)
+        printf ".csparam gate_n%s_strong={vgs_n%s_strong}\n", nm(length_list[l]), nm(length_list[l])
+    for (l = 1; l <= length_count; l++)
+        printf ".csparam gate_p%s_strong={-vgs_p%s_strong}\n", nm(length_list[l]), nm(length_list[l])
     print ""
-    print "* CURRENT DENSITY"
-    print "* Every diode is fed by a G source from cn or cp with a gain of W/L, so one"
-    print "* alter of vn and vp moves every current and the mismatch draw stays."
-    print "Vn cn 0 {id_n_low}"
-    print "Vp cp 0 {id_p_low}"
+    print "* BIAS"
+    print "* Sources and bodies are at ground and every drain sits at vds, so one alter"
+    print "* of the gate sources moves every finger to its second point and the mismatch"
+    print "* draw stays. The pfet takes the negative voltages."
+    print "Vdn dn 0 {vds}"
+    print "Vdp dp 0 {-vds}"
+    for (l = 1; l <= length_count; l++)
+        printf "Vgn%s gn%s 0 {vgs_n%s_moderate}\n", nm(length_list[l]), nm(length_list[l]), nm(length_list[l])
+    for (l = 1; l <= length_count; l++)
+        printf "Vgp%s gp%s 0 {-vgs_p%s_moderate}\n", nm(length_list[l]), nm(length_list[l]), nm(length_list[l])
     print ""
     print "* NFET PAIRS"
-    pairs_of("n", "sky130_fd_pr__nfet_01v8", "cn")
+    pairs_of("n", "sky130_fd_pr__nfet_01v8")
     print ""
     print "* PFET PAIRS"
-    pairs_of("p", "sky130_fd_pr__pfet_01v8", "cp")
+    pairs_of("p", "sky130_fd_pr__pfet_01v8")
     print ""
-    print "* SAVED NODES"
-    print ".save v(cn) v(cp)"
+    print "* SAVED VECTORS"
+    printf ".save v(dn) v(dp)"
+    for (l = 1; l <= length_count; l++)
+        printf " v(gn%s) v(gp%s)", nm(length_list[l]), nm(length_list[l])
+    print ""
     for (k = 1; k <= saved_count; k++)
-        printf "%s v(%s)%s", (k % 6 == 1 ? ".save" : ""), saved[k], (k % 6 == 0 || k == saved_count ? "\n" : "")
+        printf "%s %s%s", (k % 4 == 1 ? ".save" : ""), saved[k], (k % 4 == 0 || k == saved_count ? "\n" : "")
     print ""
     print ".control"
     print "set filetype=ascii"
     print "op"
-    print "write low.raw"
-    print "alter vn dc = $&id_n_high"
-    print "alter vp dc = $&id_p_high"
+    print "write moderate.raw"
+    for (l = 1; l <= length_count; l++)
+        printf "alter vgn%s dc = $&gate_n%s_strong\n", nm(length_list[l]), nm(length_list[l])
+    for (l = 1; l <= length_count; l++)
+        printf "alter vgp%s dc = $&gate_p%s_strong\n", nm(length_list[l]), nm(length_list[l])
     print "op"
-    print "write high.raw"
+    print "write strong.raw"
     print "echo \"seed $rndseed\""
     print ".endc"
     print ""

@@ -4,16 +4,19 @@ use std::fmt::Write;
 use std::path::Path;
 
 pub const COLUMNS: [&str; 4] = ["l_um", "fingers", "dvt_v", "dbeta"];
-pub const HEADER_KEYS: [&str; 8] = [
+pub const HEADER_KEYS: [&str; 10] = [
     "generator",
     "device",
     "corner",
     "temp",
     "seed",
     "finger_w_um",
-    "id_per_square_low_a",
-    "id_per_square_high_a",
+    "vds_v",
+    "l_um",
+    "vgs_moderate_v",
+    "vgs_strong_v",
 ];
+pub const LIST_KEYS: [&str; 3] = ["l_um", "vgs_moderate_v", "vgs_strong_v"]; // one value per biased length
 pub const LEAST_PAIRS: usize = 10;
 pub const REPORT_LENGTHS_UM: [f64; 4] = [0.15, 0.5, 1.0, 4.0];
 
@@ -51,14 +54,53 @@ fn header_value(key: &str, text: &str) -> std::result::Result<(), String> {
             Ok(value) if value > 0 => Ok(()),
             _ => Err(format!("seed '{}' is not a whole number above zero", text)),
         },
-        "finger_w_um" | "id_per_square_low_a" | "id_per_square_high_a" => positive(key),
+        "finger_w_um" | "vds_v" | "l_um" | "vgs_moderate_v" | "vgs_strong_v" => positive(key),
         _ => Ok(()),
     }
 }
 
+// Gate bias per length, magnitudes in V, as the header lists it
+fn gate_bias(header: &BTreeMap<&str, Vec<&str>>) -> std::result::Result<Vec<u64>, String> {
+    let list = |key: &str| -> Vec<f64> {
+        header[key]
+            .iter()
+            .map(|text| text.parse().unwrap_or_default())
+            .collect()
+    };
+    let lengths = list("l_um");
+    let moderate = list("vgs_moderate_v");
+    let strong = list("vgs_strong_v");
+    for (key, values) in [("vgs_moderate_v", &moderate), ("vgs_strong_v", &strong)] {
+        if values.len() != lengths.len() {
+            return Err(format!(
+                "'# {}' holds {} values and '# l_um' holds {}",
+                key,
+                values.len(),
+                lengths.len()
+            ));
+        }
+    }
+    if let Some(pair) = lengths.windows(2).find(|pair| pair[1] <= pair[0]) {
+        return Err(format!(
+            "'# l_um' is not strictly increasing at {} and {} um",
+            pair[0], pair[1]
+        ));
+    }
+    for ((l_um, low), high) in lengths.iter().zip(&moderate).zip(&strong) {
+        if high <= low {
+            return Err(format!(
+                "at L = {} um the strong |VGS| {} V is not above the moderate {} V",
+                l_um, high, low
+            ));
+        }
+    }
+    Ok(lengths.iter().map(|l_um| l_um.to_bits()).collect())
+}
+
 pub fn parse(text: &str, source: &str) -> Result<MismatchTable> {
     let at = |line: usize, message: String| Error(format!("{}:{}: {}", source, line, message));
-    let mut header: BTreeMap<&str, &str> = BTreeMap::new();
+    let mut header: BTreeMap<&str, Vec<&str>> = BTreeMap::new();
+    let mut biased: Vec<u64> = Vec::new();
     let mut columns_seen = false;
     let mut pairs: Vec<Pair> = Vec::new();
     let mut points: BTreeMap<(u64, u32), (usize, usize)> = BTreeMap::new(); // first line and pair count
@@ -81,14 +123,19 @@ pub fn parse(text: &str, source: &str) -> Result<MismatchTable> {
             if !HEADER_KEYS.contains(&key) {
                 continue;
             }
-            let [value] = values else {
+            if values.is_empty() {
+                return Err(at(number, format!("'# {}' line holds no value", key)));
+            }
+            if values.len() > 1 && !LIST_KEYS.contains(&key) {
                 return Err(at(
                     number,
                     format!("'# {}' line should hold one value, it holds {}", key, values.len()),
                 ));
-            };
-            header_value(key, value).map_err(|message| at(number, message))?;
-            if header.insert(key, value).is_some() {
+            }
+            for value in values {
+                header_value(key, value).map_err(|message| at(number, message))?;
+            }
+            if header.insert(key, values.to_vec()).is_some() {
                 return Err(at(number, format!("second '# {}' line", key)));
             }
             continue;
@@ -106,14 +153,7 @@ pub fn parse(text: &str, source: &str) -> Result<MismatchTable> {
             if let Some(key) = HEADER_KEYS.iter().find(|key| !header.contains_key(*key)) {
                 return Err(at(number, format!("header has no '# {}' line", key)));
             }
-            let low: f64 = header["id_per_square_low_a"].parse().unwrap_or_default();
-            let high: f64 = header["id_per_square_high_a"].parse().unwrap_or_default();
-            if high <= low {
-                return Err(at(
-                    number,
-                    format!("high density {} A is not above the low density {} A", high, low),
-                ));
-            }
+            biased = gate_bias(&header).map_err(|message| at(number, message))?;
             columns_seen = true;
             continue;
         }
@@ -138,6 +178,9 @@ pub fn parse(text: &str, source: &str) -> Result<MismatchTable> {
                 ));
             }
         };
+        if !biased.contains(&l_um.to_bits()) {
+            return Err(at(number, format!("L = {} um has no gate bias in the header", l_um)));
+        }
         let dvt_v =
             finite(fields[2]).ok_or_else(|| at(number, format!("dvt_v '{}' is not a finite number", fields[2])))?;
         let dbeta = match finite(fields[3]) {
@@ -185,9 +228,9 @@ pub fn parse(text: &str, source: &str) -> Result<MismatchTable> {
     }
 
     Ok(MismatchTable {
-        device: header["device"].to_string(),
-        corner: header["corner"].to_string(),
-        finger_w_um: header["finger_w_um"].parse().unwrap_or_default(),
+        device: header["device"][0].to_string(),
+        corner: header["corner"][0].to_string(),
+        finger_w_um: header["finger_w_um"][0].parse().unwrap_or_default(),
         pairs,
     })
 }

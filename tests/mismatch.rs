@@ -10,10 +10,15 @@ const BETA_TERM: f64 = 0.09;
 const CASES: &str = "tests/cases/mismatch";
 
 // HELPERS
+const BIAS_LENGTHS: &str = "0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 4";
+const MODERATE_V: &str = "0.745 0.74 0.745 0.72 0.72 0.69 0.675 0.665 0.66 0.66 0.66";
+const STRONG_V: &str = "1.06 1.06 1.065 1.035 1.035 1.015 1.005 0.99 0.985 0.975 0.97";
+
 fn header(device: &str, corner: &str) -> String {
     format!(
         "# borlet mismatch table\n# generator tests/mismatch.rs\n# device {device}\n# corner {corner}\n# temp 27\n\
-         # seed 1\n# finger_w_um 1\n# id_per_square_low_a 1e-05\n# id_per_square_high_a 4e-05\nl_um\tfingers\tdvt_v\tdbeta\n"
+         # seed 1\n# finger_w_um 1\n# vds_v 0.9\n# l_um {BIAS_LENGTHS}\n# vgs_moderate_v {MODERATE_V}\n\
+         # vgs_strong_v {STRONG_V}\nl_um\tfingers\tdvt_v\tdbeta\n"
     )
 }
 
@@ -276,7 +281,7 @@ fn a_table_under_another_name_is_refused() {
     assert_eq!(load(&folder, "nfet_01v8", "tt").unwrap().pairs.len(), 330);
 }
 
-// Line 10 is the column header, so the first pair is line 11.
+// Line 12 is the column header, so the first pair is line 13.
 fn good_text() -> String {
     text_of(&exact_pairs(&VT_TERMS, BETA_TERM, &[0.15, 1.0, 4.0], 10))
 }
@@ -300,18 +305,18 @@ fn a_garbled_or_non_finite_number_is_refused() {
     let good = good_text();
     parse(&good, "good").unwrap();
     for (line, column, value, says) in [
-        (12, 3, "1.2O3e-3", "case:12: dvt_v '1.2O3e-3' is not a finite number"),
-        (13, 1, "0.1S", "case:13: l_um '0.1S' is not a positive length"),
-        (14, 2, "1.5", "case:14: fingers '1.5' is not a whole number above zero"),
-        (15, 3, "nan", "case:15: dvt_v 'nan' is not a finite number"),
-        (16, 3, "inf", "case:16: dvt_v 'inf' is not a finite number"),
-        (17, 4, "-inf", "case:17: dbeta '-inf' is not a number above -1"),
-        (18, 4, "-1", "case:18: dbeta '-1' is not a number above -1"),
-        (19, 4, "", "case:19: expected 4 fields, found 3"),
+        (14, 3, "1.2O3e-3", "case:14: dvt_v '1.2O3e-3' is not a finite number"),
+        (15, 1, "0.1S", "case:15: l_um '0.1S' is not a positive length"),
+        (16, 2, "1.5", "case:16: fingers '1.5' is not a whole number above zero"),
+        (17, 3, "nan", "case:17: dvt_v 'nan' is not a finite number"),
+        (18, 3, "inf", "case:18: dvt_v 'inf' is not a finite number"),
+        (19, 4, "-inf", "case:19: dbeta '-inf' is not a number above -1"),
+        (20, 4, "-1", "case:20: dbeta '-1' is not a number above -1"),
+        (21, 4, "", "case:21: expected 4 fields, found 3"),
     ] {
         refused(parse(&set_field(&good, line, column, value), "case"), &[says]);
     }
-    parse(&set_field(&good, 18, 4, "-0.999"), "case").unwrap();
+    parse(&set_field(&good, 20, 4, "-0.999"), "case").unwrap();
 }
 
 #[test]
@@ -325,7 +330,7 @@ fn a_missing_or_garbled_header_key_is_refused() {
             .collect();
         refused(
             parse(&text, "case"),
-            &[&format!("case:9: header has no '# {key}' line")],
+            &[&format!("case:11: header has no '# {key}' line")],
         );
     }
     for (from, to, says) in [
@@ -341,10 +346,11 @@ fn a_missing_or_garbled_header_key_is_refused() {
             "# corner tt ss",
             "case:4: '# corner' line should hold one value",
         ),
+        ("# vds_v 0.9", "# vds_v 0", "case:8: vds_v '0' is not a positive number"),
         (
-            "# id_per_square_high_a 4e-05",
-            "# id_per_square_high_a 1e-05",
-            "case:10: high density",
+            "# vds_v 0.9",
+            "# vds_v 0.9 0.9",
+            "case:8: '# vds_v' line should hold one value, it holds 2",
         ),
         ("# seed 1\n", "# seed 1\n# seed 2\n", "case:7: second '# seed' line"),
     ] {
@@ -353,15 +359,80 @@ fn a_missing_or_garbled_header_key_is_refused() {
     }
 }
 
+// The bias lists give one |VGS| per length at each point, strong above moderate.
+#[test]
+fn a_garbled_or_inconsistent_gate_bias_is_refused() {
+    let good = good_text();
+    let swapped = BIAS_LENGTHS.replacen("0.15 0.18", "0.18 0.15", 1);
+    for (from, to, says) in [
+        (
+            BIAS_LENGTHS,
+            "0.15 0.1S 0.25",
+            "case:9: l_um '0.1S' is not a positive number",
+        ),
+        (BIAS_LENGTHS, "", "case:9: '# l_um' line holds no value"),
+        (
+            MODERATE_V,
+            "0.745 -0.74",
+            "case:10: vgs_moderate_v '-0.74' is not a positive number",
+        ),
+        (
+            STRONG_V,
+            "1.06 1.06",
+            "case:12: '# vgs_strong_v' holds 2 values and '# l_um' holds 11",
+        ),
+        (
+            MODERATE_V,
+            "0.745",
+            "case:12: '# vgs_moderate_v' holds 1 values and '# l_um' holds 11",
+        ),
+        (
+            BIAS_LENGTHS,
+            &swapped,
+            "case:12: '# l_um' is not strictly increasing at 0.18 and 0.15 um",
+        ),
+        (
+            BIAS_LENGTHS,
+            &BIAS_LENGTHS.replacen("0.18", "0.15", 1),
+            "case:12: '# l_um' is not strictly increasing at 0.15 and 0.15 um",
+        ),
+        (
+            STRONG_V,
+            &STRONG_V.replacen("1.035 1.035", "1.035 0.72", 1),
+            "case:12: at L = 0.5 um the strong |VGS| 0.72 V is not above the moderate 0.72 V",
+        ),
+    ] {
+        let text = good.replacen(from, to, 1);
+        assert_ne!(text, good, "{}", says);
+        refused(parse(&text, "case"), &[says]);
+    }
+
+    // Strong just above moderate
+    let text = good.replacen(STRONG_V, &STRONG_V.replacen("1.035 1.035", "1.035 0.721", 1), 1);
+    parse(&text, "case").unwrap();
+
+    // A pair at a length the header does not bias
+    let text = set_field(&good, 13, 1, "0.6");
+    refused(
+        parse(&text, "case"),
+        &["case:13: L = 0.6 um has no gate bias in the header"],
+    );
+    let text = good.replacen(BIAS_LENGTHS, &BIAS_LENGTHS.replacen("0.15", "0.16", 1), 1);
+    refused(
+        parse(&text, "case"),
+        &["case:13: L = 0.15 um has no gate bias in the header"],
+    );
+}
+
 #[test]
 fn a_short_or_long_row_is_refused() {
     let good = good_text();
-    let text = edit_line(&good, 20, |row| row.rsplit_once('\t').unwrap().0.to_string());
-    refused(parse(&text, "case"), &["case:20: expected 4 fields, found 3"]);
-    let text = edit_line(&good, 21, |row| format!("{row}\t0"));
-    refused(parse(&text, "case"), &["case:21: expected 4 fields, found 5"]);
-    let text = edit_line(&good, 22, |row| row.replace('\t', " "));
-    refused(parse(&text, "case"), &["case:22: expected 4 fields, found 1"]);
+    let text = edit_line(&good, 22, |row| row.rsplit_once('\t').unwrap().0.to_string());
+    refused(parse(&text, "case"), &["case:22: expected 4 fields, found 3"]);
+    let text = edit_line(&good, 23, |row| format!("{row}\t0"));
+    refused(parse(&text, "case"), &["case:23: expected 4 fields, found 5"]);
+    let text = edit_line(&good, 24, |row| row.replace('\t', " "));
+    refused(parse(&text, "case"), &["case:24: expected 4 fields, found 1"]);
 }
 
 #[test]
@@ -369,45 +440,45 @@ fn a_bad_column_header_blank_line_or_cut_end_is_refused() {
     let good = good_text();
     refused(
         parse(&good.replacen("dvt_v\tdbeta", "dvt\tdbeta", 1), "case"),
-        &["case:10: column header should be"],
+        &["case:12: column header should be"],
     );
     refused(
-        parse(&edit_line(&good, 25, |_| String::new()), "case"),
-        &["case:25: blank line"],
+        parse(&edit_line(&good, 27, |_| String::new()), "case"),
+        &["case:27: blank line"],
     );
     refused(
-        parse(&edit_line(&good, 26, |_| "# seed 2".into()), "case"),
-        &["case:26: comment line among the pairs"],
+        parse(&edit_line(&good, 28, |_| "# seed 2".into()), "case"),
+        &["case:28: comment line among the pairs"],
     );
     refused(parse(good.trim_end(), "case"), &["last line is cut off"]);
     refused(parse("", "case"), &["case:1: header has no '# generator' line"]);
-    let header_only: String = good.lines().take(9).map(|line| format!("{line}\n")).collect();
-    refused(parse(&header_only, "case"), &["case:9: no column header"]);
+    let header_only: String = good.lines().take(11).map(|line| format!("{line}\n")).collect();
+    refused(parse(&header_only, "case"), &["case:11: no column header"]);
 }
 
 #[test]
 fn an_empty_table_is_refused() {
     let good = good_text();
-    let empty: String = good.lines().take(10).map(|line| format!("{line}\n")).collect();
-    refused(parse(&empty, "case"), &["case:10: no pairs"]);
+    let empty: String = good.lines().take(12).map(|line| format!("{line}\n")).collect();
+    refused(parse(&empty, "case"), &["case:12: no pairs"]);
 }
 
 #[test]
 fn a_non_positive_length_or_finger_count_is_refused() {
     let good = good_text();
     for (to, says) in [
-        ("0\t", "case:11: l_um '0' is not a positive length"),
-        ("-0.15\t", "case:11: l_um '-0.15'"),
+        ("0\t", "case:13: l_um '0' is not a positive length"),
+        ("-0.15\t", "case:13: l_um '-0.15'"),
     ] {
         refused(parse(&good.replacen("0.15\t", to, 1), "case"), &[says]);
     }
-    let text = edit_line(&good, 11, |row| row.replacen("\t1\t", "\t0\t", 1));
+    let text = edit_line(&good, 13, |row| row.replacen("\t1\t", "\t0\t", 1));
     refused(
         parse(&text, "case"),
-        &["case:11: fingers '0' is not a whole number above zero"],
+        &["case:13: fingers '0' is not a whole number above zero"],
     );
-    let text = edit_line(&good, 11, |row| row.replacen("\t1\t", "\t-1\t", 1));
-    refused(parse(&text, "case"), &["case:11: fingers '-1'"]);
+    let text = edit_line(&good, 13, |row| row.replacen("\t1\t", "\t-1\t", 1));
+    refused(parse(&text, "case"), &["case:13: fingers '-1'"]);
 }
 
 // A point needs ten pairs, and the first short point in the file is named.
@@ -420,7 +491,7 @@ fn a_point_with_too_few_pairs_is_refused() {
     rows.remove(0);
     refused(
         parse(&text_of(&rows), "nine"),
-        &["nine:11: L = 0.15 um with 1 fingers has 9 pairs, a point needs at least 10"],
+        &["nine:13: L = 0.15 um with 1 fingers has 9 pairs, a point needs at least 10"],
     );
 
     // Two short points, the one at 4 um with 8 pairs and the one at 1 um with 9,
@@ -431,9 +502,9 @@ fn a_point_with_too_few_pairs_is_refused() {
     let short_long = long_point[2..].to_vec();
     let short_middle = middle_point[1..].to_vec();
     let text = text_of(&[short_long.clone(), short_middle.clone(), rest.clone()].concat());
-    refused(parse(&text, "case"), &["case:11: L = 4 um with 2 fingers has 8 pairs"]);
+    refused(parse(&text, "case"), &["case:13: L = 4 um with 2 fingers has 8 pairs"]);
     let text = text_of(&[short_middle, short_long, rest].concat());
-    refused(parse(&text, "case"), &["case:11: L = 1 um with 4 fingers has 9 pairs"]);
+    refused(parse(&text, "case"), &["case:13: L = 1 um with 4 fingers has 9 pairs"]);
 }
 
 #[test]
@@ -541,25 +612,46 @@ fn the_report_lists_every_fit() {
 }
 
 // MEASURED TABLES
-// The kit draws one threshold shift per pfet finger with sigma 5.856 mV um
-// over sqrt(l w mult), so a pair of equal devices differs by sqrt(2) times that:
-//   A_VT = sqrt(2) * 5.856 = 8.2816 mV um at every length.
-// The fitted A_VT of 990 pairs has a standard error of about 2.7 % at 1 um, and
-// the tolerance is three of those.
+// The kit draws one threshold shift per finger, and a pair of equal devices
+// differs by sqrt(2) times its sigma:
+//   nfet  A_VT(L) = sqrt(2) * 3.356 * (0.064 / L + 0.992) * 1.21 * (0.056 / L + 0.999) mV um
+//   pfet  A_VT = sqrt(2) * 5.856 = 8.2816 mV um at every length
+// with W = 1 um fingers. All three corners share seed 1 and so the same draws.
+// The tolerances are the three standard errors of the noisy test at each length.
+fn kit_a_vt_mv_um(device: &str, l_um: f64) -> f64 {
+    match device {
+        "nfet_01v8" => 2f64.sqrt() * 3.356 * (0.064 / l_um + 0.992) * 1.21 * (0.056 / l_um + 0.999),
+        _ => 2f64.sqrt() * 5.856,
+    }
+}
+
 #[test]
-fn the_measured_pfet_follows_the_kit_within_the_sampling_error() {
-    let kit = 2f64.sqrt() * 5.856;
-    assert!((kit - 8.2816).abs() < 1e-4);
-    let measured = load(Path::new(CASES), "pfet_01v8", "tt").unwrap();
-    assert_eq!(measured.pairs.len(), 990);
-    let fitted = fit(&measured).unwrap();
-    let value = fitted.a_vt_mv_um(1.0).unwrap();
-    assert!(
-        relative(value, kit) < 0.08,
-        "A_VT at 1 um is {} mV um, the kit gives {}",
-        value,
-        kit
-    );
+fn the_kit_formulas_give_the_hand_values() {
+    assert!((kit_a_vt_mv_um("pfet_01v8", 0.15) - 8.2816).abs() < 1e-4);
+    assert!((kit_a_vt_mv_um("nfet_01v8", 1.0) - 6.3979).abs() < 1e-4);
+    assert!((kit_a_vt_mv_um("nfet_01v8", 0.15) - 11.1805).abs() < 1e-4);
+}
+
+#[test]
+fn the_measured_tables_follow_the_kit_within_the_sampling_error() {
+    for device in ["nfet_01v8", "pfet_01v8"] {
+        for corner in ["tt", "ss", "ff"] {
+            let fitted = fit(&load(Path::new(CASES), device, corner).unwrap()).unwrap();
+            for (l_um, tolerance) in NOISY_TOLERANCES {
+                let value = fitted.a_vt_mv_um(l_um).unwrap();
+                let kit = kit_a_vt_mv_um(device, l_um);
+                assert!(
+                    relative(value, kit) < tolerance,
+                    "{} {}: A_VT at {} um is {} mV um, the kit gives {}",
+                    device,
+                    corner,
+                    l_um,
+                    value,
+                    kit
+                );
+            }
+        }
+    }
 }
 
 #[test]

@@ -16,7 +16,7 @@ make test   # cargo fmt --check, cargo clippy, cargo test, then signoff run sign
 | step | command | needs |
 | --- | --- | --- |
 | gm/ID tables | `char/sweep.sh build/tables JOBS` | ngspice, the sky130A kit under $PDK_ROOT |
-| mismatch tables | `char/mismatch.sh build/mismatch JOBS`, about 7.5 GB of memory a run | ngspice, the sky130A kit under $PDK_ROOT |
+| mismatch tables | `char/mismatch.sh build/mismatch JOBS`, about 7.6 GB of memory a run | ngspice, the sky130A kit under $PDK_ROOT |
 | sizing | `borlet size` | the tables, design/frontend.toml, the corners of signoff/frontend.limits.toml |
 | netlists | `borlet netlist` | build/sizing.toml |
 | bench parameters | `borlet bias`, the pin conditions and the OTA's load that the predictions assume | build/sizing.toml |

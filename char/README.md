@@ -55,14 +55,35 @@ Every finger is its own instance with w = 1, a literal l, nf = 1 and the 0.55 um
 
 ## Measurement
 
-Each device is diode-connected with source and body at ground and fed by a G source whose gain is W/L, so one `alter` of the control voltage sets the drain current of every device to a density times W/L. The pfet is fed with negative current. Two operating points are taken in one run, and the mismatch draw is the same at both because the deck is parsed once. From the two gate voltages the runner extracts the threshold and the current factor of each device on the square law (sqrt(I) linear in VGS) and writes, for every pair, dvt_v = Vth(a) - Vth(b) and dbeta = beta(a) / beta(b) - 1. Magnitudes are used for the pfet.
+Every finger has its source and body at ground and its drain at |VDS| = 0.9 V, half the supply. The fingers of one type and length share a gate source. Two operating points are taken in one run, the first with every gate at its moderate-inversion voltage and the second, after one `alter` of the gate sources, at its strong-inversion voltage. The deck is parsed once, so the mismatch draw is the same at both points. The pfet takes the negative voltages, and every bias below is a magnitude.
 
-| device | low density | high density |
-| --- | --- | --- |
-| nfet_01v8 | 10 uA per square | 40 uA per square |
-| pfet_01v8 | 4 uA per square | 16 uA per square |
+The drain does not follow the gate, as in the comparator's input and latch pairs. A diode-connected pair reads the kit's threshold shift low, because the drain-induced barrier lowering of a drain that follows the gate gives part of the shift back and the mobility model couples to the threshold. With diodes at two current densities the extracted shift was 0.91 to 0.96 of the kit's for the nfet and 0.71 to 0.97 for the pfet.
 
-The runner refuses a device whose square-law overdrive at the low density is below 0.2 V or whose |VGS| at the high density is above 1.8 V. It also refuses a run whose log reports another seed, whose control voltage shows a missed `alter`, or that lacks a value for any device of the grid.
+At each point the run saves the drain current (`id`) and the transconductance (`gm`) of every finger, which are instance parameters of the BSIM4 device inside the kit's subcircuit. The runner sums both over the fingers of each device. With r = ln(I(a) / I(b)) and g the pair's mean gm/ID, to first order
+
+```
+r = ln(beta(a) / beta(b)) - g (Vth(a) - Vth(b))
+```
+
+so that the moderate point (1) and the strong point (2) give
+
+```
+dvt_v = Vth(a) - Vth(b)       = (r2 - r1) / (g1 - g2)
+dbeta = beta(a) / beta(b) - 1 = exp(r1 + g1 dvt_v) - 1
+```
+
+The gate voltages are set per type, length and corner. They are read off the gm/ID tables at |VDS| = 0.9 V and VSB = 0 where gm/ID falls through 15 /V (moderate point) and 4.5 /V (strong point), and each table lists those it was measured at. The ff pfet at 0.15 um and 0.18 um stays below 12 /V at this drain voltage, and its moderate point is taken at 10.5 /V instead. At the strong point vdsat is 0.41 V or less, so every finger is in saturation. The runs of the committed tables gave the following spread of gm/ID over their devices.
+
+| corner | device | moderate point (1/V) | strong point (1/V) |
+| --- | --- | --- | --- |
+| tt | nfet_01v8 | 12.74 to 17.59 | 4.02 to 5.54 |
+| tt | pfet_01v8 | 14.20 to 15.58 | 4.17 to 5.22 |
+| ss | nfet_01v8 | 12.38 to 17.74 | 4.04 to 5.67 |
+| ss | pfet_01v8 | 12.28 to 17.89 | 4.16 to 5.34 |
+| ff | nfet_01v8 | 13.60 to 16.70 | 3.99 to 5.48 |
+| ff | pfet_01v8 | 10.05 to 15.63 | 4.17 to 5.09 |
+
+The runner refuses a device whose gm/ID is outside 8 to 25 /V at the moderate point or outside 2 to 7 /V at the strong point. The two ranges must not touch, so that g1 - g2 cannot vanish. It also refuses a run whose log reports another seed, whose gate or drain voltages show a missed `alter`, that reports a drain current of zero or below, or that lacks a value for any finger of the grid.
 
 ## Mismatch table
 
@@ -73,16 +94,18 @@ The runner refuses a device whose square-law overdrive at the low density is bel
 | `# device`, `# corner`, `# temp` | device (nfet_01v8), process corner, temperature in C |
 | `# seed` | ngspice seed of the run |
 | `# finger_w_um` | finger width in um |
-| `# id_per_square_low_a`, `# id_per_square_high_a` | the two current densities in A per square |
+| `# vds_v` | drain-source voltage in V |
+| `# l_um` | the biased lengths in um, strictly increasing |
+| `# vgs_moderate_v`, `# vgs_strong_v` | gate-source voltage in V at each of those lengths, strong above moderate |
 
 | column | unit | meaning |
 | --- | --- | --- |
 | l_um | um | drawn length |
 | fingers | | fingers of each device of the pair |
-| dvt_v | V | Vth(a) - Vth(b) |
+| dvt_v | V | Vth(a) - Vth(b), of \|Vth\| for the pfet |
 | dbeta | | beta(a) / beta(b) - 1 |
 
-borlet refuses a table that lacks a header line, has a garbled or non-finite value, a row of other than four fields, a non-positive length or finger count, or fewer than 10 pairs at any length and finger count.
+borlet refuses a table that lacks a header line, has a garbled or non-finite value, a bias list of another length than `# l_um`, a row of other than four fields, a non-positive length or finger count, a pair at a length that the header does not bias, or fewer than 10 pairs at any length and finger count.
 
 ## Fit
 
@@ -90,7 +113,18 @@ At each length and finger count we take the mean square of dvt_v and of dbeta an
 
 ## Notes
 
-- One run holds about 7.5 GB, because the kit's subcircuits carry their binned models and ngspice expands them for every finger. The runner lowers the job count to what MemAvailable can hold. A run takes 40 s to 70 s, depending on the load of the machine.
+- One run holds about 7.6 GB at its peak, because the kit's subcircuits carry their binned models and ngspice expands them for every finger. The runner lowers the job count to what MemAvailable can hold. With one job the runs of the committed tables took 94 s (tt), 99 s (ss) and 109 s (ff).
 - All three corners use seed 1, so they see the same draws and differ only through the corner and temperature.
 - The kit varies only the threshold (delvto), not the mobility. The current-factor mismatch in the tables comes from the threshold shift acting through the mobility model, and dbeta is correlated with dvt_v.
-- The extracted threshold of a diode moves by less than the kit's delvto, since VDS follows VGS (DIBL) and the mobility depends on the threshold. A tt run of the same deck with every finger's delvto saved gave a slope of dvt_v on the drawn difference of 0.91 to 0.96 for the nfet, and for the pfet 0.71 at 0.15 um, 0.77 at 0.18 um and 0.89 to 0.97 from 0.25 um up.
+- The kit holds each finger's shift in the `delvto` instance parameter of the inner device (`@m.xNAME.msky130_fd_pr__nfet_01v8[delvto]`). A positive delvto lowers the pfet's |Vth|. Runs of the same deck at each corner with every finger's delvto saved gave these slopes of dvt_v on the kit's pair shift (the mean delvto of a's fingers less that of b's, sign changed for the pfet). The extraction is identical to that of the committed tables.
+
+| L (um) | 0.15 | 0.18 | 0.25 | 0.35 | 0.5 | 0.75 | 1 | 1.5 | 2 | 3 | 4 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet tt | 0.984 | 0.996 | 0.993 | 0.994 | 0.981 | 0.977 | 0.983 | 0.984 | 0.986 | 0.988 | 0.990 |
+| nfet ss | 0.983 | 0.993 | 0.993 | 0.992 | 0.979 | 0.975 | 0.980 | 0.974 | 0.972 | 0.982 | 0.987 |
+| nfet ff | 0.986 | 0.994 | 0.991 | 0.996 | 0.984 | 0.979 | 0.986 | 0.993 | 0.997 | 0.993 | 0.993 |
+| pfet tt | 0.972 | 0.978 | 1.002 | 0.989 | 0.990 | 0.993 | 0.995 | 0.998 | 0.988 | 0.992 | 0.991 |
+| pfet ss | 0.958 | 0.973 | 0.992 | 0.986 | 0.988 | 0.993 | 0.996 | 0.998 | 0.989 | 0.989 | 0.987 |
+| pfet ff | 0.977 | 0.974 | 0.997 | 0.988 | 0.990 | 0.991 | 0.992 | 0.995 | 0.984 | 0.994 | 0.996 |
+
+- gm is taken at the inner device, behind the kit's source and drain resistance. Referred to the pins it lowered the tt slopes by up to 0.015 (0.957 for the pfet at 0.15 um), so the inner gm is kept. The remaining shortfall of up to 4.2 % (ss pfet at 0.15 um) is not corrected.
