@@ -30,12 +30,12 @@ build/mismatch/.done: char/mismatch.spice char/mismatch_deck.awk char/mismatch.s
 
 # SIZING
 sizing: build/sizing.toml
-build/sizing.toml: $(BORLET) build/tables/.done design/frontend.toml signoff/frontend.limits.toml
+build/sizing.toml: $(BORLET) build/tables/.done build/mismatch/.done design/frontend.toml signoff/frontend.limits.toml
 	$(BORLET) size --design design/frontend.toml --tables build/tables --out $@
 
 # NETLISTS
-netlists: build/netlist/switches.spice build/netlist/ota.spice build/bench/bias.spice
-build/netlist/switches.spice build/netlist/ota.spice &: $(BORLET) build/sizing.toml
+netlists: build/netlist/switches.spice build/netlist/ota.spice build/netlist/comparator.spice build/bench/bias.spice
+build/netlist/switches.spice build/netlist/ota.spice build/netlist/comparator.spice &: $(BORLET) build/sizing.toml
 	$(BORLET) netlist --sizing build/sizing.toml --out build/netlist
 build/bench/bias.spice: $(BORLET) build/sizing.toml
 	$(BORLET) bias --sizing build/sizing.toml --out $@

@@ -58,3 +58,23 @@ pub fn ota_ac_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'
         ("gbw_per_predicted", gbw_hz / predicted.gbw_hz),
     ])
 }
+
+// The offset is signed, so the row's sigma over the samples is the simulated sigma over the predicted one
+pub fn comparator_offset_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'static str, f64)>> {
+    let predicted = sizing.comparator()?.predicted_sigma_mv(corner)?;
+    let offset_mv = printed_value(log, "offset_mv")?;
+    let delay_ns = printed_value(log, "delay_ns")?;
+    let kickback_uv = printed_value(log, "kickback_uv")?;
+    let figures = &sizing.comparator()?.predicted[corner];
+    if delay_ns <= 0.0 || kickback_uv < 0.0 {
+        return fail(format!(
+            "delay_ns = {} and kickback_uv = {} cannot be compared",
+            delay_ns, kickback_uv
+        ));
+    }
+    Ok(vec![
+        ("offset_per_predicted_sigma", offset_mv / predicted),
+        ("delay_per_predicted", delay_ns / figures.delay_ns),
+        ("kickback_per_predicted", kickback_uv / figures.kickback_uv),
+    ])
+}

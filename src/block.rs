@@ -1,3 +1,4 @@
+use crate::comparator::{self, ComparatorSizing};
 use crate::error::{Error, Result};
 use crate::ota::{self, OtaSizing};
 use crate::size::{Body, Gate, Sizing};
@@ -158,6 +159,38 @@ pub fn ota(sized: &OtaSizing) -> Result<Block> {
     Ok(Block {
         name: "ota".to_string(),
         ports: ota::OTA_PORTS.iter().map(|p| p.to_string()).collect(),
+        devices,
+        sd_length_um: sized.sd_length_um,
+    })
+}
+
+pub fn comparator(sized: &ComparatorSizing) -> Result<Block> {
+    let mut devices = Vec::new();
+    for (name, group, drain, gate, source, body) in comparator::DEVICES {
+        let size = sized.group(group)?;
+        let polarity =
+            comparator::group_polarity(group).ok_or_else(|| Error(format!("no comparator group '{}'", group)))?;
+        let fingers = if name == "bias" { 1 } else { size.fingers };
+        devices.push(Device {
+            name: name.to_string(),
+            polarity,
+            fingers,
+            w_um: size.finger_w_um,
+            l_um: size.l_um,
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+            body: body.to_string(),
+            region: if polarity == Polarity::P {
+                Region::VddWell
+            } else {
+                Region::Substrate
+            },
+        });
+    }
+    Ok(Block {
+        name: "comparator".to_string(),
+        ports: comparator::COMPARATOR_PORTS.iter().map(|p| p.to_string()).collect(),
         devices,
         sd_length_um: sized.sd_length_um,
     })

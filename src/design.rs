@@ -13,6 +13,7 @@ pub struct Design {
     pub switches: SwitchRules,
     pub cf: CfRules,
     pub ota: OtaRules,
+    pub comparator: ComparatorRules,
     pub layout: LayoutRules,
 }
 
@@ -44,6 +45,7 @@ pub struct SwitchRules {
 #[serde(deny_unknown_fields)]
 pub struct CfRules {
     pub unit_low_ff: f64,
+    pub unit_high_ff: f64,
     pub bottom_plate_ff: f64,
     pub swing_v: f64,
     pub comparator_sigma_mv: f64,
@@ -60,6 +62,21 @@ pub struct OtaRules {
     pub saturation_margin_v: f64,
     pub comparator_input_ff: f64,
     pub wiring_ff: f64,
+    pub max_fingers: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ComparatorRules {
+    pub kick_share: f64,
+    pub kick_margin: f64,
+    pub resolve_input_mv: f64,
+    pub tail_min_v: f64,
+    pub saturation_margin_v: f64,
+    pub supply_max_ua: f64,
+    pub reset_leak_na: f64,
+    pub logic_l_um: f64,
+    pub latch_tail_fingers: u32,
     pub max_fingers: u32,
 }
 
@@ -205,6 +222,7 @@ impl Design {
         let swing_ceiling = conditions.vcm_v.min(conditions.vdd_v - conditions.vcm_v);
         for (key, value, range) in [
             ("cf.unit_low_ff", cf.unit_low_ff, Range::open_closed(0.0, 1e4)),
+            ("cf.unit_high_ff", cf.unit_high_ff, Range::closed(cf.unit_low_ff, 1e4)),
             ("cf.bottom_plate_ff", cf.bottom_plate_ff, Range::closed(0.0, 1e3)),
             ("cf.swing_v", cf.swing_v, Range::open(0.0, swing_ceiling)),
             (
@@ -245,6 +263,55 @@ impl Design {
             ),
             ("ota.wiring_ff", ota.wiring_ff, Range::closed(0.0, 1e4)),
             ("ota.max_fingers", ota.max_fingers as f64, Range::closed(1.0, 64.0)),
+        ] {
+            range.check(&source, key, value)?;
+        }
+
+        // COMPARATOR
+        let comparator = &self.comparator;
+        for (key, value, range) in [
+            ("comparator.kick_share", comparator.kick_share, Range::open(0.0, 1.0)),
+            (
+                "comparator.kick_margin",
+                comparator.kick_margin,
+                Range::closed(1.0, 10.0),
+            ),
+            (
+                "comparator.resolve_input_mv",
+                comparator.resolve_input_mv,
+                Range::open_closed(0.0, 100.0),
+            ),
+            (
+                "comparator.tail_min_v",
+                comparator.tail_min_v,
+                Range::closed_open(0.0, conditions.vcm_v),
+            ),
+            (
+                "comparator.saturation_margin_v",
+                comparator.saturation_margin_v,
+                Range::closed_open(0.0, conditions.vdd_v),
+            ),
+            (
+                "comparator.supply_max_ua",
+                comparator.supply_max_ua,
+                Range::open_closed(0.0, 1e4),
+            ),
+            (
+                "comparator.reset_leak_na",
+                comparator.reset_leak_na,
+                Range::open_closed(0.0, 1e3),
+            ),
+            ("comparator.logic_l_um", comparator.logic_l_um, Range::closed(0.15, 4.0)),
+            (
+                "comparator.latch_tail_fingers",
+                comparator.latch_tail_fingers as f64,
+                Range::closed(1.0, 64.0),
+            ),
+            (
+                "comparator.max_fingers",
+                comparator.max_fingers as f64,
+                Range::closed(1.0, 64.0),
+            ),
         ] {
             range.check(&source, key, value)?;
         }

@@ -1,5 +1,6 @@
 pub mod agree;
 pub mod block;
+pub mod comparator;
 pub mod design;
 pub mod error;
 pub mod mismatch;
@@ -50,6 +51,24 @@ pub fn load_tables(
             }
         }
         all.push(tables);
+    }
+    Ok(all)
+}
+
+// Both device types at each corner, fitted from the replicated mismatch run
+pub fn load_pelgroms(
+    directory: &Path,
+    design: &design::Design,
+    corners: &[design::Corner],
+) -> Result<Vec<(mismatch::Pelgrom, mismatch::Pelgrom)>> {
+    let (nfet, pfet) = table::kit_devices(&design.kit)?;
+    let short = |device: &'static str| device.rsplit("__").next().unwrap_or(device);
+    let mut all = Vec::new();
+    for corner in corners {
+        let fit = |device: &'static str| -> Result<mismatch::Pelgrom> {
+            mismatch::fit(&mismatch::load(directory, short(device), &corner.process)?)
+        };
+        all.push((fit(nfet)?, fit(pfet)?));
     }
     Ok(all)
 }

@@ -1,6 +1,6 @@
 use borlet::design::{Design, load_corners, load_spec_bound};
 use borlet::error::{Error, Result};
-use borlet::size::{Sizing, size_frontend};
+use borlet::size::{Sizing, add_comparator, size_frontend};
 use borlet::{agree, block, netlist, tile, write_atomic};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -24,6 +24,8 @@ enum Command {
         design: PathBuf,
         #[arg(long, default_value = "build/tables")]
         tables: PathBuf,
+        #[arg(long, default_value = "build/mismatch")]
+        mismatch: PathBuf,
         #[arg(long, default_value = "build/sizing.toml")]
         out: PathBuf,
     },
@@ -73,20 +75,41 @@ enum Command {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.command {
-        Command::Size { design, tables, out } => {
+        Command::Size {
+            design,
+            tables,
+            mismatch,
+            out,
+        } => {
             let design = Design::load(&design)?;
             let limits = PathBuf::from(&design.limits);
             let corners = load_corners(&limits)?;
             let row_gain_db = load_spec_bound(&limits, "ota_gain", "min")?;
+            let offset_row_mv = load_spec_bound(&limits, "comparator_offset", "max")?;
+            let agreement_max = load_spec_bound(&limits, "comparator_offset_agreement", "max")?;
             let tables = borlet::load_tables(&tables, &design, &corners)?;
-            let sizing = size_frontend(&design, &corners, &tables, row_gain_db)?;
+            let pelgroms = borlet::load_pelgroms(&mismatch, &design, &corners)?;
+            let mut sizing = size_frontend(&design, &corners, &tables, row_gain_db)?;
+            add_comparator(
+                &mut sizing,
+                &design,
+                &corners,
+                &tables,
+                &pelgroms,
+                offset_row_mv,
+                agreement_max,
+            )?;
             write_atomic(&out, sizing.to_text()?.as_bytes())?;
             print!("{}", borlet::size::report(&sizing));
             Ok(())
         }
         Command::Netlist { sizing, out } => {
             let sizing = Sizing::load(&sizing)?;
-            let cells = [block::switches(&sizing), block::ota(sizing.ota()?)?];
+            let cells = [
+                block::switches(&sizing),
+                block::ota(sizing.ota()?)?,
+                block::comparator(sizing.comparator()?)?,
+            ];
             let mut texts = Vec::new();
             for cell in &cells {
                 texts.push((cell.name.clone(), netlist::write_block(cell, &sizing.kit)?));
@@ -141,6 +164,12 @@ fn run(cli: Cli) -> Result<()> {
                 }
                 "ota_ac" => {
                     for (name, ratio) in agree::ota_ac_ratios(&sizing, &corner, &text)? {
+                        println!("{} = {:.6}", name, ratio);
+                    }
+                    Ok(())
+                }
+                "comparator_offset" => {
+                    for (name, ratio) in agree::comparator_offset_ratios(&sizing, &corner, &text)? {
                         println!("{} = {:.6}", name, ratio);
                     }
                     Ok(())

@@ -1,5 +1,7 @@
+use crate::comparator::{self, ComparatorSizing};
 use crate::design::{Corner, Design};
 use crate::error::{Error, Result, fail};
+use crate::mismatch::Pelgrom;
 use crate::ota::{self, OtaSizing};
 use crate::range::Range;
 use crate::table::{Bias, CornerTables, Figure, Polarity, kit_devices};
@@ -372,6 +374,8 @@ pub struct Sizing {
     pub switches: SwitchSizing,
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub ota: Option<OtaSizing>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub comparator: Option<ComparatorSizing>,
 }
 
 const MOST_FINGERS: f64 = 1000.0;
@@ -543,6 +547,9 @@ impl Sizing {
         if let Some(ota) = &self.ota {
             ota.check(source, &self.corners)?;
         }
+        if let Some(comparator) = &self.comparator {
+            comparator.check(source, &self.corners)?;
+        }
         Ok(())
     }
 
@@ -550,6 +557,12 @@ impl Sizing {
         self.ota
             .as_ref()
             .ok_or_else(|| Error("the sizing has no [ota]; run borlet size".into()))
+    }
+
+    pub fn comparator(&self) -> Result<&ComparatorSizing> {
+        self.comparator
+            .as_ref()
+            .ok_or_else(|| Error("the sizing has no [comparator]; run borlet size".into()))
     }
 }
 
@@ -638,6 +651,7 @@ pub fn size_switches(design: &Design, corners: &[Corner], tables: &[CornerTables
             inverter,
         },
         ota: None,
+        comparator: None,
     };
     sizing.check("sizing")?;
     Ok(sizing)
@@ -658,6 +672,22 @@ pub fn size_frontend(design: &Design, corners: &[Corner], tables: &[CornerTables
     sizing.ota = Some(ota::ota_sizing(design, corners, &sized, &requirements, margin));
     sizing.check("sizing")?;
     Ok(sizing)
+}
+
+// The comparator's offset target comes from its row and the upper bound of its agreement row
+pub fn add_comparator(
+    sizing: &mut Sizing,
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    pelgroms: &[(Pelgrom, Pelgrom)],
+    offset_row_mv: f64,
+    agreement_max: f64,
+) -> Result<()> {
+    let requirements = comparator::requirements(design, offset_row_mv, agreement_max)?;
+    let sized = comparator::size_comparator(design, corners, tables, pelgroms, &requirements)?;
+    sizing.comparator = Some(comparator::comparator_sizing(design, corners, &sized, &requirements));
+    sizing.check("sizing")
 }
 
 pub fn round_sig(value: f64, digits: i32) -> f64 {
@@ -710,6 +740,9 @@ pub fn report(sizing: &Sizing) -> String {
     }
     if let Some(ota) = &sizing.ota {
         text.push_str(&ota::report(ota, &sizing.corners));
+    }
+    if let Some(comparator) = &sizing.comparator {
+        text.push_str(&comparator::report(comparator, &sizing.corners));
     }
     text
 }

@@ -216,3 +216,32 @@ fn a_spoilt_sizing_file_writes_no_netlist() {
     let (ok, error, wrote) = netlist_with("unspoilt", "nfet_fingers = 1", "nfet_fingers = 1", 0);
     assert!(ok && wrote, "{}", error);
 }
+
+#[test]
+fn a_missing_mismatch_table_stops_sizing_and_writes_nothing() {
+    let directory = folder("mismatch");
+    let partial = directory.join("mismatch");
+    std::fs::create_dir_all(&partial).unwrap();
+    for entry in std::fs::read_dir("tests/cases/mismatch").unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_string_lossy().to_string();
+        if name.ends_with(".tsv") && name != "mismatch_pfet_01v8_ss.tsv" {
+            std::fs::copy(&path, partial.join(&name)).unwrap();
+        }
+    }
+    let out = directory.join("out").join("sizing.toml");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    let result = Command::new(env!("CARGO_BIN_EXE_borlet"))
+        .args(["size", "--tables"])
+        .arg(full_tables())
+        .arg("--mismatch")
+        .arg(&partial)
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .unwrap();
+    let error = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success());
+    assert!(error.contains("mismatch_pfet_01v8_ss.tsv"), "{}", error);
+    assert!(!out.exists());
+}

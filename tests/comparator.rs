@@ -1,0 +1,383 @@
+mod common;
+
+use borlet::agree::comparator_offset_ratios;
+use borlet::comparator::{
+    self, COMPARATOR_PORTS, DEVICES, Figures, Requirements, Sizes, area_um2, evaluate, fixed_sizes, requirements,
+    shortfalls, size_comparator,
+};
+use borlet::design::Design;
+use borlet::mismatch::Pelgrom;
+use borlet::size::Sizing;
+use common::{corners, design, design_text, frontend_sizing, full_tables};
+use std::path::Path;
+use std::sync::OnceLock;
+
+const CONSTRAINTS: [&str; 6] = [
+    "offset sigma (V)",
+    "kickback (V)",
+    "resolve time (s)",
+    "tail voltage (V)",
+    "input pair above vdsat (V)",
+    "supply current (A)",
+];
+
+fn pelgroms() -> &'static [(Pelgrom, Pelgrom)] {
+    static FITS: OnceLock<Vec<(Pelgrom, Pelgrom)>> = OnceLock::new();
+    FITS.get_or_init(|| borlet::load_pelgroms(Path::new("tests/cases/mismatch"), &design(), &corners()).unwrap())
+}
+
+fn edited(from: &str, to: &str) -> Design {
+    let text = design_text();
+    assert!(text.contains(from), "design/frontend.toml has no '{}'", from);
+    Design::parse(Path::new("case.toml"), &text.replacen(from, to, 1)).unwrap()
+}
+
+// SHORTFALLS
+fn bounds() -> Requirements {
+    Requirements {
+        sigma_max_v: 3.8e-3,
+        step_min_v: 1.4e-3,
+        kick_max_v: 56e-6,
+        c_int_f: 409e-15,
+        resolve_input_v: 1e-4,
+        resolve_time_s: 498e-9,
+        tail_min_v: 0.1,
+        saturation_margin_v: 0.1,
+        supply_max_a: 10e-6,
+    }
+}
+
+fn passing() -> Figures {
+    Figures {
+        tail_current_a: 1.7e-6,
+        tail_v: 0.15,
+        preamp_out_v: 0.62,
+        saturation_v: 0.2,
+        gain: 2.2,
+        sigma_input_v: 2.1e-3,
+        sigma_load_v: 1.2e-3,
+        sigma_latch_v: 2.8e-3,
+        sigma_v: 3.7e-3,
+        latch_reset_v: 1.3,
+        kick_v: 40e-6,
+        delay_s: 7e-9,
+        delay_small_s: 8e-9,
+        supply_a: 3.7e-6,
+    }
+}
+
+// Each figure a hair past its bound, then a hair inside it
+fn past_and_inside(figures: &mut Figures, index: usize, past: bool) {
+    let step = if past { 1.0 + 1e-6 } else { 1.0 - 1e-6 };
+    let bounds = bounds();
+    match index {
+        0 => figures.sigma_v = bounds.sigma_max_v * step,
+        1 => figures.kick_v = bounds.kick_max_v * step,
+        2 => figures.delay_small_s = bounds.resolve_time_s * step,
+        3 => figures.tail_v = bounds.tail_min_v / step,
+        4 => figures.saturation_v = bounds.saturation_margin_v / step,
+        _ => figures.supply_a = bounds.supply_max_a * step,
+    }
+}
+
+#[test]
+fn each_constraint_fails_just_past_its_bound_and_holds_just_inside() {
+    assert!(shortfalls("tt", &passing(), &bounds()).is_empty());
+    for (index, name) in CONSTRAINTS.iter().enumerate() {
+        let mut figures = passing();
+        past_and_inside(&mut figures, index, true);
+        let found = shortfalls("ss_cold", &figures, &bounds());
+        assert_eq!(found.len(), 1, "{}: {:?}", name, found);
+        assert_eq!(found[0].constraint, *name);
+        assert_eq!(found[0].corner, "ss_cold");
+        assert!(found[0].excess() > 0.0);
+        let mut figures = passing();
+        past_and_inside(&mut figures, index, false);
+        assert!(shortfalls("tt", &figures, &bounds()).is_empty(), "{}", name);
+    }
+}
+
+#[test]
+fn a_figure_that_is_not_a_number_is_a_shortfall() {
+    let mut figures = passing();
+    figures.kick_v = f64::NAN;
+    let found = shortfalls("tt", &figures, &bounds());
+    assert_eq!(found.len(), 1);
+    assert_eq!(found[0].constraint, "kickback (V)");
+}
+
+// REQUIREMENTS
+// Step: 0.1 V x 200 fF / (61 x 234.1 fF) = 1.40055 mV. Integrator output: 61 x 3 fF of bottom plates,
+// 30 fF of wiring, and 61 x 180 fF = 10.98 pF in series with 200 fF, 196.42 fF, so 409.42 fF.
+#[test]
+fn requirements_follow_the_rows_and_the_budget() {
+    let found = requirements(&design(), 5.0, 1.3).unwrap();
+    assert!((found.sigma_max_v - 5e-3 / 1.3).abs() < 1e-12);
+    assert!(
+        (found.step_min_v / 1.40055e-3 - 1.0).abs() < 1e-4,
+        "{}",
+        found.step_min_v
+    );
+    assert!((found.kick_max_v / (0.05 * 1.40055e-3 / 1.25) - 1.0).abs() < 1e-4);
+    assert!((found.c_int_f / 409.42e-15 - 1.0).abs() < 1e-4, "{}", found.c_int_f);
+    assert!((found.resolve_time_s - 498e-9).abs() < 1e-15);
+    for (row, agreement) in [(0.0, 1.3), (-5.0, 1.3), (5.0, 0.99), (f64::NAN, 1.3)] {
+        assert!(
+            requirements(&design(), row, agreement).is_err(),
+            "{} {}",
+            row,
+            agreement
+        );
+    }
+}
+
+#[test]
+fn the_design_input_refuses_comparator_keys_out_of_range() {
+    for (from, to) in [
+        ("kick_share = 0.05", "kick_share = 1.0"),
+        ("kick_margin = 1.25", "kick_margin = 0.99"),
+        ("resolve_input_mv = 0.1", "resolve_input_mv = 0"),
+        ("latch_tail_fingers = 2", "latch_tail_fingers = 0"),
+        ("unit_high_ff = 234.1", "unit_high_ff = 179.9"),
+    ] {
+        let text = design_text();
+        assert!(text.contains(from), "{}", from);
+        let result = Design::parse(Path::new("case.toml"), &text.replacen(from, to, 1));
+        assert!(result.is_err(), "{} was accepted", to);
+    }
+    for (from, to) in [
+        ("kick_share = 0.05", "kick_share = 0.99"),
+        ("kick_margin = 1.25", "kick_margin = 1.0"),
+    ] {
+        edited(from, to);
+    }
+}
+
+// SEARCH
+fn small_design() -> Design {
+    edited("max_fingers = 8", "max_fingers = 2")
+}
+
+#[test]
+fn the_search_does_not_depend_on_the_order_of_the_corners() {
+    let design = small_design();
+    let corners = corners();
+    let tables = full_tables();
+    let fits = pelgroms();
+    let needs = requirements(&design, 5.0, 1.3).unwrap();
+    let forward = size_comparator(&design, &corners, tables, fits, &needs);
+    let reversed_corners: Vec<_> = corners.iter().rev().cloned().collect();
+    let reversed_tables: Vec<_> = tables.iter().rev().cloned().collect();
+    let reversed_fits: Vec<_> = fits.iter().rev().cloned().collect();
+    let backward = size_comparator(&design, &reversed_corners, &reversed_tables, &reversed_fits, &needs);
+    match (forward, backward) {
+        (Ok(a), Ok(b)) => {
+            assert_eq!(a.sizes, b.sizes);
+            assert_eq!(a.area_um2, b.area_um2);
+        }
+        (Err(a), Err(b)) => assert!(a.0.starts_with("no comparator") && b.0.starts_with("no comparator")),
+        (a, b) => panic!("the orders disagree: {:?} / {:?}", a.is_ok(), b.is_ok()),
+    }
+}
+
+#[test]
+fn an_unreachable_target_names_the_constraint_and_its_nearest_figure() {
+    let design = small_design();
+    let needs = requirements(&design, 0.5, 1.3).unwrap();
+    let error = size_comparator(&design, &corners(), full_tables(), pelgroms(), &needs)
+        .map(|_| ())
+        .unwrap_err()
+        .0;
+    assert!(error.starts_with("no comparator of at most 2 fingers"), "{}", error);
+}
+
+#[test]
+fn mismatched_corner_lists_are_refused() {
+    let design = design();
+    let needs = requirements(&design, 5.0, 1.3).unwrap();
+    let error = size_comparator(&design, &corners(), &full_tables()[..2], pelgroms(), &needs)
+        .map(|_| ())
+        .unwrap_err()
+        .0;
+    assert!(error.contains("2 table sets"), "{}", error);
+}
+
+// PREDICTION
+fn committed_sizes() -> Sizes {
+    frontend_sizing().comparator().unwrap().sizes()
+}
+
+// The committed sizing's prediction comes back from its own groups at every corner
+#[test]
+fn the_committed_prediction_is_reproduced() {
+    let design = design();
+    let sizing = frontend_sizing();
+    let comparator = sizing.comparator().unwrap();
+    let needs = requirements(&design, 5.0, 1.3).unwrap();
+    for (c, corner) in corners().iter().enumerate() {
+        let fits = &pelgroms()[c];
+        let mismatch = comparator::Mismatch {
+            nfet: &fits.0,
+            pfet: &fits.1,
+        };
+        let figures = evaluate(
+            &design,
+            corner,
+            &full_tables()[c],
+            &mismatch,
+            &committed_sizes(),
+            &needs,
+        )
+        .unwrap();
+        let kept = &comparator.predicted[&corner.name];
+        assert!(
+            (figures.sigma_v * 1e3 / kept.offset_sigma_mv - 1.0).abs() < 1e-4,
+            "{}",
+            corner.name
+        );
+        assert!(
+            (figures.kick_v * 1e6 / kept.kickback_uv - 1.0).abs() < 1e-3,
+            "{}",
+            corner.name
+        );
+    }
+}
+
+#[test]
+fn the_area_counts_every_device() {
+    let design = design();
+    let sizes = committed_sizes();
+    let sd = design.layout.sd_length_um;
+    let mut by_hand = 0.0;
+    for (name, group, ..) in DEVICES {
+        let size = sizes[group];
+        let fingers = if name == "bias" { 1 } else { size.fingers };
+        by_hand += fingers as f64 * size.finger_w_um * (size.l_um + 2.0 * sd);
+    }
+    assert!((area_um2(&sizes, sd) - by_hand).abs() < 1e-9);
+    assert!((frontend_sizing().comparator().unwrap().area_um2 / by_hand - 1.0).abs() < 1e-5);
+    assert_eq!(fixed_sizes(&design).len(), 8);
+}
+
+// SIZING FILE
+fn sizing_text() -> String {
+    std::fs::read_to_string("tests/cases/sizing/frontend.toml").unwrap()
+}
+
+#[test]
+fn the_sizing_file_refuses_a_broken_comparator() {
+    let text = sizing_text();
+    let start = text.find("[comparator.predicted.tt]").unwrap();
+    let line = text[start..]
+        .lines()
+        .find(|l| l.starts_with("offset_sigma_mv"))
+        .unwrap();
+    let broken = text.replacen(line, "offset_sigma_mv = 7.0", 1);
+    let error = Sizing::parse(Path::new("case.toml"), &broken).unwrap_err().0;
+    assert!(error.contains("root sum of squares"), "{}", error);
+
+    let broken = text.replacen("name = \"kick_cap\"", "name = \"cap\"", 1);
+    let error = Sizing::parse(Path::new("case.toml"), &broken).unwrap_err().0;
+    assert!(error.contains("groups are"), "{}", error);
+
+    let broken = text.replacen("[comparator.predicted.ff_hot]", "[comparator.predicted.ff]", 1);
+    let error = Sizing::parse(Path::new("case.toml"), &broken).unwrap_err().0;
+    assert!(error.contains("predictions are for"), "{}", error);
+}
+
+// NETLIST
+#[test]
+fn the_netlist_has_every_device_with_its_diffusions() {
+    let block = borlet::block::comparator(frontend_sizing().comparator().unwrap()).unwrap();
+    let text = borlet::netlist::write_block(&block, "sky130A").unwrap();
+    assert!(text.contains(&format!(".subckt comparator {}", COMPARATOR_PORTS.join(" "))));
+    let sizes = committed_sizes();
+    let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
+    let expected: u32 = DEVICES
+        .iter()
+        .map(|(name, group, ..)| if *name == "bias" { 1 } else { sizes[*group].fingers })
+        .sum();
+    assert_eq!(instances.len() as u32, expected);
+    for line in instances {
+        for key in [" ad=", " as=", " pd=", " ps="] {
+            assert!(line.contains(key), "{}", line);
+        }
+        assert!(!line.contains(" m="), "{}", line);
+    }
+    assert_eq!(
+        std::fs::read_to_string("views/netlist/comparator.spice").unwrap(),
+        text,
+        "views/netlist/comparator.spice is not the committed sizing's netlist"
+    );
+}
+
+// POST
+#[test]
+fn the_post_divides_the_offset_by_the_predicted_sigma() {
+    let sizing = frontend_sizing();
+    let predicted = sizing.comparator().unwrap().predicted["ss_cold"].clone();
+    let log = "offset_mv = -2.5\ndelay_ns = 20\nkickback_uv = 30\n";
+    let ratios = comparator_offset_ratios(&sizing, "ss_cold", log).unwrap();
+    assert_eq!(ratios[0].0, "offset_per_predicted_sigma");
+    assert!((ratios[0].1 - (-2.5 / predicted.offset_sigma_mv)).abs() < 1e-12);
+    assert!((ratios[1].1 - 20.0 / predicted.delay_ns).abs() < 1e-12);
+    assert!((ratios[2].1 - 30.0 / predicted.kickback_uv).abs() < 1e-12);
+    for broken in [
+        "delay_ns = 20\nkickback_uv = 30\n",
+        "offset_mv = abc\ndelay_ns = 20\nkickback_uv = 30\n",
+        "offset_mv = 1\noffset_mv = 2\ndelay_ns = 20\nkickback_uv = 30\n",
+        "offset_mv = 1\ndelay_ns = 0\nkickback_uv = 30\n",
+    ] {
+        assert!(
+            comparator_offset_ratios(&sizing, "ss_cold", broken).is_err(),
+            "{}",
+            broken
+        );
+    }
+    assert!(comparator_offset_ratios(&sizing, "nocorner", log).is_err());
+}
+
+#[test]
+fn a_size_of_no_fingers_cannot_be_netlisted() {
+    let mut sizing = frontend_sizing();
+    let comparator = sizing.comparator.as_mut().unwrap();
+    comparator.group[0].fingers = 0;
+    let block = borlet::block::comparator(comparator).unwrap();
+    assert!(borlet::netlist::write_block(&block, "sky130A").is_err());
+}
+
+// HAND CALCULATION
+// ngspice operating point of views/netlist/comparator.spice at tt, 27 C, 1.8 V, IBIAS 2 uA, both inputs at
+// 0.8 V and CLK low, summed over the fingers of in_p and of load_n:
+//   gm_in = 16.3848 uS, gds_in = 0.13317 uS, id = 0.84819 uA, gm_load = 6.96938 uS, gds_load = 0.00728 uS
+// so A = 16.3848 / (6.96938 + 0.00728 + 0.13317) = 2.3045. The pairs' sigmas come from the Pelgrom fit of the
+// committed tt tables: the input pair 3 fingers at 1.5 um, the loads 2 at 4 um, the latch pair 1 at 2 um. The
+// latch pair's current-factor term is left out here, which lowers the sum by less than 0.3 %.
+#[test]
+fn the_offset_prediction_matches_a_hand_calculation_at_tt() {
+    let (nfet, pfet) = &pelgroms()[0];
+    assert_eq!(nfet.corner, "tt");
+    let (gm_in, gds_in, id, gm_load, gds_load) = (16.3848e-6, 0.13317e-6, 0.84819e-6, 6.96938e-6, 0.00728e-6);
+    let gain = gm_in / (gm_load + gds_load + gds_in);
+    let beta = |fit: &Pelgrom, area: f64| fit.a_beta_pct_um() * 1e-2 / area.sqrt();
+    let input = (nfet.a_vt_mv_um(1.5).unwrap() * 1e-3 / 4.5f64.sqrt()).hypot(beta(nfet, 4.5) * id / gm_in);
+    let load =
+        (pfet.a_vt_mv_um(4.0).unwrap() * 1e-3 / 8f64.sqrt()).hypot(beta(pfet, 8.0) * id / gm_load) * gm_load / gm_in;
+    let latch = pfet.a_vt_mv_um(2.0).unwrap() * 1e-3 / 2f64.sqrt() / gain;
+    let hand = (input * input + load * load + latch * latch).sqrt();
+
+    let predicted = frontend_sizing().comparator().unwrap().predicted["tt"].clone();
+    assert!(
+        (predicted.preamp_gain / gain - 1.0).abs() < 0.01,
+        "{} against {}",
+        predicted.preamp_gain,
+        gain
+    );
+    assert!((predicted.load_sigma_mv / (load * 1e3) - 1.0).abs() < 0.01);
+    assert!(
+        (predicted.offset_sigma_mv / (hand * 1e3) - 1.0).abs() < 0.01,
+        "{} against {}",
+        predicted.offset_sigma_mv,
+        hand * 1e3
+    );
+}
