@@ -1,6 +1,6 @@
 use crate::comparator::{self, ComparatorSizing};
 use crate::error::{Error, Result};
-use crate::ota::{self, OtaSizing};
+use crate::ota::{self, OtaGroup, OtaSizing};
 use crate::size::{Body, Gate, Sizing};
 use crate::table::Polarity;
 
@@ -134,27 +134,42 @@ pub fn switches(sizing: &Sizing) -> Block {
     }
 }
 
+// A device of a grouped cell takes its group's size, and sits in the VDD well or the substrate
+fn grouped_device(
+    (name, drain, gate, source, body): (&str, &str, &str, &str, &str),
+    polarity: Polarity,
+    size: &OtaGroup,
+    fingers: u32,
+) -> Device {
+    Device {
+        name: name.to_string(),
+        polarity,
+        fingers,
+        w_um: size.finger_w_um,
+        l_um: size.l_um,
+        drain: drain.to_string(),
+        gate: gate.to_string(),
+        source: source.to_string(),
+        body: body.to_string(),
+        region: if polarity == Polarity::P {
+            Region::VddWell
+        } else {
+            Region::Substrate
+        },
+    }
+}
+
 pub fn ota(sized: &OtaSizing) -> Result<Block> {
     let mut devices = Vec::new();
     for (name, group, drain, gate, source, body) in ota::DEVICES {
         let size = sized.group(group)?;
         let polarity = ota::group_polarity(group).ok_or_else(|| Error(format!("no OTA group '{}'", group)))?;
-        devices.push(Device {
-            name: name.to_string(),
+        devices.push(grouped_device(
+            (name, drain, gate, source, body),
             polarity,
-            fingers: size.fingers,
-            w_um: size.finger_w_um,
-            l_um: size.l_um,
-            drain: drain.to_string(),
-            gate: gate.to_string(),
-            source: source.to_string(),
-            body: body.to_string(),
-            region: if polarity == Polarity::P {
-                Region::VddWell
-            } else {
-                Region::Substrate
-            },
-        });
+            size,
+            size.fingers,
+        ));
     }
     Ok(Block {
         name: "ota".to_string(),
@@ -164,6 +179,7 @@ pub fn ota(sized: &OtaSizing) -> Result<Block> {
     })
 }
 
+// The bias diode has one finger, so the tail mirrors IBIAS by its own finger count
 pub fn comparator(sized: &ComparatorSizing) -> Result<Block> {
     let mut devices = Vec::new();
     for (name, group, drain, gate, source, body) in comparator::DEVICES {
@@ -171,22 +187,12 @@ pub fn comparator(sized: &ComparatorSizing) -> Result<Block> {
         let polarity =
             comparator::group_polarity(group).ok_or_else(|| Error(format!("no comparator group '{}'", group)))?;
         let fingers = if name == "bias" { 1 } else { size.fingers };
-        devices.push(Device {
-            name: name.to_string(),
+        devices.push(grouped_device(
+            (name, drain, gate, source, body),
             polarity,
+            size,
             fingers,
-            w_um: size.finger_w_um,
-            l_um: size.l_um,
-            drain: drain.to_string(),
-            gate: gate.to_string(),
-            source: source.to_string(),
-            body: body.to_string(),
-            region: if polarity == Polarity::P {
-                Region::VddWell
-            } else {
-                Region::Substrate
-            },
-        });
+        ));
     }
     Ok(Block {
         name: "comparator".to_string(),

@@ -1,7 +1,7 @@
 use crate::design::{Corner, Design};
 use crate::error::{Error, Result, fail};
 use crate::mismatch::Pelgrom;
-use crate::ota::{Device, OtaGroup, Size, Small, cf_units};
+use crate::ota::{Device, OtaGroup, Size, Small, cf_units, check_groups};
 use crate::range::Range;
 use crate::size::round_sig;
 use crate::table::{Bias, CornerTables, Figure, Polarity};
@@ -751,8 +751,6 @@ pub struct ComparatorSizing {
     pub predicted: BTreeMap<String, ComparatorCorner>,
 }
 
-const MOST_FINGERS: f64 = 1000.0;
-
 impl ComparatorSizing {
     pub fn check(&self, source: &str, corners: &[String]) -> Result<()> {
         let at = format!("{}: comparator", source);
@@ -773,29 +771,8 @@ impl ComparatorSizing {
         ] {
             range.check(&at, key, value)?;
         }
-        let names: Vec<&str> = self.group.iter().map(|g| g.name.as_str()).collect();
         let expected: Vec<&str> = GROUPS.iter().map(|g| g.0).collect();
-        if names != expected {
-            return fail(format!(
-                "{}: groups are {:?}, expected {:?} in that order",
-                at, names, expected
-            ));
-        }
-        for group in &self.group {
-            let place = format!("{}.{}", at, group.name);
-            Range::closed(0.15, 100.0).check(&place, "l_um", group.l_um)?;
-            Range::closed(0.42, 100.0).check(&place, "finger_w_um", group.finger_w_um)?;
-            Range::closed(1.0, MOST_FINGERS).check(&place, "fingers", group.fingers as f64)?;
-        }
-        let listed: Vec<&String> = self.predicted.keys().collect();
-        let mut wanted: Vec<&String> = corners.iter().collect();
-        wanted.sort();
-        if listed != wanted {
-            return fail(format!(
-                "{}: predictions are for {:?}, but the corners are {:?}",
-                at, listed, wanted
-            ));
-        }
+        check_groups(&at, &self.group, &expected, self.predicted.keys(), corners)?;
         for (corner, figures) in &self.predicted {
             let place = format!("{}.predicted.{}", at, corner);
             for (key, value, range) in [

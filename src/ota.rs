@@ -1515,29 +1515,8 @@ impl OtaSizing {
                 at, self.load_ff, parts
             ));
         }
-        let names: Vec<&str> = self.group.iter().map(|g| g.name.as_str()).collect();
         let expected: Vec<&str> = GROUPS.iter().map(|g| g.0).collect();
-        if names != expected {
-            return fail(format!(
-                "{}: groups are {:?}, expected {:?} in that order",
-                at, names, expected
-            ));
-        }
-        for group in &self.group {
-            let place = format!("{}.{}", at, group.name);
-            Range::closed(0.15, 100.0).check(&place, "l_um", group.l_um)?;
-            Range::closed(0.42, 100.0).check(&place, "finger_w_um", group.finger_w_um)?;
-            Range::closed(1.0, MOST_FINGERS).check(&place, "fingers", group.fingers as f64)?;
-        }
-        let listed: Vec<&String> = self.predicted.keys().collect();
-        let mut wanted: Vec<&String> = corners.iter().collect();
-        wanted.sort();
-        if listed != wanted {
-            return fail(format!(
-                "{}: predictions are for {:?}, but the corners are {:?}",
-                at, listed, wanted
-            ));
-        }
+        check_groups(&at, &self.group, &expected, self.predicted.keys(), corners)?;
         for (corner, figures) in &self.predicted {
             let place = format!("{}.predicted.{}", at, corner);
             for (key, value, range) in [
@@ -1590,6 +1569,39 @@ impl OtaSizing {
                 .collect(),
         }
     }
+}
+
+// Groups in the block's order with sizes in range, and a prediction for exactly the sizing's corners
+pub fn check_groups<'a>(
+    at: &str,
+    groups: &[OtaGroup],
+    expected: &[&str],
+    predicted: impl Iterator<Item = &'a String>,
+    corners: &[String],
+) -> Result<()> {
+    let names: Vec<&str> = groups.iter().map(|g| g.name.as_str()).collect();
+    if names != expected {
+        return fail(format!(
+            "{}: groups are {:?}, expected {:?} in that order",
+            at, names, expected
+        ));
+    }
+    for group in groups {
+        let place = format!("{}.{}", at, group.name);
+        Range::closed(0.15, 100.0).check(&place, "l_um", group.l_um)?;
+        Range::closed(0.42, 100.0).check(&place, "finger_w_um", group.finger_w_um)?;
+        Range::closed(1.0, MOST_FINGERS).check(&place, "fingers", group.fingers as f64)?;
+    }
+    let listed: Vec<&String> = predicted.collect();
+    let mut wanted: Vec<&String> = corners.iter().collect();
+    wanted.sort();
+    if listed != wanted {
+        return fail(format!(
+            "{}: predictions are for {:?}, but the corners are {:?}",
+            at, listed, wanted
+        ));
+    }
+    Ok(())
 }
 
 // MARGINS OF VCM
