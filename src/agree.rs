@@ -66,10 +66,10 @@ pub fn comparator_offset_ratios(sizing: &Sizing, corner: &str, log: &str) -> Res
     let delay_ns = printed_value(log, "delay_ns")?;
     let kickback_uv = printed_value(log, "kickback_uv")?;
     let figures = &sizing.comparator()?.predicted[corner];
-    if delay_ns <= 0.0 || kickback_uv < 0.0 {
+    if delay_ns <= 0.0 || kickback_uv < 0.0 || figures.kickback_uv <= 0.0 {
         return fail(format!(
-            "delay_ns = {} and kickback_uv = {} cannot be compared",
-            delay_ns, kickback_uv
+            "delay_ns = {} and kickback_uv = {} cannot be compared with {} ns and {} uV",
+            delay_ns, kickback_uv, figures.delay_ns, figures.kickback_uv
         ));
     }
     Ok(vec![

@@ -812,19 +812,7 @@ impl ComparatorSizing {
     }
 
     pub fn sizes(&self) -> Sizes {
-        self.group
-            .iter()
-            .map(|g| {
-                (
-                    g.name.clone(),
-                    Size {
-                        l_um: g.l_um,
-                        finger_w_um: g.finger_w_um,
-                        fingers: g.fingers,
-                    },
-                )
-            })
-            .collect()
+        self.group.iter().map(|g| (g.name.clone(), g.size())).collect()
     }
 
     pub fn predicted_sigma_mv(&self, corner: &str) -> Result<f64> {

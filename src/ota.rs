@@ -1440,6 +1440,16 @@ pub struct OtaGroup {
     pub fingers: u32,
 }
 
+impl OtaGroup {
+    pub fn size(&self) -> Size {
+        Size {
+            l_um: self.l_um,
+            finger_w_um: self.finger_w_um,
+            fingers: self.fingers,
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct OtaCorner {
@@ -1553,20 +1563,7 @@ impl OtaSizing {
 
     pub fn sizes(&self) -> Sizes {
         Sizes {
-            groups: self
-                .group
-                .iter()
-                .map(|g| {
-                    (
-                        g.name.clone(),
-                        Size {
-                            l_um: g.l_um,
-                            finger_w_um: g.finger_w_um,
-                            fingers: g.fingers,
-                        },
-                    )
-                })
-                .collect(),
+            groups: self.group.iter().map(|g| (g.name.clone(), g.size())).collect(),
         }
     }
 }

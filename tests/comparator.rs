@@ -335,6 +335,16 @@ fn the_post_divides_the_offset_by_the_predicted_sigma() {
         );
     }
     assert!(comparator_offset_ratios(&sizing, "nocorner", log).is_err());
+    let mut unkicked = frontend_sizing();
+    unkicked
+        .comparator
+        .as_mut()
+        .unwrap()
+        .predicted
+        .get_mut("ss_cold")
+        .unwrap()
+        .kickback_uv = 0.0;
+    assert!(comparator_offset_ratios(&unkicked, "ss_cold", log).is_err());
 }
 
 #[test]
