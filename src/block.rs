@@ -179,19 +179,17 @@ pub fn ota(sized: &OtaSizing) -> Result<Block> {
     })
 }
 
-// The bias diode has one finger, so the tail mirrors IBIAS by its own finger count
 pub fn comparator(sized: &ComparatorSizing) -> Result<Block> {
     let mut devices = Vec::new();
     for (name, group, drain, gate, source, body) in comparator::DEVICES {
         let size = sized.group(group)?;
         let polarity =
             comparator::group_polarity(group).ok_or_else(|| Error(format!("no comparator group '{}'", group)))?;
-        let fingers = if name == "bias" { 1 } else { size.fingers };
         devices.push(grouped_device(
             (name, drain, gate, source, body),
             polarity,
             size,
-            fingers,
+            size.fingers,
         ));
     }
     Ok(Block {

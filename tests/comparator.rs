@@ -249,10 +249,9 @@ fn the_area_counts_every_device() {
     let sizes = committed_sizes();
     let sd = design.layout.sd_length_um;
     let mut by_hand = 0.0;
-    for (name, group, ..) in DEVICES {
+    for (_, group, ..) in DEVICES {
         let size = sizes[group];
-        let fingers = if name == "bias" { 1 } else { size.fingers };
-        by_hand += fingers as f64 * size.finger_w_um * (size.l_um + 2.0 * sd);
+        by_hand += size.fingers as f64 * size.finger_w_um * (size.l_um + 2.0 * sd);
     }
     assert!((area_um2(&sizes, sd) - by_hand).abs() < 1e-9);
     assert!((frontend_sizing().comparator().unwrap().area_um2 / by_hand - 1.0).abs() < 1e-5);
@@ -293,10 +292,7 @@ fn the_netlist_has_every_device_with_its_diffusions() {
     assert!(text.contains(&format!(".subckt comparator {}", COMPARATOR_PORTS.join(" "))));
     let sizes = committed_sizes();
     let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
-    let expected: u32 = DEVICES
-        .iter()
-        .map(|(name, group, ..)| if *name == "bias" { 1 } else { sizes[*group].fingers })
-        .sum();
+    let expected: u32 = DEVICES.iter().map(|(_, group, ..)| sizes[*group].fingers).sum();
     assert_eq!(instances.len() as u32, expected);
     for line in instances {
         for key in [" ad=", " as=", " pd=", " ps="] {

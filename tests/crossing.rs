@@ -1,3 +1,5 @@
+mod common;
+use common::{accepted, refused, stdout};
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
@@ -9,10 +11,7 @@ const SUMMARY: &str = "benches/crossing/switch_ron_summary.awk";
 
 // HELPERS
 fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("borlet-crossing-{}-{}", std::process::id(), name));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("crossing", name)
 }
 
 fn case(name: &str) -> String {
@@ -28,21 +27,6 @@ fn edited(test: &str, name: &str, edit: impl Fn(String) -> String) -> PathBuf {
 
 /// Name of a case, its edit, and what the refusal must say.
 type Edit = (&'static str, fn(String) -> String, &'static str);
-
-fn stdout(output: &Output) -> String {
-    String::from_utf8_lossy(&output.stdout).into_owned()
-}
-
-fn refused(output: &Output, says: &str) {
-    let message = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "accepted: {}", stdout(output));
-    assert!(message.contains(says), "{}", message);
-}
-
-fn accepted(output: &Output) -> String {
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    stdout(output)
-}
 
 // FIGURES
 fn figures(log: &Path) -> Output {

@@ -1,3 +1,4 @@
+mod common;
 use borlet::error::Result;
 use borlet::mismatch::{self, MismatchTable, Pair, Pelgrom, fit, load, parse, report};
 use std::fs;
@@ -84,10 +85,7 @@ fn refused<T: std::fmt::Debug>(result: Result<T>, says: &[&str]) {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("borlet-pelgrom-{}-{}", std::process::id(), name));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("pelgrom", name)
 }
 
 // Fixed-seed normal draws: xorshift64* and Box-Muller

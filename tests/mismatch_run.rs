@@ -1,4 +1,6 @@
+mod common;
 use borlet::mismatch;
+use common::{refused, stdout};
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
@@ -22,10 +24,7 @@ const TOOLS: [&str; 15] = [
 
 // HELPERS
 fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("borlet-mismatch-{}-{}", std::process::id(), name));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("mismatch", name)
 }
 
 fn find_tool(tool: &str) -> PathBuf {
@@ -33,16 +32,6 @@ fn find_tool(tool: &str) -> PathBuf {
         .map(|folder| folder.join(tool))
         .find(|path| path.is_file())
         .unwrap_or_else(|| panic!("{} must be on the path", tool))
-}
-
-fn stdout(output: &Output) -> String {
-    String::from_utf8_lossy(&output.stdout).into_owned()
-}
-
-fn refused(output: &Output, says: &str) {
-    let message = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "accepted: {}", stdout(output));
-    assert!(message.contains(says), "{}", message);
 }
 
 // SCRIPT TREE

@@ -1,3 +1,5 @@
+mod common;
+use common::refused;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -31,12 +33,6 @@ fn variant(name: &str, edit: impl Fn(&mut Vec<String>)) -> PathBuf {
     let path = std::env::temp_dir().join(format!("borlet-study-{}-{}.tsv", std::process::id(), name));
     std::fs::write(&path, lines.join("\n") + "\n").unwrap();
     path
-}
-
-fn refused(output: &Output, says: &str) {
-    let message = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "accepted");
-    assert!(message.contains(says), "{}", message);
 }
 
 // Cell drive: 5 and 7 aC, so mean 6, sigma sqrt(2) = 1.414, and only 7 lies beyond 5 aC.

@@ -1,7 +1,8 @@
 use borlet::design::{Corner, Design, load_corners};
 use borlet::size::{Sizing, size_switches};
 use borlet::table::CornerTables;
-use std::path::Path;
+use std::path::{Path, PathBuf};
+use std::process::Output;
 use std::sync::OnceLock;
 
 pub fn design() -> Design {
@@ -45,4 +46,33 @@ pub fn full_tables() -> &'static [CornerTables] {
         borlet::load_tables(Path::new("build/tables"), &design(), &corners())
             .unwrap_or_else(|error| panic!("the full tables are needed here, run make tables: {}", error))
     })
+}
+
+/// A fresh folder under the temporary folder, named by the test file, the process and the case.
+#[allow(dead_code)]
+pub fn scratch(file: &str, name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("borlet-{}-{}-{}", file, std::process::id(), name));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[allow(dead_code)]
+pub fn stdout(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+/// The command failed and its standard error says `says`.
+#[allow(dead_code)]
+pub fn refused(output: &Output, says: &str) {
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "accepted: {}", stdout(output));
+    assert!(message.contains(says), "{}", message);
+}
+
+/// The command succeeded; its standard output.
+#[allow(dead_code)]
+pub fn accepted(output: &Output) -> String {
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    stdout(output)
 }
