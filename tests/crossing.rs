@@ -336,6 +336,8 @@ fn tree(test: &str) -> PathBuf {
         ("benches/crossing/switch_ron.sh", "benches/crossing/switch_ron.sh"),
         (FIGURES, FIGURES),
         (SUMMARY, SUMMARY),
+        ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
+        ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
         ("char/ngspice_run.sh", "char/ngspice_run.sh"),
         ("tests/cases/crossing/bench.sp", "benches/switch_ron.sp"),
         ("tests/cases/crossing/bias.spice", "build/bench/bias.spice"),

@@ -20,30 +20,8 @@ source "$root/char/ngspice_run.sh"
 # make writes VREF and VCM from the sizing. The run stops without them, because
 # a value put in their place would not be the design's.
 [ -f "$bias" ] || { echo "switch_ron.sh: $bias not found; make writes it from build/sizing.toml" >&2; exit 1; }
-bias_values=$(awk '
-    function fail(message) {
-        printf "switch_ron.sh: %s line %d: %s\n", FILENAME, FNR, message > "/dev/stderr"
-        failed = 1
-        exit 1
-    }
-    /^[ \t]*(\*.*)?$/ { next }
-    tolower($1) != ".param" { fail("not a .param line") }
-    {
-        for (k = 2; k <= NF; k++) {
-            if ($k !~ /^[A-Za-z_][A-Za-z0-9_]*=[^=]+$/) fail("unparsed parameter " $k)
-            split($k, pair, "=")
-            name = tolower(pair[1])
-            if (name in value) fail(name " is set twice")
-            value[name] = pair[2]
-        }
-    }
-    END {
-        if (failed) exit 1
-        number = "^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$"
-        if (!("vref" in value) || value["vref"] !~ number) fail("no numeric vref")
-        if (!("vcm" in value) || value["vcm"] !~ number) fail("no numeric vcm")
-        print value["vref"], value["vcm"]
-    }' "$bias") || { echo "switch_ron.sh: no bias in $bias" >&2; exit 1; }
+bias_values=$(awk -f "$crossing_dir/bias.awk" -v tag=switch_ron.sh -v plain="vref vcm" "$bias") ||
+    { echo "switch_ron.sh: no bias in $bias" >&2; exit 1; }
 read -r vref vcm <<< "$bias_values"
 
 # BENCH
@@ -62,15 +40,8 @@ fi
 # the schematic's port order.
 ports="VDD VSS VCM VREF P R Q SUM S1SEL S2SEL S3SEL"
 [ -f "$netlist" ] || { echo "switch_ron.sh: $netlist not found" >&2; exit 1; }
-found=$(awk '
-    /^\+/ { if (open) { sub(/^\+/, ""); header = header " " $0 } next }
-    { open = 0 }
-    tolower($1) == ".subckt" && tolower($2) == "switches" { count++; header = $0; open = 1 }
-    END {
-        if (count != 1) exit 1
-        words = split(header, word, " ")
-        for (k = 3; k <= words && word[k] !~ /=/; k++) printf "%s%s", (k > 3 ? " " : ""), toupper(word[k])
-    }' "$netlist") || { echo "switch_ron.sh: $netlist has no single .subckt switches" >&2; exit 1; }
+found=$(awk -f "$crossing_dir/ports.awk" -v cell=switches "$netlist") ||
+    { echo "switch_ron.sh: $netlist has no single .subckt switches" >&2; exit 1; }
 if [ "$found" != "$ports" ]; then
     echo "switch_ron.sh: $netlist has ports '$found', the bench expects '$ports'" >&2
     exit 1

@@ -1,0 +1,214 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+if [ $# -lt 3 ] || [ $# -gt 4 ] || ! [[ $3 =~ ^[1-9][0-9]*$ ]] || ! [[ ${4:-20} =~ ^[1-9][0-9]*$ ]] || [ "${4:-20}" -lt 2 ]; then
+    echo "usage: $0 NETLIST OUT JOBS [SAMPLES], with JOBS at least 1 and SAMPLES at least 2 (20 if not given)" >&2
+    exit 2
+fi
+netlist=$1
+out=$2
+jobs=$3
+samples=${4:-20}
+
+crossing_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$crossing_dir/../.." && pwd)
+bench=$root/benches/comparator_offset.sp
+bias=$root/build/bench/bias.spice
+sizing=$root/build/sizing.toml
+source "$root/char/ngspice_run.sh"
+
+# LIMITS
+max_sigma_mv=5
+max_hysteresis_mv=0.070
+max_kickback_uv=70
+max_delay_small_ns=498
+
+# BIAS
+[ -f "$bias" ] || { echo "comparator_offset.sh: $bias not found; make writes it from build/sizing.toml" >&2; exit 1; }
+bias_values=$(awk -f "$crossing_dir/bias.awk" -v tag=comparator_offset.sh -v plain=vcm -v scaled="ibias cint tclk" "$bias") ||
+    { echo "comparator_offset.sh: no bias in $bias" >&2; exit 1; }
+read -r vcm ibias cint tclk <<< "$bias_values"
+
+# BENCH
+[ -f "$bench" ] || { echo "comparator_offset.sh: $bench not found" >&2; exit 1; }
+if [ "$(grep -cE '^\.include +"?\$ROOT/build/bench/bias\.spice"? *$' "$bench")" != 1 ]; then
+    echo "comparator_offset.sh: $bench does not include \$ROOT/build/bench/bias.spice exactly once" >&2
+    exit 1
+fi
+if grep -qiE '^\.param\b.*\b(vcm|ibias|cint|tclk) *=' "$bench"; then
+    echo "comparator_offset.sh: $bench sets vcm, ibias, cint or tclk itself, so its bias would not be the sizing's" >&2
+    exit 1
+fi
+
+# NETLIST
+# The bench connects the cell by position, so an extracted netlist must keep
+# the schematic's port order.
+ports="VDD VSS IBIAS INP INN CLK CMP"
+[ -f "$netlist" ] || { echo "comparator_offset.sh: $netlist not found" >&2; exit 1; }
+found=$(awk -f "$crossing_dir/ports.awk" -v cell=comparator "$netlist") ||
+    { echo "comparator_offset.sh: $netlist has no single .subckt comparator" >&2; exit 1; }
+if [ "$found" != "$ports" ]; then
+    echo "comparator_offset.sh: $netlist has ports '$found', the bench expects '$ports'" >&2
+    exit 1
+fi
+
+# KIT AND TOOLS
+library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
+for file in "$library" "$sizing"; do
+    [ -f "$file" ] || { echo "comparator_offset.sh: $file not found" >&2; exit 1; }
+done
+for tool in ngspice awk xargs sha256sum; do
+    command -v "$tool" > /dev/null || { echo "comparator_offset.sh: $tool not found" >&2; exit 1; }
+done
+
+# POINTS
+# Name, process, VDD, temperature and the res and cap corner. The first three are
+# the sign-off corners, and nom stands for the kit's nominal res and cap files.
+points=$(cat <<'EOF'
+tt tt 1.8 27 nom
+ss_cold ss 1.62 -40 low
+ff_hot ff 1.98 125 low
+ss_1v62_m40c ss 1.62 -40 nom
+ff_1v62_125c ff 1.62 125 nom
+ss_1v62_125c ss 1.62 125 nom
+sf_1v62_125c sf 1.62 125 nom
+fs_1v62_m40c fs 1.62 -40 nom
+ss_1v98_m40c ss 1.98 -40 nom
+ss_1v62_m40c_high ss 1.62 -40 high
+ff_1v98_125c_high ff 1.98 125 high
+sf_1v80_27c sf 1.8 27 nom
+fs_1v80_27c fs 1.8 27 nom
+EOF
+)
+
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+rm -rf "$out/run" "$out/models"
+mkdir -p "$out/run" "$out/models"
+
+# MODELS
+# Each point takes the mismatch section of its process from the combined library,
+# as sign-off does, with the res and cap files of its corner in place of the
+# nominal ones. The kit pairs its passive corners only with tt.
+folder=$(dirname "$library")
+while read -r point process vdd temp rescap; do
+    awk -v section="${process}_mm" -v folder="$folder" -v rescap="$rescap" '
+        function fail(message) {
+            printf "comparator_offset.sh: %s: %s\n", FILENAME, message > "/dev/stderr"
+            failed = 1
+            exit 1
+        }
+        $1 == ".lib" && $2 == section { inside = 1; found++; next }
+        inside && $1 == ".endl" { inside = 0; next }
+        !inside || $0 !~ /^\./ { next }
+        $1 == ".lib" { fail("section " section " calls another section") }
+        $1 == ".include" {
+            path = $2
+            gsub(/"/, "", path)
+            if (path !~ /^\//) path = folder "/" path
+            $0 = ".include " path
+        }
+        rescap != "nom" {
+            swapped += gsub(/parameters_res_nom/, "parameters_res_" rescap)
+            swapped += gsub(/parameters_cap_nom/, "parameters_cap_" rescap)
+            swapped += gsub(/res_typical__cap_typical/, "res_" rescap "__cap_" rescap)
+        }
+        { print }
+        END {
+            if (failed) exit 1
+            if (found != 1) fail("no single section " section)
+            if (rescap != "nom" && swapped != 4) fail("section " section " does not name the four nominal res and cap files")
+        }' "$library" > "$out/models/$point.spice"
+    while read -r card path; do
+        if [ "$card" = .include ] && ! [ -f "$path" ]; then
+            echo "comparator_offset.sh: $path not found, which section ${process}_mm of $library includes" >&2
+            exit 1
+        fi
+    done < "$out/models/$point.spice"
+done <<< "$points"
+
+# SNAPSHOT
+# The netlist and the bias are copied once, so that a rebuild during the runs
+# cannot give two samples different inputs. The title line of the bench is
+# dropped and its bias include is replaced by the bias itself, as sign-off does.
+cp "$netlist" "$out/comparator.spice"
+cp "$bias" "$out/bias.spice"
+cp "$bench" "$out/comparator_offset.sp"
+body=$out/comparator_offset_body.sp
+awk -v root="$root" -v bias="$out/bias.spice" 'NR > 1 {
+    if ($0 ~ /^\.include +"?\$ROOT\/build\/bench\/bias\.spice"? *$/) {
+        while ((getline line < bias) > 0) print line
+        close(bias)
+        next
+    }
+    line = ""
+    rest = $0
+    while ((k = index(rest, "$ROOT")) > 0) {
+        line = line substr(rest, 1, k - 1) root
+        rest = substr(rest, k + 5)
+    }
+    print line rest
+}' "$bench" > "$body"
+
+# ONE RUN
+run_one() {
+    local name=$1 point=$2 process=$3 vdd=$4 temp=$5 rescap=$6 seed=$7
+    local folder=$out/run/$name
+
+    ngspice_folder "$folder"
+    {
+        echo "comparator_offset at $point: $process, $vdd V, $temp C, res $rescap, cap $rescap, seed $seed"
+        cat "$out/models/$point.spice"
+        echo ".option seed=$seed"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd"
+        echo ".include \"$out/comparator.spice\""
+        cat "$body"
+    } > "$folder/comparator_offset.sp"
+
+    ngspice_run comparator_offset.sh "$folder" comparator_offset.sp
+
+    awk -f "$crossing_dir/comparator_offset_figures.awk" -v point="$point" -v process="$process" -v vdd="$vdd" \
+        -v temp="$temp" -v rescap="$rescap" -v seed="$seed" "$folder/ngspice.log" > "$folder/result.tsv"
+}
+export -f run_one ngspice_folder ngspice_run
+export out body crossing_dir
+
+# RUNS
+# One run a point and seed, named point/seed.
+list=$out/runs.txt
+while read -r point process vdd temp rescap; do
+    for ((seed = 1; seed <= samples; seed++)); do
+        echo "$point/$seed $point $process $vdd $temp $rescap $seed"
+    done
+done <<< "$points" > "$list"
+
+started=$(date +%s.%N)
+xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one < "$list" ||
+    { echo "comparator_offset.sh: a run failed" >&2; exit 1; }
+ended=$(date +%s.%N)
+
+# TABLE
+table=$out/results.tsv
+header=$(printf 'point\tprocess\tvdd_v\ttemp_c\trescap\tseed\toffset_mv\thysteresis_mv\tdelay_ns\tdelay_small_ns\tkickback_uv\ttrip_up_mv\ttrip_down_mv')
+ngspice_collect comparator_offset.sh "$out/run" "$list" "$header" > "$table"
+
+# SUMMARY
+status=0
+{
+    echo "netlist $netlist, sha256 $(sha256sum < "$out/comparator.spice" | cut -c1-16)"
+    echo "bench $bench, sha256 $(sha256sum < "$out/comparator_offset.sp" | cut -c1-16)"
+    echo "bias vcm = $vcm V, ibias = $ibias, cint = $cint, tclk = $tclk"
+    echo "$(wc -l < "$list") runs, $samples samples a point with seeds 1 to $samples, $jobs at a time"
+    echo
+    awk -f "$crossing_dir/comparator_offset_summary.awk" -v references="tt ss_cold ff_hot" -v samples="$samples" \
+        -v max_sigma_mv="$max_sigma_mv" -v max_hysteresis_mv="$max_hysteresis_mv" \
+        -v max_kickback_uv="$max_kickback_uv" -v max_delay_small_ns="$max_delay_small_ns" "$sizing" "$table" || status=$?
+} > "$out/summary.txt"
+cat "$out/summary.txt"
+awk -v started="$started" -v ended="$ended" 'BEGIN { printf "comparator_offset.sh: runs took %.1f s\n", ended - started }'
+case $status in
+    0) ;;
+    3) echo "comparator_offset.sh: a point misses a limit" >&2; exit 3 ;;
+    *) echo "comparator_offset.sh: summary failed" >&2; exit 1 ;;
+esac
