@@ -197,6 +197,40 @@ One start state per conversion point
 
    Status: open. The conversion benches are not written yet.
 
+Cases from runs of the landed blocks
+------------------------------------
+
+These came from running the landed OTA and comparator at corners and in ways that the project had not used. They
+change blocks, not the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Test exists
+   * - 19
+     - The comparator's SR latch remembered the last decision. Its NOR inputs on OP and ON had their drains on CMP and
+       QB, and their gate capacitance depends on the drain voltage, so after a high decision ON carried less load
+       than OP. The hysteresis was 0.145 to 0.183 mV at ff_hot in every sample against 0.070 mV. With the NOR inputs
+       fed through ideal buffers in a scratch copy of the bench it fell to 0.011 mV, and reltol, step and clock period
+       moved it by 0.004 mV or less.
+     - serious
+     - OP and ON drive two matched inverters of minimum size, and only those drive the SR latch, now of NAND gates.
+       borlet sizes the inverters with the latch's logic and predicts the load that they put on OP and ON and their
+       delay.
+     - comparator_hysteresis over 40 samples at tt, ss_cold and ff_hot. The comparator's crossing runs. A unit test
+       that no device driven by OP or ON touches the SR latch, and one that holds the inverter's load and delay to an
+       ngspice run at tt.
+     - yes, on the schematic. The hysteresis is 0 to 0.031 mV at tt, 0 to 0.022 mV at ss_cold and 0 to 0.020 mV
+       at ff_hot over 40 samples (``signoff run signoff/frontend.toml``), and at most 0.031 mV at every crossing point
+       over 20 samples. Kickback holds. The offset and its agreement row miss at ff_hot on the resized comparator
+       (see the crossing case below and ``signoff/pending``). After extraction it comes with the comparator's layout.
+
 Cases from the crossing runs
 ----------------------------
 
@@ -212,3 +246,18 @@ S3 at fs, 1.62 V and -40 C
 
    Status: kept as a case. The sizing margin covers it today. Once S3 is resized for throw swapping, the same
    script must be run again at this point, since the sign-off corners do not reach it.
+
+Comparator kick at sf, 1.62 V and 125 C
+   The comparator's first crossing run (20 samples a point) kicked the integrator output by up to 76.52 uV at sf,
+   1.62 V and 125 C, and 14 of the 20 samples exceeded the 70 uV of the own row comparator_kickback. That is 1.39
+   times the greatest kick that borlet predicted at the sign-off corners, which themselves read at most 49.44 uV. In
+   runs of that netlist without mismatch, the clock edge lifts the preamplifier output by 28 mV there against 22 mV
+   at ss_cold, and the input pair's gate-drain capacitance is 0.119 fF a finger against 0.083 fF, so more of the
+   kick reaches INP. The tables hold no sf process, so the sizing cannot evaluate the point.
+
+   The design key kick_margin went from 1.25 to 1.6, so borlet sizes the kick to 43.8 uV at the sign-off corners. It
+   chose four kick capacitor fingers of 4 um in place of two, and the comparator grew from 100.8 um2 to 117.2 um2 of
+   fingers. In the second crossing run the same point gives at most 57.90 uV, 1.47 times the greatest prediction,
+   and every point holds every limit (record "comparator_offset crossing runs" in ``runs/``).
+
+   Status: mended on the schematic. The point is to be run again on the extracted comparator.

@@ -10,8 +10,10 @@ use std::collections::BTreeMap;
 
 // TOPOLOGY
 // Every device of a group has the group's length, finger width and finger count. The bias diode has
-// the tail's length, so the tail mirrors IBIAS by its finger count.
-pub const GROUPS: [(&str, Polarity); 14] = [
+// the tail's length, so the tail mirrors IBIAS by its finger count. OP and ON drive only two matched
+// inverters, because a NAND or NOR input whose drain holds the last decision loads them unequally and
+// leaves that decision as hysteresis.
+pub const GROUPS: [(&str, Polarity); 16] = [
     ("input", Polarity::N),
     ("load", Polarity::P),
     ("tail", Polarity::N),
@@ -24,12 +26,14 @@ pub const GROUPS: [(&str, Polarity); 14] = [
     ("reset", Polarity::N),
     ("clock_p", Polarity::P),
     ("clock_n", Polarity::N),
+    ("buffer_p", Polarity::P),
+    ("buffer_n", Polarity::N),
     ("logic_p", Polarity::P),
     ("logic_n", Polarity::N),
 ];
 
 // device, group, drain, gate, source, body
-pub const DEVICES: [(&str, &str, &str, &str, &str, &str); 29] = [
+pub const DEVICES: [(&str, &str, &str, &str, &str, &str); 33] = [
     ("bias", "bias", "IBIAS", "IBIAS", "VSS", "VSS"),
     ("tail", "tail", "TAIL", "IBIAS", "VSS", "VSS"),
     ("in_p", "input", "PN", "INP", "TAIL", "VSS"),
@@ -51,14 +55,18 @@ pub const DEVICES: [(&str, &str, &str, &str, &str, &str); 29] = [
     ("reset_on", "reset", "ON", "CLKB", "VSS", "VSS"),
     ("reset_xp", "reset", "XP", "CLKB", "VSS", "VSS"),
     ("reset_xn", "reset", "XN", "CLKB", "VSS", "VSS"),
-    ("set_up_1", "logic_p", "QA", "ON", "VDD", "VDD"),
-    ("set_up_2", "logic_p", "CMP", "QB", "QA", "VDD"),
-    ("set_down_1", "logic_n", "CMP", "ON", "VSS", "VSS"),
-    ("set_down_2", "logic_n", "CMP", "QB", "VSS", "VSS"),
-    ("hold_up_1", "logic_p", "QC", "OP", "VDD", "VDD"),
-    ("hold_up_2", "logic_p", "QB", "CMP", "QC", "VDD"),
-    ("hold_down_1", "logic_n", "QB", "OP", "VSS", "VSS"),
-    ("hold_down_2", "logic_n", "QB", "CMP", "VSS", "VSS"),
+    ("buffer_op_p", "buffer_p", "OPB", "OP", "VDD", "VDD"),
+    ("buffer_op_n", "buffer_n", "OPB", "OP", "VSS", "VSS"),
+    ("buffer_on_p", "buffer_p", "ONB", "ON", "VDD", "VDD"),
+    ("buffer_on_n", "buffer_n", "ONB", "ON", "VSS", "VSS"),
+    ("set_up_1", "logic_p", "CMP", "OPB", "VDD", "VDD"),
+    ("set_up_2", "logic_p", "CMP", "QB", "VDD", "VDD"),
+    ("set_down_1", "logic_n", "CMP", "OPB", "QA", "VSS"),
+    ("set_down_2", "logic_n", "QA", "QB", "VSS", "VSS"),
+    ("hold_up_1", "logic_p", "QB", "ONB", "VDD", "VDD"),
+    ("hold_up_2", "logic_p", "QB", "CMP", "VDD", "VDD"),
+    ("hold_down_1", "logic_n", "QB", "ONB", "QC", "VSS"),
+    ("hold_down_2", "logic_n", "QC", "CMP", "VSS", "VSS"),
 ];
 
 pub const COMPARATOR_PORTS: [&str; 7] = ["VDD", "VSS", "IBIAS", "INP", "INN", "CLK", "CMP"];
@@ -149,6 +157,8 @@ pub struct Figures {
     pub kick_v: f64,
     pub delay_s: f64,
     pub delay_small_s: f64,
+    pub buffer_load_f: f64,
+    pub buffer_delay_s: f64,
     pub supply_a: f64,
 }
 
@@ -208,6 +218,8 @@ struct Parts<'a> {
     reset: Device<'a>,
     clock_p: Device<'a>,
     clock_n: Device<'a>,
+    buffer_p: Device<'a>,
+    buffer_n: Device<'a>,
     logic_p: Device<'a>,
     logic_n: Device<'a>,
 }
@@ -234,6 +246,8 @@ fn parts<'a>(design: &Design, sizes: &Sizes, tables: &'a CornerTables) -> Result
         reset: device("reset")?,
         clock_p: device("clock_p")?,
         clock_n: device("clock_n")?,
+        buffer_p: device("buffer_p")?,
+        buffer_n: device("buffer_n")?,
         logic_p: device("logic_p")?,
         logic_n: device("logic_n")?,
     })
@@ -351,8 +365,11 @@ fn finish(
     let cross_p_vgs = d.latch_p.vgs_for(half, Some(0.5 * vdd), vdd - latch_v)?;
     let cross_p = d.latch_p.small(cross_p_vgs, 0.5 * vdd, vdd - latch_v)?;
     let reset = on_state(&d.reset, vdd)?;
+    let buffer_n = on_state(&d.buffer_n, vdd)?;
+    let buffer_p = on_state(&d.buffer_p, vdd)?;
     let logic_n = on_state(&d.logic_n, vdd)?;
     let logic_p = on_state(&d.logic_p, vdd)?;
+    let buffer_load = buffer_n.cgg + buffer_p.cgg;
     let c_x = latch_input.cgd
         + junction_f(design, &d.latch_input)
         + cross_p.cgs
@@ -363,8 +380,7 @@ fn finish(
         + junction_f(design, &d.reset)
         + cross_n.cgg
         + cross_p.cgd
-        + logic_n.cgg
-        + logic_p.cgg;
+        + buffer_load;
     let integration_s = (c_x * threshold_p + (c_x + c_out) * threshold_n) / half;
     let regeneration_tau = c_out / (cross_n.gm + cross_p.gm);
 
@@ -373,9 +389,18 @@ fn finish(
     let latch_tail = on_state(&d.latch_tail, vdd)?;
     let c_clock = latch_tail.cgg + 4.0 * reset.cgg + junction_f(design, &d.clock_n) + junction_f(design, &d.clock_p);
     let clock_s = c_clock * 0.5 * vdd / clock_n.id;
-    let c_logic =
-        2.0 * (logic_n.cgg + logic_p.cgg) + 2.0 * junction_f(design, &d.logic_n) + junction_f(design, &d.logic_p);
-    let logic_s = c_logic * 0.5 * vdd * (1.0 / logic_n.id + 2.0 / logic_p.id);
+
+    // A decision pulls one inverter output down, which sets CMP through a NAND pfet. The other way it
+    // also passes the second NAND's pfet and the two series nfets of the first. The inverter's own
+    // gate-drain capacitance counts twice, since a step at its input lifts the output before it falls.
+    let c_buffer_out = junction_f(design, &d.buffer_n)
+        + junction_f(design, &d.buffer_p)
+        + 2.0 * (buffer_n.cgd + buffer_p.cgd)
+        + logic_n.cgg
+        + logic_p.cgg;
+    let buffer_s = c_buffer_out * 0.5 * vdd / buffer_n.id;
+    let c_logic = logic_n.cgg + logic_p.cgg + junction_f(design, &d.logic_n) + 2.0 * junction_f(design, &d.logic_p);
+    let logic_s = c_logic * 0.5 * vdd * (1.0 / logic_p.id + 2.0 / logic_n.id);
     let delay = |input_v: f64| {
         let start = latch_input.gm * gain * input_v * integration_s / (c_x + c_out);
         let regeneration = if start < 0.5 * vdd {
@@ -383,7 +408,7 @@ fn finish(
         } else {
             0.0
         };
-        clock_s + integration_s + regeneration + logic_s
+        clock_s + integration_s + regeneration + buffer_s + logic_s
     };
 
     // OFFSET REFERRED TO THE INPUT
@@ -427,6 +452,8 @@ fn finish(
         kick_v: kick,
         delay_s: delay(OVERDRIVE_V),
         delay_small_s: delay(requirements.resolve_input_v),
+        buffer_load_f: buffer_load,
+        buffer_delay_s: buffer_s,
         supply_a: ibias + tail_current,
     })
 }
@@ -531,6 +558,8 @@ pub fn fixed_sizes(design: &Design) -> Vec<(&'static str, Size)> {
         ("reset", logic(1)),
         ("clock_p", logic(1)),
         ("clock_n", logic(1)),
+        ("buffer_p", logic(1)),
+        ("buffer_n", logic(1)),
         ("logic_p", logic(1)),
         ("logic_n", logic(1)),
     ]
@@ -729,6 +758,8 @@ pub struct ComparatorCorner {
     pub kickback_uv: f64,
     pub delay_ns: f64,
     pub delay_small_ns: f64,
+    pub buffer_load_ff: f64,
+    pub buffer_delay_ps: f64,
     pub tail_v: f64,
     pub preamp_out_v: f64,
     pub latch_reset_v: f64,
@@ -784,6 +815,12 @@ impl ComparatorSizing {
                 ("kickback_uv", figures.kickback_uv, Range::closed(0.0, 1e6)),
                 ("delay_ns", figures.delay_ns, Range::open(0.0, 1e9)),
                 ("delay_small_ns", figures.delay_small_ns, Range::open(0.0, 1e9)),
+                ("buffer_load_ff", figures.buffer_load_ff, Range::open(0.0, 1e6)),
+                (
+                    "buffer_delay_ps",
+                    figures.buffer_delay_ps,
+                    Range::open(0.0, 1e3 * figures.delay_ns),
+                ),
                 ("tail_v", figures.tail_v, Range::closed(0.0, 2.0)),
                 ("preamp_out_v", figures.preamp_out_v, Range::closed(0.0, 2.0)),
                 ("latch_reset_v", figures.latch_reset_v, Range::closed(0.0, 2.0)),
@@ -859,6 +896,8 @@ pub fn comparator_sizing(
                     kickback_uv: round_sig(f.kick_v * 1e6, 4),
                     delay_ns: round_sig(f.delay_s * 1e9, 4),
                     delay_small_ns: round_sig(f.delay_small_s * 1e9, 4),
+                    buffer_load_ff: round_sig(f.buffer_load_f * 1e15, 4),
+                    buffer_delay_ps: round_sig(f.buffer_delay_s * 1e12, 4),
                     tail_v: round_sig(f.tail_v, 4),
                     preamp_out_v: round_sig(f.preamp_out_v, 4),
                     latch_reset_v: round_sig(f.latch_reset_v, 4),
@@ -892,11 +931,13 @@ pub fn report(sizing: &ComparatorSizing, corners: &[String]) -> String {
     for group in &sizing.group {
         text.push_str(&format!("{:<12} {:>5} {:>8}\n", group.name, group.l_um, group.fingers));
     }
-    text.push_str("corner     sigma_mv  input  load  latch   gain  kick_uv  delay_ns  resolve_ns  supply_uA\n");
+    text.push_str(
+        "corner     sigma_mv  input  load  latch   gain  kick_uv  delay_ns  resolve_ns  buffer_fF  buffer_ps  supply_uA\n",
+    );
     for corner in corners {
         if let Some(f) = sizing.predicted.get(corner) {
             text.push_str(&format!(
-                "{:<10} {:>8.3} {:>6.3} {:>5.3} {:>6.3} {:>6.2} {:>8.1} {:>9.2} {:>11.2} {:>10.2}\n",
+                "{:<10} {:>8.3} {:>6.3} {:>5.3} {:>6.3} {:>6.2} {:>8.1} {:>9.2} {:>11.2} {:>10.2} {:>10.1} {:>10.2}\n",
                 corner,
                 f.offset_sigma_mv,
                 f.input_sigma_mv,
@@ -906,6 +947,8 @@ pub fn report(sizing: &ComparatorSizing, corners: &[String]) -> String {
                 f.kickback_uv,
                 f.delay_ns,
                 f.delay_small_ns,
+                f.buffer_load_ff,
+                f.buffer_delay_ps,
                 f.supply_ua
             ));
         }

@@ -62,6 +62,8 @@ fn passing() -> Figures {
         kick_v: 40e-6,
         delay_s: 7e-9,
         delay_small_s: 8e-9,
+        buffer_load_f: 3.5e-15,
+        buffer_delay_s: 0.1e-9,
         supply_a: 3.7e-6,
     }
 }
@@ -118,7 +120,7 @@ fn requirements_follow_the_rows_and_the_budget() {
         "{}",
         found.step_min_v
     );
-    assert!((found.kick_max_v / (0.05 * 1.40055e-3 / 1.25) - 1.0).abs() < 1e-4);
+    assert!((found.kick_max_v / (0.05 * 1.40055e-3 / 1.6) - 1.0).abs() < 1e-4);
     assert!((found.c_int_f / 409.42e-15 - 1.0).abs() < 1e-4, "{}", found.c_int_f);
     assert!((found.resolve_time_s - 498e-9).abs() < 1e-15);
     for (row, agreement) in [(0.0, 1.3), (-5.0, 1.3), (5.0, 0.99), (f64::NAN, 1.3)] {
@@ -135,7 +137,7 @@ fn requirements_follow_the_rows_and_the_budget() {
 fn the_design_input_refuses_comparator_keys_out_of_range() {
     for (from, to) in [
         ("kick_share = 0.05", "kick_share = 1.0"),
-        ("kick_margin = 1.25", "kick_margin = 0.99"),
+        ("kick_margin = 1.6", "kick_margin = 0.99"),
         ("resolve_input_mv = 0.1", "resolve_input_mv = 0"),
         ("latch_tail_fingers = 2", "latch_tail_fingers = 0"),
         ("unit_high_ff = 234.1", "unit_high_ff = 179.9"),
@@ -147,7 +149,7 @@ fn the_design_input_refuses_comparator_keys_out_of_range() {
     }
     for (from, to) in [
         ("kick_share = 0.05", "kick_share = 0.99"),
-        ("kick_margin = 1.25", "kick_margin = 1.0"),
+        ("kick_margin = 1.6", "kick_margin = 1.0"),
     ] {
         edited(from, to);
     }
@@ -240,6 +242,16 @@ fn the_committed_prediction_is_reproduced() {
             "{}",
             corner.name
         );
+        assert!(
+            (figures.buffer_load_f * 1e15 / kept.buffer_load_ff - 1.0).abs() < 1e-3,
+            "{}",
+            corner.name
+        );
+        assert!(
+            (figures.buffer_delay_s * 1e12 / kept.buffer_delay_ps - 1.0).abs() < 1e-3,
+            "{}",
+            corner.name
+        );
     }
 }
 
@@ -255,7 +267,7 @@ fn the_area_counts_every_device() {
     }
     assert!((area_um2(&sizes, sd) - by_hand).abs() < 1e-9);
     assert!((frontend_sizing().comparator().unwrap().area_um2 / by_hand - 1.0).abs() < 1e-5);
-    assert_eq!(fixed_sizes(&design).len(), 8);
+    assert_eq!(fixed_sizes(&design).len(), 10);
 }
 
 // SIZING FILE
@@ -355,15 +367,15 @@ fn a_size_of_no_fingers_cannot_be_netlisted() {
 // HAND CALCULATION
 // ngspice operating point of views/netlist/comparator.spice at tt, 27 C, 1.8 V, IBIAS 2 uA, both inputs at
 // 0.8 V and CLK low, summed over the fingers of in_p and of load_n:
-//   gm_in = 16.3848 uS, gds_in = 0.13317 uS, id = 0.84819 uA, gm_load = 6.96938 uS, gds_load = 0.00728 uS
-// so A = 16.3848 / (6.96938 + 0.00728 + 0.13317) = 2.3045. The pairs' sigmas come from the Pelgrom fit of the
+//   gm_in = 16.8653 uS, gds_in = 0.137238 uS, id = 0.87797 uA, gm_load = 7.1086 uS, gds_load = 0.00743 uS
+// so A = 16.8653 / (7.1086 + 0.00743 + 0.137238) = 2.3252. The pairs' sigmas come from the Pelgrom fit of the
 // committed tt tables: the input pair 3 fingers at 1.5 um, the loads 2 at 4 um, the latch pair 1 at 2 um. The
 // latch pair's current-factor term is left out here, which lowers the sum by less than 0.3 %.
 #[test]
 fn the_offset_prediction_matches_a_hand_calculation_at_tt() {
     let (nfet, pfet) = &pelgroms()[0];
     assert_eq!(nfet.corner, "tt");
-    let (gm_in, gds_in, id, gm_load, gds_load) = (16.3848e-6, 0.13317e-6, 0.84819e-6, 6.96938e-6, 0.00728e-6);
+    let (gm_in, gds_in, id, gm_load, gds_load) = (16.8653e-6, 0.137238e-6, 0.87797e-6, 7.1086e-6, 0.00743e-6);
     let gain = gm_in / (gm_load + gds_load + gds_in);
     let beta = |fit: &Pelgrom, area: f64| fit.a_beta_pct_um() * 1e-2 / area.sqrt();
     let input = (nfet.a_vt_mv_um(1.5).unwrap() * 1e-3 / 4.5f64.sqrt()).hypot(beta(nfet, 4.5) * id / gm_in);
@@ -386,4 +398,121 @@ fn the_offset_prediction_matches_a_hand_calculation_at_tt() {
         predicted.offset_sigma_mv,
         hand * 1e3
     );
+}
+
+// OUTPUT BUFFER
+// tests/cases/comparator/buffer.sp drives OP of the committed sizing's inverters and NAND latch with a 1 ps
+// edge at tt, reads the charge that OP takes over its swing as a capacitance, and times OPB from OP at half
+// supply. borlet's figures must lie within 25 % of both, which a doubled load or a delay taken on the wrong
+// device or edge would not.
+#[test]
+fn the_output_buffer_matches_a_simulation_at_tt() {
+    let sizing = frontend_sizing();
+    let block = borlet::block::comparator(sizing.comparator().unwrap()).unwrap();
+    let stage = borlet::block::Block {
+        name: "stage".to_string(),
+        ports: ["VDD", "VSS", "OP", "ON", "CMP"]
+            .iter()
+            .map(|p| p.to_string())
+            .collect(),
+        devices: block
+            .devices
+            .iter()
+            .filter(|d| {
+                ["buffer_", "set_", "hold_"]
+                    .iter()
+                    .any(|prefix| d.name.starts_with(prefix))
+            })
+            .cloned()
+            .collect(),
+        sd_length_um: block.sd_length_um,
+    };
+    assert_eq!(stage.devices.len(), 12);
+    let folder = common::scratch("comparator", "buffer");
+    std::fs::write(
+        folder.join("stage.spice"),
+        borlet::netlist::write_block(&stage, "sky130A").unwrap(),
+    )
+    .unwrap();
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let library = Path::new(&pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(library.is_file(), "{} not found", library.display());
+    std::fs::write(
+        folder.join("models.spice"),
+        format!(".lib \"{}\" tt\n", library.display()),
+    )
+    .unwrap();
+    std::fs::write(
+        folder.join(".spiceinit"),
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n",
+    )
+    .unwrap();
+    std::fs::copy("tests/cases/comparator/buffer.sp", folder.join("buffer.sp")).unwrap();
+    let output = std::process::Command::new("ngspice")
+        .args(["-b", "buffer.sp"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice is needed here");
+    let log = common::accepted(&output);
+
+    let predicted = &sizing.comparator().unwrap().predicted["tt"];
+    let load = borlet::agree::printed_value(&log, "buffer_load_ff").unwrap();
+    let delay = borlet::agree::printed_value(&log, "buffer_delay_ps").unwrap();
+    for (name, simulated, figure) in [
+        ("load", load, predicted.buffer_load_ff),
+        ("delay", delay, predicted.buffer_delay_ps),
+    ] {
+        let ratio = simulated / figure;
+        assert!(
+            (0.75..=1.25).contains(&ratio),
+            "buffer {}: simulated {} against predicted {}",
+            name,
+            simulated,
+            figure
+        );
+    }
+}
+
+// OP and ON must see the same gates whatever CMP holds, so no device that they drive touches the SR latch,
+// and the devices on ON mirror those on OP
+#[test]
+fn op_and_on_drive_mirrored_gates_and_nothing_of_the_sr_latch() {
+    let mirror = |net: &str| -> String {
+        match net {
+            "OP" => "ON",
+            "ON" => "OP",
+            "XP" => "XN",
+            "XN" => "XP",
+            "OPB" => "ONB",
+            "ONB" => "OPB",
+            other => other,
+        }
+        .to_string()
+    };
+    let latch = ["CMP", "QA", "QB", "QC"];
+    let driven = |gate: &str| -> Vec<(String, String, String)> {
+        let mut found: Vec<_> = DEVICES
+            .iter()
+            .filter(|device| device.3 == gate)
+            .map(|device| (device.1.to_string(), device.2.to_string(), device.4.to_string()))
+            .collect();
+        found.sort();
+        found
+    };
+    let on_op = driven("OP");
+    assert!(on_op.iter().any(|(group, ..)| group == "buffer_n"));
+    for (group, drain, source) in &on_op {
+        assert!(
+            !latch.contains(&drain.as_str()) && !latch.contains(&source.as_str()),
+            "{}",
+            group
+        );
+    }
+    let mut mirrored: Vec<_> = on_op
+        .iter()
+        .map(|(group, drain, source)| (group.clone(), mirror(drain), mirror(source)))
+        .collect();
+    mirrored.sort();
+    assert_eq!(mirrored, driven("ON"));
 }

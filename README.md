@@ -2,7 +2,7 @@
 
 borlet designs the analog front end of a switched-capacitor dual-slope capacitance-to-digital converter on SKY130 1.8 V devices. It reads gm/ID tables swept from the kit's models, sizes each block at the worst corner for least area, predicts the figures that the testbenches measure, writes one SPICE subcircuit per cell and tiles the layout from drawn unit cells into GDS. The converter follows B. George and V. J. Kumar, "Analysis of the Switched-Capacitor Dual-Slope Capacitance-to-Digital Converter" (IEEE Trans. Instrum. Meas., 2010), with the departures that our Design review records.
 
-The switch block (`switches`) is built and laid out. The integrator OTA (`ota`) and the comparator (`comparator`) are sized and netlisted and hold their rows on the schematic, and their layouts come with the tiler. The CF array and the whole `frontend` macro are listed in signoff/pending until they are built.
+The switch block (`switches`) is built and laid out. The integrator OTA (`ota`) and the comparator (`comparator`) are sized and netlisted, and their layouts come with the tiler. The OTA holds its rows on the schematic. The comparator holds its hysteresis and kickback rows there, and its offset and offset agreement rows miss at ff_hot and stand in signoff/pending. The CF array and the whole `frontend` macro are listed in signoff/pending until they are built.
 
 ## Use
 
@@ -17,7 +17,7 @@ make test   # cargo fmt --check, cargo clippy, cargo test, then signoff run sign
 | --- | --- | --- |
 | gm/ID tables | `char/sweep.sh build/tables JOBS` | ngspice, the sky130A kit under $PDK_ROOT |
 | mismatch tables | `char/mismatch.sh build/mismatch JOBS`, about 7.6 GB of memory a run | ngspice, the sky130A kit under $PDK_ROOT |
-| sizing | `borlet size`, about a minute, most of it the comparator's search | the gm/ID and mismatch tables, design/frontend.toml, the corners and rows of signoff/frontend.limits.toml |
+| sizing | `borlet size`, about three minutes, most of it the comparator's search | the gm/ID and mismatch tables, design/frontend.toml, the corners and rows of signoff/frontend.limits.toml |
 | netlists | `borlet netlist` | build/sizing.toml |
 | bench parameters | `borlet bias`, the pin conditions, the OTA's load and the integrator output that the comparator kicks, as the predictions assume | build/sizing.toml |
 | unit cells | `borlet cells`, then `layout/cells/draw.sh` | Magic with the kit's magicrc |

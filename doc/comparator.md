@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator is a preamplifier with an NMOS input pair and PMOS diode loads, a StrongARM latch with a PMOS input pair, and an SR latch of NOR gates that holds CMP. It evaluates while CLK is high and resets while CLK is low. borlet sizes it from the gm/ID tables and the Pelgrom fit of the mismatch run (`borlet size`) and writes it as build/netlist/comparator.spice, which is committed under views/netlist/.
+The comparator is a preamplifier with an NMOS input pair and PMOS diode loads, a StrongARM latch with a PMOS input pair, a matched inverter on each latch output, and an SR latch of NAND gates that holds CMP. It evaluates while CLK is high and resets while CLK is low. borlet sizes it from the gm/ID tables and the Pelgrom fit of the mismatch run (`borlet size`) and writes it as build/netlist/comparator.spice, which is committed under views/netlist/.
 
 ## Circuit
 
@@ -23,14 +23,17 @@ The comparator is a preamplifier with an NMOS input pair and PMOS diode loads, a
 | latch_p, latch_n | latch_p_p, latch_p_n, latch_n_p, latch_n_n | cross-coupled inverters from XP and XN to OP and ON |
 | reset | reset_op, reset_on, reset_xp, reset_xn | pull OP, ON, XP and XN to VSS while CLK is low |
 | clock_p, clock_n | clock_p, clock_n | inverter from CLK to CLKB |
-| logic_p, logic_n | set_*, hold_* | NOR latch, set by OP and reset by ON |
+| buffer_p, buffer_n | buffer_op_*, buffer_on_* | matched inverters from OP to OPB and from ON to ONB |
+| logic_p, logic_n | set_*, hold_* | NAND latch, set by OPB and reset by ONB |
 
 A PMOS latch input pair is used because the preamplifier's output sits one PMOS gate-source voltage below VDD, as low as 0.3 V at ss_cold, where an NMOS pair would barely conduct. The latch resets X as well as OP and ON, so nothing of the last decision is left inside it.
+
+OP and ON drive only the two inverters, which are reset to the same state with them, and only the inverters drive the SR latch. An earlier version fed OP and ON straight into a NOR latch. The NOR input devices on ON and OP had their drains on CMP and QB, which hold the last decision, and their gate capacitance depends on the drain voltage (0.392 fF against 0.387 fF at ff_hot). After a high decision ON then carried less load than OP, so the latch leaned toward the opposite decision, and with a preamplifier gain of about 2.3 that imbalance came back to the input little reduced. It gave 0.145 to 0.183 mV of hysteresis at ff_hot over 40 samples against the 0.070 mV row. With the NOR inputs fed through ideal unity buffers in a scratch copy of the bench the hysteresis fell to 0.011 mV at ff_hot. The inverters do the same with devices of the kit, and the NAND latch keeps CMP high for OP high. A unit test fails if any device whose gate is OP or ON has a terminal on the SR latch, or if the devices on ON do not mirror those on OP.
 
 ## Requirements
 
 - Offset. The sigma of the input offset must stay within 5 mV (row comparator_offset) and agree with its prediction within 0.7 to 1.3 (row comparator_offset_agreement). borlet sizes for a predicted sigma of 5 mV / 1.3 = 3.85 mV, so that a comparator that agrees with its prediction also meets the row.
-- Kickback. The error budget gives comparator hysteresis and kickback 0.05 of the smallest T2 step. That step is VR (C1 + C2) / CF on the linear law at the high MIM corner, 0.1 V x 200 fF / (61 x 234.1 fF) = 1.40 mV, so 70 uV. The kick lands on the integrator output, estimated at 409 fF: the CF bottom plates (183 fF), wiring (30 fF) and CF in series with the summing node (196 fF). borlet sizes the kick to 70 uV / 1.25 = 56 uV (design key kick_margin), since the bench read the kick up to 1.035 times its prediction and mismatch spread it by 6 % sigma at ss_cold in a run of an earlier sizing.
+- Kickback. The error budget gives comparator hysteresis and kickback 0.05 of the smallest T2 step. That step is VR (C1 + C2) / CF on the linear law at the high MIM corner, 0.1 V x 200 fF / (61 x 234.1 fF) = 1.40 mV, so 70 uV. The kick lands on the integrator output, estimated at 409 fF: the CF bottom plates (183 fF), wiring (30 fF) and CF in series with the summing node (196 fF). borlet sizes the kick to 70 uV / 1.6 = 43.8 uV (design key kick_margin). The margin was 1.25 until the comparator's first crossing run, in which sf at 1.62 V and 125 C kicked up to 76.5 uV, 1.39 times the greatest kick that borlet predicted at the sign-off corners (54.9 uV at ff_hot), while the sign-off corners themselves read at most 1.02 times their prediction. The tables hold no sf process, so the sizing cannot evaluate that point itself, and the margin covers it instead.
 - Resolution. An input of 0.1 mV must be resolved within the half period less the gaps, 498 ns, at every corner.
 - Operating point. The tail keeps 0.1 V and the input pair 0.1 V above its saturation voltage after the latch's kick has pulled its drain down. The comparator draws at most 10 uA with IBIAS.
 
@@ -46,22 +49,30 @@ sigma^2 = sigma_in^2 + (gm_load / gm_in)^2 sigma_load^2 + (sigma_latch / A)^2, w
 
 Each pair's sigma is the Pelgrom threshold term and the current-factor term times ID/gm. The latch's term is that of its input pair. Its cross-coupled pairs, tail and reset devices were left out after a scratch Monte Carlo of an earlier latch (24 seeds at tt, not kept) gave them 1.8 mV at the latch input against 8.2 mV for the input pair, which is under 1 % of the variance at the comparator input.
 
-The kick is the charge that the latch pair's gate capacitances take when LT moves between VDD and its reset level (one threshold above the preamplifier output at 1 nA) and X between VSS and VDD, over the capacitance of PN. The input pair's gate-drain capacitance carries a share of it to the integrator output. The decision delay is the clock inverter, an integration phase in which X and then X and the output charge to the cross-coupled thresholds, regeneration from the current difference that the input leaves, and two NOR stages.
+The kick is the charge that the latch pair's gate capacitances take when LT moves between VDD and its reset level (one threshold above the preamplifier output at 1 nA) and X between VSS and VDD, over the capacitance of PN. The input pair's gate-drain capacitance carries a share of it to the integrator output. The decision delay is the clock inverter, an integration phase in which X and then X and the output charge to the cross-coupled thresholds, regeneration from the current difference that the input leaves, the output inverter, and the NAND latch. A decision that sets CMP passes one NAND pfet, and one that clears it passes the other NAND's pfet and then two nfets in series, so the prediction takes the slower path.
+
+The inverter adds its gate capacitance to OP and ON at the start of regeneration (buffer_load_ff in the sizing file, 2.52 fF at tt). Its own delay into the NAND inputs (buffer_delay_ps, 9.95 ps at tt) takes its junctions, its gate-drain capacitance twice, since a step at its input lifts the output before the output falls, and the NAND gates, discharged by the nfet's saturation current. tests/comparator.rs drives OP of the committed inverters and NAND latch with a 1 ps edge at tt in ngspice: OP takes 2.67 fF of charge per volt over its swing, 1.06 times the prediction, and OPB falls through half supply 11.35 ps after OP rises through it, 1.14 times the prediction. The test holds both within 25 %.
 
 ## Result
 
-The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 95.8 um2 of fingers. The input pair is 3 fingers of 1.5 um, the loads 2 of 4 um, the kick capacitors 2 of 4 um, the tail and its diode 1 of 3 um, and the latch pair 1 of 2 um. Every other device is one finger of 0.15 um, with two for the latch tail. The preamplifier's gain is 2.2 to 2.3 and the comparator draws 3.4 to 3.8 uA with IBIAS.
+The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 117.2 um2 of fingers. The input pair is 3 fingers of 1.5 um, the loads 2 of 4 um, the kick capacitors 4 of 4 um, the tail and its diode 1 of 1 um, and the latch pair 1 of 2 um. Every other device is one finger of 0.15 um, with two for the latch tail. The preamplifier's gain is 2.3 and the comparator draws 3.5 to 3.8 uA with IBIAS.
 
-The simulated figures are those of bench comparator_offset in `signoff run signoff/frontend.toml` on the schematic, 40 mismatch samples (seeds 1 to 40) at each corner.
+The simulated figures come from bench comparator_offset in `signoff run signoff/frontend.toml` on the schematic, 40 mismatch samples (seeds 1 to 40) at each corner.
 
 | corner | sigma predicted, mV | sigma simulated, mV | simulated over predicted | kickback predicted, uV | kickback simulated, uV | delay at 1 mV predicted, ns | delay at 1 mV simulated, ns | hysteresis simulated, mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.785 | 4.118 | 1.088 | 46.9 | 45.1 to 48.0 | 10.2 | 13.0 to 15.4 | 0.007 to 0.090 |
-| ss_cold | 3.844 | 3.898 | 1.014 | 54.0 | 45.1 to 50.4 | 14.5 | 16.5 to 19.7 | 0.000 to 0.109 |
-| ff_hot | 3.833 | 4.514 | 1.178 | 54.9 | 44.8 to 48.6 | 7.3 | 12.3 to 14.5 | 0.145 to 0.183 |
+| tt | 3.771 | 4.802 | 1.273 | 31.8 | 29.1 to 33.6 | 9.8 | 11.4 to 15.7 | 0.000 to 0.031 |
+| ss_cold | 3.796 | 4.813 | 1.268 | 39.3 | 30.0 to 37.6 | 13.4 | 14.5 to 19.2 | 0.000 to 0.022 |
+| ff_hot | 3.825 | 5.069 | 1.325 | 37.2 | 30.0 to 34.6 | 7.2 | 11.1 to 15.3 | 0.000 to 0.020 |
 
-The offset and kickback rows hold at every corner. The hysteresis misses its 0.070 mV in 9 samples at tt, 6 at ss_cold and all 40 at ff_hot, and stands in signoff/pending. Every transient of the bench ends long before the next decision (the integrator output's RC is 41 ns and the preamplifier's about 15 ns against a 500 ns half period), so the memory at ff_hot is not yet explained. The bench's trip points move by up to 0.02 mV between reltol 1e-5 and 1e-6.
+The hysteresis and kickback rows hold at every corner. The offset row misses at ff_hot by 0.069 mV and its agreement row by 0.025. Sample 37 alone gives 15.8 to 18.2 mV, about four times the sigma. Its latch input pair, input pair, loads and cross-coupled nfets all lean the same way, the nfets by 93 mV. Without it the sigma is 4.11 to 4.28 mV. A run of 200 samples at tt gives 4.34 mV, 1.15 times the prediction. The same 200 seeds on the sizing before the kick margin was raised (3 um tail, two kick capacitor fingers) gave 3.99 mV, 1.05 times its prediction, and its 40 samples gave 3.89 to 4.50 mV. The seeds draw other samples when the netlist changes, so the two sets are not the same chips.
 
-The delay prediction reads 1.1 to 2.0 times low, mostly at ff_hot, so it is listed in signoff/pending. It guards only the resolution of 0.1 mV within 498 ns, which the slowest sample meets 25 times over. A sample of the bench took 3.7 to 4.7 s on one core in runs of an earlier sizing, and 5.6 and 6.0 s for the present sizing (ss_cold, sample 1, run twice alone from its sign-off folder), at the 6 s that the CI budget allows.
+The prediction reads low because it leaves out the latch's cross-coupled pairs. At tt we shifted the gate of one device of each pair by 10 mV in sample 1 and read the offset. The input pair, load and latch pair move it by 0.998, 0.423 and 0.432 of the shift, which are the factors of the model (1, gm_load / gm_in and 1 / A). The cross-coupled nfets move it by 0.038 and the pfets by 0.013. With pair sigmas of 27.9 mV and 22.8 mV from the mismatch tables at 0.15 um, that is about 1.1 mV at the input, which would bring the prediction at tt to 3.93 mV. About 10 % is still unexplained. The reset devices, kick capacitors and output inverters move the offset by less than 0.006 of their shift. The rows stand in signoff/pending with these figures.
+
+On the first sizing with the inverters, the greatest hysteresis (0.048 mV, ss_cold sample 19) fell to 0.015 mV when that sample ran with reltol 1e-6 in place of the bench's 1e-5, so most of what is left is the integration tolerance rather than a memory of the circuit.
+
+The delay prediction reads 1.1 to 2.1 times low, mostly at ff_hot, so it is listed in signoff/pending. It guards only the resolution of 0.1 mV within 498 ns, which the slowest sample meets 24 times over.
+
+A sample of the bench took 5.6 and 6.0 s on one core for the comparator with the NOR latch in an earlier run. On this machine, ss_cold sample 1 of the present sizing took 8.3 to 11.0 s alone in three runs, and the same deck with the NOR latch's netlist 7.6 to 9.1 s, run in turn with it. Both are over the 6 s a sample that the CI budget gives this bench (12 core-minutes for 120 samples), which is listed in signoff/pending.
 
 The prediction at tt is compared in tests/comparator.rs with a hand calculation from the ngspice operating point of the netlist and the fitted coefficients, within 1 %.
