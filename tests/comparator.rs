@@ -232,26 +232,26 @@ fn the_committed_prediction_is_reproduced() {
         )
         .unwrap();
         let kept = &comparator.predicted[&corner.name];
-        assert!(
-            (figures.sigma_v * 1e3 / kept.offset_sigma_mv - 1.0).abs() < 1e-4,
-            "{}",
-            corner.name
-        );
-        assert!(
-            (figures.kick_v * 1e6 / kept.kickback_uv - 1.0).abs() < 1e-3,
-            "{}",
-            corner.name
-        );
-        assert!(
-            (figures.buffer_load_f * 1e15 / kept.buffer_load_ff - 1.0).abs() < 1e-3,
-            "{}",
-            corner.name
-        );
-        assert!(
-            (figures.buffer_delay_s * 1e12 / kept.buffer_delay_ps - 1.0).abs() < 1e-3,
-            "{}",
-            corner.name
-        );
+        for (name, computed, written, tolerance) in [
+            ("offset sigma", figures.sigma_v * 1e3, kept.offset_sigma_mv, 1e-4),
+            ("kickback", figures.kick_v * 1e6, kept.kickback_uv, 1e-3),
+            ("buffer load", figures.buffer_load_f * 1e15, kept.buffer_load_ff, 1e-3),
+            (
+                "buffer delay",
+                figures.buffer_delay_s * 1e12,
+                kept.buffer_delay_ps,
+                1e-3,
+            ),
+        ] {
+            assert!(
+                (computed / written - 1.0).abs() < tolerance,
+                "{} at {}: {} against {}",
+                name,
+                corner.name,
+                computed,
+                written
+            );
+        }
     }
 }
 

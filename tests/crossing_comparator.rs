@@ -91,6 +91,7 @@ fn tree(test: &str) -> PathBuf {
         (SUMMARY, SUMMARY),
         ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
         ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
+        ("benches/crossing/checks.sh", "benches/crossing/checks.sh"),
         ("benches/comparator_offset.sp", "benches/comparator_offset.sp"),
         ("char/ngspice_run.sh", "char/ngspice_run.sh"),
         ("tests/cases/crossing_comparator/bias.spice", "build/bench/bias.spice"),

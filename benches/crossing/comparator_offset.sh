@@ -16,6 +16,7 @@ bench=$root/benches/comparator_offset.sp
 bias=$root/build/bench/bias.spice
 sizing=$root/build/sizing.toml
 source "$root/char/ngspice_run.sh"
+source "$crossing_dir/checks.sh"
 
 # LIMITS
 max_sigma_mv=5
@@ -29,37 +30,13 @@ bias_values=$(awk -f "$crossing_dir/bias.awk" -v tag=comparator_offset.sh -v pla
     { echo "comparator_offset.sh: no bias in $bias" >&2; exit 1; }
 read -r vcm ibias cint tclk <<< "$bias_values"
 
-# BENCH
-[ -f "$bench" ] || { echo "comparator_offset.sh: $bench not found" >&2; exit 1; }
-if [ "$(grep -cE '^\.include +"?\$ROOT/build/bench/bias\.spice"? *$' "$bench")" != 1 ]; then
-    echo "comparator_offset.sh: $bench does not include \$ROOT/build/bench/bias.spice exactly once" >&2
-    exit 1
-fi
-if grep -qiE '^\.param\b.*\b(vcm|ibias|cint|tclk) *=' "$bench"; then
-    echo "comparator_offset.sh: $bench sets vcm, ibias, cint or tclk itself, so its bias would not be the sizing's" >&2
-    exit 1
-fi
-
-# NETLIST
-# The bench connects the cell by position, so an extracted netlist must keep
-# the schematic's port order.
-ports="VDD VSS IBIAS INP INN CLK CMP"
-[ -f "$netlist" ] || { echo "comparator_offset.sh: $netlist not found" >&2; exit 1; }
-found=$(awk -f "$crossing_dir/ports.awk" -v cell=comparator "$netlist") ||
-    { echo "comparator_offset.sh: $netlist has no single .subckt comparator" >&2; exit 1; }
-if [ "$found" != "$ports" ]; then
-    echo "comparator_offset.sh: $netlist has ports '$found', the bench expects '$ports'" >&2
-    exit 1
-fi
+# BENCH AND NETLIST
+crossing_bench comparator_offset.sh "$bench" vcm ibias cint tclk || exit 1
+crossing_ports comparator_offset.sh "$netlist" comparator "VDD VSS IBIAS INP INN CLK CMP" || exit 1
 
 # KIT AND TOOLS
 library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
-for file in "$library" "$sizing"; do
-    [ -f "$file" ] || { echo "comparator_offset.sh: $file not found" >&2; exit 1; }
-done
-for tool in ngspice awk xargs sha256sum; do
-    command -v "$tool" > /dev/null || { echo "comparator_offset.sh: $tool not found" >&2; exit 1; }
-done
+crossing_kit comparator_offset.sh "$library" "$sizing" || exit 1
 
 # POINTS
 # Name, process, VDD, temperature and the res and cap corner. The first three are

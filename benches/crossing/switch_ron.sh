@@ -15,6 +15,7 @@ bench=${4:-$root/benches/switch_ron.sp}
 bias=$root/build/bench/bias.spice
 sizing=$root/build/sizing.toml
 source "$root/char/ngspice_run.sh"
+source "$crossing_dir/checks.sh"
 
 # BIAS
 # make writes VREF and VCM from the sizing. The run stops without them, because
@@ -24,37 +25,13 @@ bias_values=$(awk -f "$crossing_dir/bias.awk" -v tag=switch_ron.sh -v plain="vre
     { echo "switch_ron.sh: no bias in $bias" >&2; exit 1; }
 read -r vref vcm <<< "$bias_values"
 
-# BENCH
-[ -f "$bench" ] || { echo "switch_ron.sh: $bench not found" >&2; exit 1; }
-if ! grep -qE '^\.include +"?\$ROOT/build/bench/bias\.spice"? *$' "$bench"; then
-    echo "switch_ron.sh: $bench does not include \$ROOT/build/bench/bias.spice" >&2
-    exit 1
-fi
-if grep -qiE '^\.param\b.*\b(vref|vcm) *=' "$bench"; then
-    echo "switch_ron.sh: $bench sets vref or vcm itself, so its bias would not be the sizing's" >&2
-    exit 1
-fi
-
-# NETLIST
-# The bench connects the cell by position, so an extracted netlist must keep
-# the schematic's port order.
-ports="VDD VSS VCM VREF P R Q SUM S1SEL S2SEL S3SEL"
-[ -f "$netlist" ] || { echo "switch_ron.sh: $netlist not found" >&2; exit 1; }
-found=$(awk -f "$crossing_dir/ports.awk" -v cell=switches "$netlist") ||
-    { echo "switch_ron.sh: $netlist has no single .subckt switches" >&2; exit 1; }
-if [ "$found" != "$ports" ]; then
-    echo "switch_ron.sh: $netlist has ports '$found', the bench expects '$ports'" >&2
-    exit 1
-fi
+# BENCH AND NETLIST
+crossing_bench switch_ron.sh "$bench" vref vcm || exit 1
+crossing_ports switch_ron.sh "$netlist" switches "VDD VSS VCM VREF P R Q SUM S1SEL S2SEL S3SEL" || exit 1
 
 # KIT AND TOOLS
 library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
-for file in "$library" "$sizing"; do
-    [ -f "$file" ] || { echo "switch_ron.sh: $file not found" >&2; exit 1; }
-done
-for tool in ngspice awk xargs sha256sum; do
-    command -v "$tool" > /dev/null || { echo "switch_ron.sh: $tool not found" >&2; exit 1; }
-done
+crossing_kit switch_ron.sh "$library" "$sizing" || exit 1
 
 mkdir -p "$out/run"
 out=$(cd "$out" && pwd)
