@@ -339,6 +339,7 @@ fn tree(test: &str) -> PathBuf {
         ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
         ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
         ("benches/crossing/checks.sh", "benches/crossing/checks.sh"),
+        ("benches/crossing/body.awk", "benches/crossing/body.awk"),
         ("char/ngspice_run.sh", "char/ngspice_run.sh"),
         ("tests/cases/crossing/bench.sp", "benches/switch_ron.sp"),
         ("tests/cases/crossing/bias.spice", "build/bench/bias.spice"),

@@ -92,6 +92,7 @@ fn tree(test: &str) -> PathBuf {
         ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
         ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
         ("benches/crossing/checks.sh", "benches/crossing/checks.sh"),
+        ("benches/crossing/body.awk", "benches/crossing/body.awk"),
         ("benches/comparator_offset.sp", "benches/comparator_offset.sp"),
         ("char/ngspice_run.sh", "char/ngspice_run.sh"),
         ("tests/cases/crossing_comparator/bias.spice", "build/bench/bias.spice"),
@@ -734,4 +735,39 @@ fn a_summary_without_a_prediction_or_with_a_short_point_is_refused() {
     let extra = text.lines().nth(1).unwrap();
     fs::write(&twice, format!("{text}{extra}\n")).unwrap();
     refused(&summary(&sizing, &twice), "tt seed 1 appears twice");
+}
+
+// BENCH BODY
+fn body(root: Option<&str>, bias: Option<&Path>) -> Output {
+    let mut command = Command::new("awk");
+    command.args(["-f", "benches/crossing/body.awk"]);
+    if let Some(root) = root {
+        command.args(["-v", &format!("root={root}")]);
+    }
+    if let Some(bias) = bias {
+        command.args(["-v", &format!("bias={}", bias.display())]);
+    }
+    command.arg("benches/comparator_offset.sp").output().unwrap()
+}
+
+#[test]
+fn the_body_drops_the_title_and_takes_the_bias_in() {
+    let bias = Path::new("tests/cases/crossing_comparator/bias.spice");
+    let text = accepted(&body(Some("/repo"), Some(bias)));
+    let bench = fs::read_to_string("benches/comparator_offset.sp").unwrap();
+    assert_eq!(text.lines().next(), bench.lines().nth(1));
+    assert!(text.contains(fs::read_to_string(bias).unwrap().trim_end()));
+    assert!(!text.contains("$ROOT") && !text.contains("bias.spice"));
+
+    let plain = accepted(&body(Some("/repo"), None));
+    assert!(plain.contains(".include /repo/build/bench/bias.spice"));
+
+    refused(
+        &body(
+            Some("/repo"),
+            Some(Path::new("tests/cases/crossing_comparator/none.spice")),
+        ),
+        "cannot read",
+    );
+    refused(&body(None, Some(bias)), "no repository given");
 }

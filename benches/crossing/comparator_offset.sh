@@ -112,20 +112,7 @@ cp "$netlist" "$out/comparator.spice"
 cp "$bias" "$out/bias.spice"
 cp "$bench" "$out/comparator_offset.sp"
 body=$out/comparator_offset_body.sp
-awk -v root="$root" -v bias="$out/bias.spice" 'NR > 1 {
-    if ($0 ~ /^\.include +"?\$ROOT\/build\/bench\/bias\.spice"? *$/) {
-        while ((getline line < bias) > 0) print line
-        close(bias)
-        next
-    }
-    line = ""
-    rest = $0
-    while ((k = index(rest, "$ROOT")) > 0) {
-        line = line substr(rest, 1, k - 1) root
-        rest = substr(rest, k + 5)
-    }
-    print line rest
-}' "$bench" > "$body"
+awk -f "$crossing_dir/body.awk" -v root="$root" -v bias="$out/bias.spice" "$bench" > "$body"
 
 # ONE RUN
 run_one() {

@@ -39,17 +39,8 @@ netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
 bench=$(cd "$(dirname "$bench")" && pwd)/$(basename "$bench")
 
 # BENCH BODY
-# The title line is dropped and $ROOT becomes the repository, as signoff does.
 body=$out/switch_ron_body.sp
-awk -v root="$root" 'NR > 1 {
-    line = ""
-    rest = $0
-    while ((k = index(rest, "$ROOT")) > 0) {
-        line = line substr(rest, 1, k - 1) root
-        rest = substr(rest, k + 5)
-    }
-    print line rest
-}' "$bench" > "$body"
+awk -f "$crossing_dir/body.awk" -v root="$root" "$bench" > "$body"
 
 # ONE RUN
 run_one() {
