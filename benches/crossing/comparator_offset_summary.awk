@@ -20,10 +20,10 @@ function value(line) {
     return line
 }
 
-function greater(name, figure, seed) {
-    if (!((name, figure) in worst) || figure_value > worst[name, figure] ||
-        (figure_value == worst[name, figure] && seed < worst_seed[name, figure])) {
-        worst[name, figure] = figure_value
+function greater(name, figure, seed, amount) {
+    if (!((name, figure) in worst) || amount > worst[name, figure] ||
+        (amount == worst[name, figure] && seed < worst_seed[name, figure])) {
+        worst[name, figure] = amount
         worst_seed[name, figure] = seed
     }
 }
@@ -126,8 +126,7 @@ END {
         for (s = 1; s <= count[name]; s++) {
             seed = seeds[name, s]
             for (k = 1; k <= figure_count; k++) {
-                figure_value = sample[name, seed, figure_name[k]]
-                greater(name, figure_name[k], seed)
+                greater(name, figure_name[k], seed, sample[name, seed, figure_name[k]])
             }
             if (sample[name, seed, "hysteresis_mv"] > hysteresis_limit) hysteresis_misses[name]++
             if (sample[name, seed, "kickback_uv"] > kick_limit) kick_misses[name]++
