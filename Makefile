@@ -30,7 +30,7 @@ build/mismatch/.done: char/mismatch.spice char/mismatch_deck.awk char/mismatch.s
 
 # SIZING
 sizing: build/sizing.toml
-build/sizing.toml: $(BORLET) build/tables/.done build/mismatch/.done design/frontend.toml signoff/frontend.limits.toml
+build/sizing.toml: $(BORLET) build/tables/.done build/mismatch/.done design/frontend.toml signoff/frontend.limits.toml signoff/frontend.toml
 	$(BORLET) size --design design/frontend.toml --tables build/tables --out $@
 
 # NETLISTS

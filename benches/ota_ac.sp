@@ -9,12 +9,13 @@ Ibias vdd ibias {ibias}
 Vinp inp 0 dc {vcm} ac 1
 
 * DC FEEDBACK
-* A unit buffer copies OUT, Vshift takes the shift off, and 1 GOhm brings the result to INN,
-* which 1 F holds at AC ground: at DC the OTA is a follower with OUT = VCM + shift and both
-* inputs at VCM, and from 1 Hz up it is open loop. The buffer keeps the 1 GOhm off OUT, whose
-* own resistance is of that order.
+* A unit buffer copies OUT, Eshift takes off the shift, a share of the swing, and 1 GOhm brings
+* the result to INN, which 1 F holds at AC ground. At DC the OTA is a follower with
+* OUT = VCM + shift and both inputs at VCM, and from 1 Hz up it is open loop. The buffer keeps
+* the 1 GOhm off OUT, whose own resistance is of that order.
 Ebuf copy 0 out 0 1
-Vshift copy fb 0
+Vshare share 0 0
+Eshift copy fb share 0 {swing}
 Rfb fb inn 1G
 Cfb inn 0 1
 
@@ -24,12 +25,12 @@ Cload out 0 {cload}
 Xdut vdd 0 ibias inp inn out ota
 
 .control
-* At each shift, the DC gain is |v(out)/v(inp)| at the lowest frequency; at shift 0 the
-* unity-gain frequency and the phase there come from the first point below unit gain,
-* interpolated from the point before it in log frequency.
+* At each share of the swing, the DC gain is |v(out)/v(inp)| at the lowest frequency; at the
+* middle the unity-gain frequency and the phase there come from the first point below unit
+* gain, interpolated from the point before it in log frequency.
 set least = 1e9
-foreach shift -0.35 -0.175 0 0.175 0.35
-  alter vshift dc = $shift
+foreach share -1 -0.5 0 0.5 1
+  alter vshare dc = $share
   op
   ac dec 20 1 1g
   let h = v(out) / v(inp)
@@ -37,13 +38,13 @@ foreach shift -0.35 -0.175 0 0.175 0.35
   let ph = cph(h) * 180 / pi
   let ph0 = ph[0]
   if abs(ph0) > 6
-    echo "Error: ota_ac: at shift $shift the phase at the lowest frequency is $&ph0 degrees, not near 0: a pole lies near it or OUT falls with INP"
+    echo "Error: ota_ac: at share $share of the swing the phase at the lowest frequency is $&ph0 degrees, not near 0: a pole lies near it or OUT falls with INP"
   end
   let gain = db(mg[0])
   if gain < $least
     set least = $&gain
   end
-  if $shift = 0
+  if $share = 0
     let k = 0
     let n = length(mg)
     while k < n

@@ -46,16 +46,15 @@ rows=$(( finger_count * body_count * $(count "$gates") * $(count "$drains") ))
 
 # ONE RUN
 run_one() {
-    local device=$1 corner=$2
-    local name=${device}_$corner
+    local device=$1 corner=$2 temp=$3 set=$4
+    local name=${device}_$set
     local folder=$out/run/$name
-    local temp nmos
+    local nmos
     case $corner in
-        tt) temp=27 ;;
-        ss) temp=-40 ;;
-        ff) temp=125 ;;
+        tt | ss | ff | sf | fs) ;;
         *) echo "sweep.sh: unknown corner $corner" >&2; return 1 ;;
     esac
+    [[ $temp =~ ^-?[0-9]+$ ]] || { echo "sweep.sh: temperature '$temp' is not a whole number" >&2; return 1; }
     case $device in
         nfet_01v8) nmos=1 ;;
         pfet_01v8) nmos=0 ;;
@@ -105,18 +104,35 @@ run_one() {
 export -f run_one ngspice_folder ngspice_run
 export out char_dir library lengths bodies gates drains width_um area_um2 perimeter_um finger_count body_count
 
+# SETS
+# Process, temperature and the name of the set. The first three are the sign-off
+# corners at their own temperatures. The others are crossings of the supply and
+# temperature ranges at which borlet also sizes the OTA (design/frontend.toml).
+sets="tt 27 tt
+ss -40 ss
+ff 125 ff
+ss 125 ss_125c
+sf 125 sf_125c
+fs -40 fs_m40c"
+
 # SWEEPS
 started=$(date +%s.%N)
-rm -f "$out"/{nfet,pfet}_01v8_{tt,ss,ff}.tsv
-printf '%s\n' "nfet_01v8 tt" "nfet_01v8 ss" "nfet_01v8 ff" "pfet_01v8 tt" "pfet_01v8 ss" "pfet_01v8 ff" |
-    xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one || { echo "sweep.sh: a sweep failed" >&2; exit 1; }
+list=$out/run/sweeps.txt
+: > "$list"
+for device in nfet_01v8 pfet_01v8; do
+    while read -r corner temp set; do
+        rm -f "$out/${device}_$set.tsv"
+        echo "$device $corner $temp $set" >> "$list"
+    done <<< "$sets"
+done
+xargs -P "$jobs" -L 1 bash -c 'set -euo pipefail; run_one "$@"' run_one < "$list" || { echo "sweep.sh: a sweep failed" >&2; exit 1; }
 
 # SUMMARY
 for device in nfet_01v8 pfet_01v8; do
-    for corner in tt ss ff; do
-        table=$out/${device}_$corner.tsv
+    for set in $(cut -d ' ' -f 3 <<< "$sets"); do
+        table=$out/${device}_$set.tsv
         [ -f "$table" ] || { echo "sweep.sh: $table is missing" >&2; exit 1; }
-        awk -v rows="$rows" -v name="${device}_$corner" -F '\t' '
+        awk -v rows="$rows" -v name="${device}_$set" -F '\t' '
             /^# rows / { split($0, words, " "); header_rows = words[3] }
             /^#/ || $1 == "l_um" { next }
             { count++ }

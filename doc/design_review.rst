@@ -261,3 +261,21 @@ Comparator kick at sf, 1.62 V and 125 C
    and every point holds every limit (record "comparator_offset crossing runs" in ``runs/``).
 
    Status: mended on the schematic. The point is to be run again on the extracted comparator.
+
+OTA gain at the top of the swing at 1.62 V and 125 C
+   The OTA sized at the three sign-off corners for a swing of 0.35 V held 73.64 to 77.93 dB of least gain over the
+   swing there, but at 1.62 V and 125 C the PMOS source and cascode share 0.47 V below OUT = 1.15 V and the gain at
+   the top of the swing fell to 62.53 dB at ss, 63.67 dB at sf and 64.23 dB at ff (first ota_ac crossing run). The
+   finite-gain term of the error budget is largest at the ends of the swing, so the new own row ota_swing_gain holds
+   the least gain over the swing to 72.7 dB, the budget gain of 61 units of CF.
+
+   borlet now sizes the OTA at four crossings as well (ff, ss and sf at 1.62 V and 125 C, fs at 1.62 V and -40 C),
+   from table sets swept at those processes and temperatures. At the 0.35 V swing no OTA of this topology met the
+   row there, and 0.33 V and 0.31 V found none either. With the swing at 0.29 V, CF has 74 units (13.32 pF at the low
+   MIM corner), the OTA has 340.9 um2 of fingers against 180 um2, and the budget gain at VCM falls to 71.0 dB while
+   the row stays at 72.7 dB. The second crossing run holds every row at every point, with 75.97 dB least at ss,
+   1.62 V and 125 C. The smaller T2 step of the larger CF tightens the comparator's own rows to 57.7 uV of kick and
+   0.0577 mV of hysteresis.
+
+   Status: mended on the schematic. The phase margin holds with 0.50 deg to spare at ss_cold, and the model reads it
+   4.2 to 6.5 deg high, which stays listed in ``signoff/pending``.

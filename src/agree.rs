@@ -41,7 +41,7 @@ pub fn switch_ron_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec
     Ok(ratios)
 }
 
-// Gain is compared in V/V, as the specification asks
+// Gains are compared in V/V, as the specification asks
 pub fn ota_ac_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'static str, f64)>> {
     let predicted = sizing
         .ota()?
@@ -53,9 +53,14 @@ pub fn ota_ac_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'
     if gbw_hz.is_nan() || gbw_hz <= 0.0 {
         return fail(format!("gbw_hz = {} is not a frequency", gbw_hz));
     }
+    let swing_db = printed_value(log, "gain_min_swing_db")?;
     Ok(vec![
         ("gain_per_predicted", 10f64.powf(gain_db / 20.0) / predicted.gain_vv),
         ("gbw_per_predicted", gbw_hz / predicted.gbw_hz),
+        (
+            "swing_gain_per_predicted",
+            10f64.powf((swing_db - predicted.gain_swing_db) / 20.0),
+        ),
     ])
 }
 

@@ -159,6 +159,7 @@ pub struct Figures {
     pub delay_small_s: f64,
     pub buffer_load_f: f64,
     pub buffer_delay_s: f64,
+    pub input_f: f64,
     pub supply_a: f64,
 }
 
@@ -224,14 +225,10 @@ struct Parts<'a> {
     logic_n: Device<'a>,
 }
 
-fn parts<'a>(design: &Design, sizes: &Sizes, tables: &'a CornerTables) -> Result<Parts<'a>> {
-    // The tables' cgs, cgd and cgg already hold the overlap capacitances, so none is added here
+fn parts<'a>(sizes: &Sizes, tables: &'a CornerTables) -> Result<Parts<'a>> {
     let device = |group: &str| -> Result<Device<'a>> {
         let polarity = group_polarity(group).ok_or_else(|| Error(format!("no comparator group '{}'", group)))?;
-        Ok(Device {
-            overlap_f: 0.0,
-            ..Device::new(design, tables, polarity, size_of(sizes, group)?)
-        })
+        Ok(Device::new(tables, polarity, size_of(sizes, group)?))
     };
     Ok(Parts {
         input: device("input")?,
@@ -322,7 +319,7 @@ pub fn evaluate(
     sizes: &Sizes,
     requirements: &Requirements,
 ) -> Result<Figures> {
-    let d = parts(design, sizes, tables)?;
+    let d = parts(sizes, tables)?;
     let point = preamp(design, corner, &d)?;
     finish(design, corner, &d, &point, mismatch, requirements)
 }
@@ -438,6 +435,12 @@ fn finish(
     let kick_out = kick_charge / c_preamp_out;
     let kick = input.cgd * kick_out / (requirements.c_int_f + input.cgd);
 
+    // INPUT CAPACITANCE
+    // One input is driven and the other held. The tail node follows the driven gate by about half, and its
+    // own preamplifier output falls by half the preamplifier gain, which multiplies the gate-drain part.
+    let follow = input.gm / (2.0 * (input.gm + input.gmb));
+    let input_f = (input.cgg - input.cgs - input.cgd) + input.cgs * (1.0 - follow) + input.cgd * (1.0 + 0.5 * gain);
+
     Ok(Figures {
         tail_current_a: tail_current,
         tail_v,
@@ -454,6 +457,7 @@ fn finish(
         delay_small_s: delay(requirements.resolve_input_v),
         buffer_load_f: buffer_load,
         buffer_delay_s: buffer_s,
+        input_f,
         supply_a: ibias + tail_current,
     })
 }
@@ -656,7 +660,7 @@ pub fn size_comparator(
         // Operating points and what the preamplifier sets alone
         let mut points = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
-            let d = parts(design, &sizes, &tables[c])?;
+            let d = parts(&sizes, &tables[c])?;
             match preamp(design, corner, &d) {
                 Ok(point) => points.push(point),
                 Err(_) => break,
@@ -667,7 +671,7 @@ pub fn size_comparator(
         }
         let mut own = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
-            let d = parts(design, &sizes, &tables[c])?;
+            let d = parts(&sizes, &tables[c])?;
             let mismatch = Mismatch {
                 nfet: &pelgroms[c].0,
                 pfet: &pelgroms[c].1,
@@ -703,7 +707,7 @@ pub fn size_comparator(
             sizes.insert("kick_cap".into(), cap);
             let mut figures = Vec::new();
             for (c, corner) in corners.iter().enumerate() {
-                let d = parts(design, &sizes, &tables[c])?;
+                let d = parts(&sizes, &tables[c])?;
                 let mismatch = Mismatch {
                     nfet: &pelgroms[c].0,
                     pfet: &pelgroms[c].1,
@@ -760,6 +764,7 @@ pub struct ComparatorCorner {
     pub delay_small_ns: f64,
     pub buffer_load_ff: f64,
     pub buffer_delay_ps: f64,
+    pub input_ff: f64,
     pub tail_v: f64,
     pub preamp_out_v: f64,
     pub latch_reset_v: f64,
@@ -821,6 +826,7 @@ impl ComparatorSizing {
                     figures.buffer_delay_ps,
                     Range::open(0.0, 1e3 * figures.delay_ns),
                 ),
+                ("input_ff", figures.input_ff, Range::open(0.0, 1e6)),
                 ("tail_v", figures.tail_v, Range::closed(0.0, 2.0)),
                 ("preamp_out_v", figures.preamp_out_v, Range::closed(0.0, 2.0)),
                 ("latch_reset_v", figures.latch_reset_v, Range::closed(0.0, 2.0)),
@@ -850,6 +856,24 @@ impl ComparatorSizing {
 
     pub fn sizes(&self) -> Sizes {
         self.group.iter().map(|g| (g.name.clone(), g.size())).collect()
+    }
+
+    // The OTA drives one input, and its load takes the greatest of the corners
+    pub fn input_load_f(&self) -> Result<f64> {
+        let values: Vec<f64> = self.predicted.values().map(|f| f.input_ff).collect();
+        if let Some((corner, figures)) = self
+            .predicted
+            .iter()
+            .find(|(_, f)| !f.input_ff.is_finite() || f.input_ff <= 0.0)
+        {
+            return Err(Error(format!(
+                "the comparator's predicted input capacitance at {} is {} fF, not a positive number",
+                corner, figures.input_ff
+            )));
+        }
+        crate::size::greatest(&values)
+            .map(|index| values[index] * 1e-15)
+            .ok_or_else(|| Error("the comparator has no predicted input capacitance".into()))
     }
 
     pub fn predicted_sigma_mv(&self, corner: &str) -> Result<f64> {
@@ -898,6 +922,7 @@ pub fn comparator_sizing(
                     delay_small_ns: round_sig(f.delay_small_s * 1e9, 4),
                     buffer_load_ff: round_sig(f.buffer_load_f * 1e15, 4),
                     buffer_delay_ps: round_sig(f.buffer_delay_s * 1e12, 4),
+                    input_ff: round_sig(f.input_f * 1e15, 4),
                     tail_v: round_sig(f.tail_v, 4),
                     preamp_out_v: round_sig(f.preamp_out_v, 4),
                     latch_reset_v: round_sig(f.latch_reset_v, 4),

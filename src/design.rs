@@ -9,6 +9,7 @@ use std::path::Path;
 pub struct Design {
     pub kit: String,
     pub limits: String,
+    pub rows: String,
     pub conditions: Conditions,
     pub switches: SwitchRules,
     pub cf: CfRules,
@@ -55,14 +56,24 @@ pub struct CfRules {
 #[serde(deny_unknown_fields)]
 pub struct OtaRules {
     pub gain_allowance_counts: f64,
-    pub swing_drop_db: f64,
     pub phase_margin_deg: f64,
     pub phase_allowance_deg: f64,
     pub tail_min_v: f64,
     pub saturation_margin_v: f64,
-    pub comparator_input_ff: f64,
     pub wiring_ff: f64,
     pub max_fingers: u32,
+    pub crossing: Vec<CrossingRule>,
+}
+
+// A crossing of the supply and temperature ranges, outside the sign-off corners, at which the OTA is sized too
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CrossingRule {
+    pub name: String,
+    pub process: String,
+    pub tables: String,
+    pub vdd_v: f64,
+    pub temp_c: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -90,8 +101,6 @@ pub struct LayoutRules {
     pub terminal_ohm_pfet: f64,
     pub junction_ff_nfet: f64,
     pub junction_ff_pfet: f64,
-    pub overlap_ff_nfet: f64,
-    pub overlap_ff_pfet: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -123,6 +132,12 @@ impl Design {
         }
         if self.limits.trim().is_empty() {
             return fail(format!("{}: limits must name the specification's limits file", source));
+        }
+        if self.rows.trim().is_empty() {
+            return fail(format!(
+                "{}: rows must name the sign-off configuration with the own rows",
+                source
+            ));
         }
 
         // CONDITIONS
@@ -202,16 +217,6 @@ impl Design {
                 self.layout.junction_ff_pfet,
                 Range::closed(0.0, 100.0),
             ),
-            (
-                "layout.overlap_ff_nfet",
-                self.layout.overlap_ff_nfet,
-                Range::closed(0.0, 100.0),
-            ),
-            (
-                "layout.overlap_ff_pfet",
-                self.layout.overlap_ff_pfet,
-                Range::closed(0.0, 100.0),
-            ),
         ] {
             range.check(&source, key, value)?;
         }
@@ -235,7 +240,6 @@ impl Design {
                 ota.gain_allowance_counts,
                 Range::open_closed(0.0, 1.0),
             ),
-            ("ota.swing_drop_db", ota.swing_drop_db, Range::closed(0.0, 40.0)),
             (
                 "ota.phase_margin_deg",
                 ota.phase_margin_deg,
@@ -256,15 +260,24 @@ impl Design {
                 ota.saturation_margin_v,
                 Range::closed_open(0.0, conditions.vdd_v),
             ),
-            (
-                "ota.comparator_input_ff",
-                ota.comparator_input_ff,
-                Range::closed(0.0, 1e4),
-            ),
             ("ota.wiring_ff", ota.wiring_ff, Range::closed(0.0, 1e4)),
             ("ota.max_fingers", ota.max_fingers as f64, Range::closed(1.0, 64.0)),
         ] {
             range.check(&source, key, value)?;
+        }
+        let mut names: Vec<&str> = Vec::new();
+        for crossing in &ota.crossing {
+            let at = format!("{}: ota.crossing '{}'", source, crossing.name);
+            let word = |text: &str| !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+            if !word(&crossing.name) || !word(&crossing.process) || !word(&crossing.tables) {
+                return fail(format!("{}: name, process and tables must be plain words", at));
+            }
+            if names.contains(&crossing.name.as_str()) {
+                return fail(format!("{}: named twice", at));
+            }
+            names.push(&crossing.name);
+            Range::closed(1.62, 1.98).check(&at, "vdd_v", crossing.vdd_v)?;
+            Range::closed(-40.0, 125.0).check(&at, "temp_c", crossing.temp_c)?;
         }
 
         // COMPARATOR
@@ -316,6 +329,25 @@ impl Design {
             range.check(&source, key, value)?;
         }
         Ok(())
+    }
+
+    // The OTA's crossings as corners, each with the name of its table set
+    pub fn ota_crossings(&self) -> Vec<(Corner, String)> {
+        self.ota
+            .crossing
+            .iter()
+            .map(|c| {
+                (
+                    Corner {
+                        name: c.name.clone(),
+                        process: c.process.clone(),
+                        vdd: c.vdd_v,
+                        temp: c.temp_c,
+                    },
+                    c.tables.clone(),
+                )
+            })
+            .collect()
     }
 
     pub fn half_period_s(&self) -> f64 {

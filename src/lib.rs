@@ -40,19 +40,47 @@ pub fn load_tables(
     let mut all = Vec::new();
     for corner in corners {
         let tables = table::CornerTables::load(directory, &design.kit, &corner.process, corner.temp)?;
-        for table in [&tables.nfet, &tables.pfet] {
-            if (table.w_um - design.layout.finger_w_um).abs() > 1e-9 {
-                return error::fail(format!(
-                    "{}: swept at W = {} um, but the finger cells draw {} um",
-                    table.path.display(),
-                    table.w_um,
-                    design.layout.finger_w_um
-                ));
-            }
-        }
+        check_width(&tables, design)?;
         all.push(tables);
     }
     Ok(all)
+}
+
+// The OTA's crossings, each from its own table set
+pub fn load_crossing_tables(
+    directory: &Path,
+    design: &design::Design,
+    corners: &[design::Corner],
+) -> Result<(Vec<design::Corner>, Vec<table::CornerTables>)> {
+    let mut crossings = Vec::new();
+    let mut all = Vec::new();
+    for (crossing, set) in design.ota_crossings() {
+        if corners.iter().any(|c| c.name == crossing.name) {
+            return error::fail(format!(
+                "ota.crossing '{}' has the name of a sign-off corner",
+                crossing.name
+            ));
+        }
+        let tables = table::CornerTables::load_set(directory, &design.kit, &set, &crossing.process, crossing.temp)?;
+        check_width(&tables, design)?;
+        all.push(tables);
+        crossings.push(crossing);
+    }
+    Ok((crossings, all))
+}
+
+fn check_width(tables: &table::CornerTables, design: &design::Design) -> Result<()> {
+    for table in [&tables.nfet, &tables.pfet] {
+        if (table.w_um - design.layout.finger_w_um).abs() > 1e-9 {
+            return error::fail(format!(
+                "{}: swept at W = {} um, but the finger cells draw {} um",
+                table.path.display(),
+                table.w_um,
+                design.layout.finger_w_um
+            ));
+        }
+    }
+    Ok(())
 }
 
 // Both device types at each corner, fitted from the replicated mismatch run

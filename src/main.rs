@@ -1,9 +1,9 @@
 use borlet::design::{Design, load_corners, load_spec_bound};
 use borlet::error::{Error, Result};
-use borlet::size::{Sizing, add_comparator, size_frontend};
+use borlet::size::{Crossings, Sizing, add_comparator, add_ota, size_switches};
 use borlet::{agree, block, netlist, tile, write_atomic};
 use clap::{Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 #[derive(Parser)]
@@ -84,12 +84,17 @@ fn run(cli: Cli) -> Result<()> {
             let design = Design::load(&design)?;
             let limits = PathBuf::from(&design.limits);
             let corners = load_corners(&limits)?;
-            let row_gain_db = load_spec_bound(&limits, "ota_gain", "min")?;
+            let rows = borlet::ota::Rows {
+                gain_db: load_spec_bound(&limits, "ota_gain", "min")?,
+                swing_gain_db: load_spec_bound(Path::new(&design.rows), "ota_swing_gain", "min")?,
+            };
             let offset_row_mv = load_spec_bound(&limits, "comparator_offset", "max")?;
             let agreement_max = load_spec_bound(&limits, "comparator_offset_agreement", "max")?;
-            let tables = borlet::load_tables(&tables, &design, &corners)?;
+            let directory = tables;
+            let tables = borlet::load_tables(&directory, &design, &corners)?;
+            let (crossings, crossing_tables) = borlet::load_crossing_tables(&directory, &design, &corners)?;
             let pelgroms = borlet::load_pelgroms(&mismatch, &design, &corners)?;
-            let mut sizing = size_frontend(&design, &corners, &tables, row_gain_db)?;
+            let mut sizing = size_switches(&design, &corners, &tables)?;
             add_comparator(
                 &mut sizing,
                 &design,
@@ -99,6 +104,12 @@ fn run(cli: Cli) -> Result<()> {
                 offset_row_mv,
                 agreement_max,
             )?;
+            let comparator_f = sizing.comparator()?.input_load_f()?;
+            let crossings = Crossings {
+                corners: &crossings,
+                tables: &crossing_tables,
+            };
+            add_ota(&mut sizing, &design, &corners, &tables, &crossings, &rows, comparator_f)?;
             write_atomic(&out, sizing.to_text()?.as_bytes())?;
             print!("{}", borlet::size::report(&sizing));
             Ok(())

@@ -92,19 +92,13 @@ const BISECTIONS: usize = 40;
 pub struct Device<'a> {
     pub table: &'a Table,
     pub size: Size,
-    pub overlap_f: f64, // gate overlap of one finger at one edge
 }
 
 impl<'a> Device<'a> {
-    pub fn new(design: &Design, tables: &'a CornerTables, polarity: Polarity, size: Size) -> Device<'a> {
-        let overlap_ff = match polarity {
-            Polarity::N => design.layout.overlap_ff_nfet,
-            Polarity::P => design.layout.overlap_ff_pfet,
-        };
+    pub fn new(tables: &'a CornerTables, polarity: Polarity, size: Size) -> Device<'a> {
         Device {
             table: tables.table(polarity),
             size,
-            overlap_f: overlap_ff * 1e-15 * size.finger_w_um,
         }
     }
 
@@ -174,16 +168,15 @@ impl<'a> Device<'a> {
         };
         let gmb = (self.current(vgs, vds, lower)? - self.current(vgs, vds, upper)?) / (upper - lower);
 
-        // The tables hold the intrinsic capacitances, so each gate edge adds its overlap
-        let overlap = self.overlap_f * self.size.fingers as f64;
+        // The tables' gate capacitances already hold the overlap of both edges
         Ok(Small {
             id,
             gm,
             gmb: gmb.max(0.0),
             gds: table.lookup(Figure::Gds, point)? * scale,
-            cgg: table.lookup(Figure::Cgg, point)?.abs() * scale + 2.0 * overlap,
-            cgs: table.lookup(Figure::Cgs, point)?.abs() * scale + overlap,
-            cgd: table.lookup(Figure::Cgd, point)?.abs() * scale + overlap,
+            cgg: table.lookup(Figure::Cgg, point)?.abs() * scale,
+            cgs: table.lookup(Figure::Cgs, point)?.abs() * scale,
+            cgd: table.lookup(Figure::Cgd, point)?.abs() * scale,
             vdsat: table.lookup(Figure::Vdsat, point)?,
         })
     }
@@ -287,6 +280,7 @@ pub struct Requirements {
     pub gain_vv: f64,
     pub swing_gain_vv: f64,
     pub load_f: f64,
+    pub comparator_f: f64,
     pub summing_f: f64,
     pub available_s: f64,
     pub residue: f64,
@@ -316,21 +310,36 @@ pub fn budget_gain(design: &Design, cf_f: f64) -> f64 {
     (n1 + n2) * n1 * design.largest_difference_f() / (2.0 * design.ota.gain_allowance_counts * cf_f)
 }
 
-pub fn requirements(design: &Design, row_gain_db: f64, available_s: f64, residue: f64) -> Result<Requirements> {
+// The budget gain holds over the whole swing, where the finite-gain term is largest, and each row is a floor
+pub struct Rows {
+    pub gain_db: f64,
+    pub swing_gain_db: f64,
+}
+
+pub fn requirements(
+    design: &Design,
+    rows: &Rows,
+    comparator_f: f64,
+    available_s: f64,
+    residue: f64,
+) -> Result<Requirements> {
+    if !(comparator_f.is_finite() && comparator_f >= 0.0) {
+        return fail(format!("ota: a comparator input of {} F cannot load it", comparator_f));
+    }
     let units = cf_units(design)?;
     let cf_f = units as f64 * design.cf.unit_low_ff * 1e-15;
     let budget = budget_gain(design, cf_f);
-    let row = 10f64.powf(row_gain_db / 20.0);
-    let gain = budget.max(row);
-    let load_f =
-        (units as f64 * design.cf.bottom_plate_ff + design.ota.comparator_input_ff + design.ota.wiring_ff) * 1e-15;
+    let gain = budget.max(10f64.powf(rows.gain_db / 20.0));
+    let swing_gain = budget.max(10f64.powf(rows.swing_gain_db / 20.0));
+    let load_f = (units as f64 * design.cf.bottom_plate_ff + design.ota.wiring_ff) * 1e-15 + comparator_f;
     let (_, sensor_sum) = design.sensor_extremes_f();
     Ok(Requirements {
         cf_units: units,
         cf_f,
         gain_vv: gain,
-        swing_gain_vv: gain * 10f64.powf(-design.ota.swing_drop_db / 20.0),
+        swing_gain_vv: swing_gain,
         load_f,
+        comparator_f,
         summing_f: sensor_sum + design.switches.summing_node_ff * 1e-15,
         available_s,
         residue,
@@ -399,10 +408,10 @@ struct Devices<'a> {
     nbias: Device<'a>,
 }
 
-fn devices<'a>(design: &Design, sizes: &Sizes, tables: &'a CornerTables) -> Result<Devices<'a>> {
+fn devices<'a>(sizes: &Sizes, tables: &'a CornerTables) -> Result<Devices<'a>> {
     let device = |group: &str| -> Result<Device<'a>> {
         let polarity = group_polarity(group).ok_or_else(|| Error(format!("no OTA group '{}'", group)))?;
-        Ok(Device::new(design, tables, polarity, sizes.get(group)?))
+        Ok(Device::new(tables, polarity, sizes.get(group)?))
     };
     Ok(Devices {
         input: device("input")?,
@@ -571,7 +580,7 @@ pub fn evaluate(
     requirements: &Requirements,
     s3_time_constant: f64,
 ) -> Result<Figures> {
-    let d = devices(design, sizes, tables)?;
+    let d = devices(sizes, tables)?;
     let p = operating_point(design, corner, &d)?;
     let centre = output_side(&d, &p, p.vcm)?;
     let swing = design.cf.swing_v;
@@ -780,7 +789,7 @@ fn fronts(
     for option in options(tables, &FINGER_CHOICES, most) {
         let mut per_corner = Vec::new();
         for (corner, table) in corners.iter().zip(tables) {
-            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            let device = Device::new(table, Polarity::N, size_of(option, design));
             let fold_v = corner.vdd - 0.25;
             let mut tail_v = 0.15;
             let mut vgs = vcm;
@@ -818,7 +827,7 @@ fn fronts(
     for option in options(tables, &FINGER_CHOICES, most) {
         let mut vbn = Vec::new();
         for table in tables {
-            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            let device = Device::new(table, Polarity::N, size_of(option, design));
             match device.vgs_for(reference, None, 0.0) {
                 Ok(value) => vbn.push(value),
                 Err(_) => break,
@@ -843,7 +852,7 @@ fn fronts(
         for (tail, vbn) in &tails {
             // The tail must carry nearly its mirrored current across the voltage that the pair leaves it
             let saturated = tables.iter().enumerate().all(|(index, table)| {
-                let device = Device::new(design, table, Polarity::N, size_of(*tail, design));
+                let device = Device::new(table, Polarity::N, size_of(*tail, design));
                 device
                     .current(vbn[index], figures[index].tail_v, 0.0)
                     .is_ok_and(|current| current >= 0.9 * reference)
@@ -901,8 +910,8 @@ fn stacks(
         for &cascode in &options(tables, &FINGER_CHOICES, most) {
             let mut per_corner = Vec::new();
             'corner: for (corner, table) in corners.iter().zip(tables) {
-                let diode_device = Device::new(design, table, polarity, size_of(diode, design));
-                let cascode_device = Device::new(design, table, polarity, size_of(cascode, design));
+                let diode_device = Device::new(table, polarity, size_of(diode, design));
+                let cascode_device = Device::new(table, polarity, size_of(cascode, design));
                 let Ok(bias) = diode_device.vgs_for(reference, None, 0.0) else {
                     break;
                 };
@@ -967,7 +976,7 @@ fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
     for source in options(tables, &FINGER_CHOICES, most) {
         let mut vsg = Vec::new();
         for table in tables {
-            let device = Device::new(design, table, Polarity::P, size_of(source, design));
+            let device = Device::new(table, Polarity::P, size_of(source, design));
             match device.vgs_for(reference, None, 0.0) {
                 Ok(value) => vsg.push(value),
                 Err(_) => break,
@@ -981,7 +990,7 @@ fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
             let mut node_c = Vec::new();
             let mut margin = f64::INFINITY;
             for (index, table) in tables.iter().enumerate() {
-                let device = Device::new(design, table, Polarity::P, size_of(source, design));
+                let device = Device::new(table, Polarity::P, size_of(source, design));
                 let fold = &per_corner[index];
                 let mut conductances = [0.0; 3];
                 for (slot, conductance) in conductances.iter_mut().enumerate() {
@@ -1040,7 +1049,7 @@ fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
         let grids: Vec<DrainGrid> = tables
             .iter()
             .map(|table| {
-                let device = Device::new(design, table, Polarity::N, size_of(mirror, design));
+                let device = Device::new(table, Polarity::N, size_of(mirror, design));
                 DrainGrid::new(&device, 0.5 * reference)
             })
             .collect();
@@ -1408,7 +1417,7 @@ fn front_message(design: &Design, corners: &[Corner], tables: &[CornerTables], r
     let mut best_tail: Vec<f64> = vec![f64::NEG_INFINITY; corners.len()];
     for option in options(tables, &FINGER_CHOICES, design.ota.max_fingers) {
         for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
-            let device = Device::new(design, table, Polarity::N, size_of(option, design));
+            let device = Device::new(table, Polarity::N, size_of(option, design));
             if let Ok(vgs) = device.vgs_for(0.5 * reference, Some(corner.vdd - 0.4), 0.0) {
                 best_tail[index] = best_tail[index].max(vcm - vgs);
             }
@@ -1472,6 +1481,7 @@ pub struct OtaSizing {
     pub area_um2: f64,
     pub cf_units: u32,
     pub cf_pf: f64,
+    pub swing_v: f64,
     pub load_ff: f64,
     pub load_cf_ff: f64,
     pub load_comparator_ff: f64,
@@ -1485,6 +1495,8 @@ pub struct OtaSizing {
     pub s3_limit_found: bool,
     pub group: Vec<OtaGroup>,
     pub predicted: BTreeMap<String, OtaCorner>,
+    #[serde(default)]
+    pub crossing: BTreeMap<String, OtaCorner>,
 }
 
 const MOST_FINGERS: f64 = 1000.0;
@@ -1497,6 +1509,7 @@ impl OtaSizing {
             ("area_um2", self.area_um2, Range::open(0.0, 1e6)),
             ("cf_units", self.cf_units as f64, Range::closed(1.0, 10000.0)),
             ("cf_pf", self.cf_pf, Range::open(0.0, 1e4)),
+            ("swing_v", self.swing_v, Range::open(0.0, 1.0)),
             ("load_ff", self.load_ff, Range::closed(0.0, 1e6)),
             ("load_cf_ff", self.load_cf_ff, Range::closed(0.0, 1e6)),
             ("load_comparator_ff", self.load_comparator_ff, Range::closed(0.0, 1e6)),
@@ -1527,8 +1540,12 @@ impl OtaSizing {
         }
         let expected: Vec<&str> = GROUPS.iter().map(|g| g.0).collect();
         check_groups(&at, &self.group, &expected, self.predicted.keys(), corners)?;
-        for (corner, figures) in &self.predicted {
-            let place = format!("{}.predicted.{}", at, corner);
+        if let Some(name) = self.crossing.keys().find(|name| corners.contains(name)) {
+            return fail(format!("{}: crossing '{}' has the name of a corner", at, name));
+        }
+        let predictions = self.predicted.iter().map(|p| ("predicted", p));
+        for (kind, (corner, figures)) in predictions.chain(self.crossing.iter().map(|p| ("crossing", p))) {
+            let place = format!("{}.{}.{}", at, kind, corner);
             for (key, value, range) in [
                 ("gain_vv", figures.gain_vv, Range::open(1.0, 1e9)),
                 ("gain_db", figures.gain_db, Range::open(0.0, 180.0)),
@@ -1610,9 +1627,11 @@ pub fn tail_margin(figures: &[Figures], requirements: &Requirements) -> f64 {
         .fold(f64::INFINITY, f64::min)
 }
 
+// The figures of the sign-off corners come first in the sized OTA, then those of the crossings
 pub fn ota_sizing(
     design: &Design,
     corners: &[Corner],
+    crossings: &[Corner],
     sized: &Sized,
     requirements: &Requirements,
     s3_margin: (f64, f64, bool),
@@ -1629,45 +1648,50 @@ pub fn ota_sizing(
             }
         })
         .collect();
-    let predicted = corners
-        .iter()
-        .zip(&sized.figures)
-        .map(|(corner, f)| {
-            (
-                corner.name.clone(),
-                OtaCorner {
-                    gain_vv: round_sig(f.gain_vv, 6),
-                    gain_db: round_sig(20.0 * round_sig(f.gain_vv, 6).log10(), 6),
-                    gain_swing_db: round_sig(20.0 * f.gain_swing_vv.log10(), 6),
-                    gbw_hz: round_sig(f.gbw_hz, 6),
-                    pm_deg: round_sig(f.pm_deg, 4),
-                    tail_v: round_sig(f.tail_v, 4),
-                    settle_ns: round_sig(f.settle_s * 1e9, 4),
-                    supply_ua: round_sig(f.supply_a * 1e6, 4),
-                    gm_in_us: round_sig(f.gm_in_s * 1e6, 4),
-                    c_out_ff: round_sig(f.c_out_f * 1e15, 4),
-                },
-            )
-        })
-        .collect();
+    let table = |corners: &[Corner], figures: &[Figures]| -> BTreeMap<String, OtaCorner> {
+        corners
+            .iter()
+            .zip(figures)
+            .map(|(corner, f)| {
+                (
+                    corner.name.clone(),
+                    OtaCorner {
+                        gain_vv: round_sig(f.gain_vv, 6),
+                        gain_db: round_sig(20.0 * round_sig(f.gain_vv, 6).log10(), 6),
+                        gain_swing_db: round_sig(20.0 * f.gain_swing_vv.log10(), 6),
+                        gbw_hz: round_sig(f.gbw_hz, 6),
+                        pm_deg: round_sig(f.pm_deg, 4),
+                        tail_v: round_sig(f.tail_v, 4),
+                        settle_ns: round_sig(f.settle_s * 1e9, 4),
+                        supply_ua: round_sig(f.supply_a * 1e6, 4),
+                        gm_in_us: round_sig(f.gm_in_s * 1e6, 4),
+                        c_out_ff: round_sig(f.c_out_f * 1e15, 4),
+                    },
+                )
+            })
+            .collect()
+    };
+    let (signoff, crossing) = sized.figures.split_at(corners.len().min(sized.figures.len()));
     OtaSizing {
         sd_length_um: design.layout.sd_length_um,
         area_um2: round_sig(sized.area_um2, 6),
         cf_units: requirements.cf_units,
         cf_pf: round_sig(requirements.cf_f * 1e12, 6),
+        swing_v: design.cf.swing_v,
         load_ff: round_sig(requirements.load_f * 1e15, 6),
         load_cf_ff: round_sig(requirements.cf_units as f64 * design.cf.bottom_plate_ff, 6),
-        load_comparator_ff: design.ota.comparator_input_ff,
+        load_comparator_ff: round_sig(requirements.comparator_f * 1e15, 6),
         load_wiring_ff: design.ota.wiring_ff,
         phase_required_deg: requirements.phase_margin_deg,
         gain_required_vv: round_sig(requirements.gain_vv, 6),
         gain_swing_required_vv: round_sig(requirements.swing_gain_vv, 6),
-        vcm_tail_margin_v: round_sig(tail_margin(&sized.figures, requirements), 3),
+        vcm_tail_margin_v: round_sig(tail_margin(signoff, requirements), 3),
         vcm_s3_margin_v: round_sig(s3_margin.0, 3),
         vcm_searched_v: round_sig(s3_margin.1, 4),
         s3_limit_found: s3_margin.2,
         group,
-        predicted,
+        predicted: table(corners, signoff),
+        crossing: table(crossings, crossing),
     }
 }
 
@@ -1689,6 +1713,26 @@ pub fn s3_time_constants(switches: &SwitchSizing, corners: &[Corner]) -> Result<
                 .ok_or_else(|| Error(format!("s3_sum has no settling time at {}", corner.name)))
         })
         .collect()
+}
+
+// S3's time constant at a condition that the switch sizing did not list, from its sized fingers
+pub fn s3_time_constant_at(
+    design: &Design,
+    corner: &Corner,
+    tables: &CornerTables,
+    switches: &SwitchSizing,
+) -> Result<f64> {
+    let spec = crate::size::throw_specs(design)
+        .into_iter()
+        .find(|spec| spec.name == "s3_sum")
+        .ok_or_else(|| Error("the switches have no s3_sum throw".into()))?;
+    let throw = switches
+        .throw
+        .iter()
+        .find(|t| t.name == spec.name)
+        .ok_or_else(|| Error("the switch sizing has no s3_sum throw".into()))?;
+    let ron = crate::size::throw_ron(design, corner, tables, &spec, throw.nfet_fingers, throw.pfet_fingers)?;
+    Ok(ron * spec.load_f)
 }
 
 // How far VCM can rise before S3, as sized, and the OTA no longer settle a transfer in time, at the corner
@@ -1750,6 +1794,19 @@ pub fn s3_margin(
 
 // REPORT
 pub fn report(ota: &OtaSizing, corners: &[String]) -> String {
+    let row = |corner: &str, p: &OtaCorner| {
+        format!(
+            "{:<13} {:>8.2} {:>9.2} {:>8.2} {:>7.1} {:>7.3} {:>10.1} {:>10.2}\n",
+            corner,
+            p.gain_db,
+            p.gain_swing_db,
+            p.gbw_hz * 1e-6,
+            p.pm_deg,
+            p.tail_v,
+            p.settle_ns,
+            p.supply_ua
+        )
+    };
     let db = |gain: f64| 20.0 * gain.log10();
     let mut text = format!(
         "ota: needs {:.0} V/V ({:.2} dB) at VCM and {:.2} dB over VCM +- the swing, CF = {} units, {:.2} pF at the low MIM corner\n",
@@ -1760,7 +1817,7 @@ pub fn report(ota: &OtaSizing, corners: &[String]) -> String {
         ota.cf_pf
     );
     text.push_str(&format!(
-        "ota load {:.1} fF: CF bottom plates {:.1} fF, comparator input {:.1} fF (estimate), wiring {:.1} fF (estimate)\n",
+        "ota load {:.1} fF: CF bottom plates {:.1} fF, comparator input {:.1} fF (predicted), wiring {:.1} fF (estimate)\n",
         ota.load_ff, ota.load_cf_ff, ota.load_comparator_ff, ota.load_wiring_ff
     ));
     text.push_str("group       L_um  fingers  devices\n");
@@ -1774,21 +1831,14 @@ pub fn report(ota: &OtaSizing, corners: &[String]) -> String {
         ));
     }
     text.push_str(&format!("ota area {:.1} um2 of fingers\n", ota.area_um2));
-    text.push_str("corner      gain_dB  swing_dB  gbw_MHz  pm_deg  tail_V  settle_ns  supply_uA\n");
+    text.push_str("corner         gain_dB  swing_dB  gbw_MHz  pm_deg  tail_V  settle_ns  supply_uA\n");
     for corner in corners {
         if let Some(p) = ota.predicted.get(corner) {
-            text.push_str(&format!(
-                "{:<10} {:>8.2} {:>9.2} {:>8.2} {:>7.1} {:>7.3} {:>10.1} {:>10.2}\n",
-                corner,
-                p.gain_db,
-                p.gain_swing_db,
-                p.gbw_hz * 1e-6,
-                p.pm_deg,
-                p.tail_v,
-                p.settle_ns,
-                p.supply_ua
-            ));
+            text.push_str(&row(corner, p));
         }
+    }
+    for (corner, p) in &ota.crossing {
+        text.push_str(&row(corner, p));
     }
     text.push_str(&format!(
         "VCM may fall {:.3} V before the tail has less than its minimum at some corner\n",

@@ -657,21 +657,54 @@ pub fn size_switches(design: &Design, corners: &[Corner], tables: &[CornerTables
     Ok(sizing)
 }
 
-// The switches first, since S3's settling shares the transfer with the OTA
-pub fn size_frontend(design: &Design, corners: &[Corner], tables: &[CornerTables], row_gain_db: f64) -> Result<Sizing> {
-    let mut sizing = size_switches(design, corners, tables)?;
+// The OTA after the switches, since S3's settling shares the transfer with it, and after the comparator,
+// whose input it drives. It is evaluated at the sign-off corners and then at its crossings.
+pub struct Crossings<'a> {
+    pub corners: &'a [Corner],
+    pub tables: &'a [CornerTables],
+}
+
+pub fn add_ota(
+    sizing: &mut Sizing,
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    crossings: &Crossings,
+    rows: &ota::Rows,
+    comparator_f: f64,
+) -> Result<()> {
     let requirements = ota::requirements(
         design,
-        row_gain_db,
+        rows,
+        comparator_f,
         design.half_period_s(),
         design.switches.settle_error,
     )?;
-    let s3 = ota::s3_time_constants(&sizing.switches, corners)?;
-    let sized = ota::size_ota(design, corners, tables, &requirements, &s3)?;
-    let margin = ota::s3_margin(design, corners, tables, &sizing.switches, &sized.figures, &s3)?;
-    sizing.ota = Some(ota::ota_sizing(design, corners, &sized, &requirements, margin));
-    sizing.check("sizing")?;
-    Ok(sizing)
+    let mut s3 = ota::s3_time_constants(&sizing.switches, corners)?;
+    for (corner, table) in crossings.corners.iter().zip(crossings.tables) {
+        s3.push(ota::s3_time_constant_at(design, corner, table, &sizing.switches)?);
+    }
+    let all_corners: Vec<Corner> = corners.iter().chain(crossings.corners).cloned().collect();
+    let all_tables: Vec<CornerTables> = tables.iter().chain(crossings.tables).cloned().collect();
+    let sized = ota::size_ota(design, &all_corners, &all_tables, &requirements, &s3)?;
+    let count = corners.len();
+    let margin = ota::s3_margin(
+        design,
+        corners,
+        tables,
+        &sizing.switches,
+        &sized.figures[..count],
+        &s3[..count],
+    )?;
+    sizing.ota = Some(ota::ota_sizing(
+        design,
+        corners,
+        crossings.corners,
+        &sized,
+        &requirements,
+        margin,
+    ));
+    sizing.check("sizing")
 }
 
 // The comparator's offset target comes from its row and the upper bound of its agreement row

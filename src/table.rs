@@ -411,10 +411,15 @@ pub struct CornerTables {
 
 impl CornerTables {
     pub fn load(directory: &Path, kit: &str, process: &str, temp: f64) -> Result<CornerTables> {
+        CornerTables::load_set(directory, kit, process, process, temp)
+    }
+
+    // A set other than a sign-off corner's is named apart from its process, for example ss_125c
+    pub fn load_set(directory: &Path, kit: &str, set: &str, process: &str, temp: f64) -> Result<CornerTables> {
         let (nfet_device, pfet_device) = kit_devices(kit)?;
         let open = |device: &str| -> Result<Table> {
             let short = device.rsplit("__").next().unwrap_or(device);
-            let path = directory.join(format!("{}_{}.tsv", short, process));
+            let path = directory.join(format!("{}_{}.tsv", short, set));
             let table = Table::load(&path)?;
             if table.device != device {
                 return fail(format!(

@@ -17,6 +17,18 @@ fn copy_slices(to: &Path) {
     }
 }
 
+// The crossing sets come from the full tables, since the slices hold only the sign-off corners
+fn copy_slices_and_crossings(to: &Path) {
+    copy_slices(to);
+    for entry in std::fs::read_dir(full_tables()).unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_string_lossy().to_string();
+        if ["_125c.tsv", "_m40c.tsv"].iter().any(|end| name.ends_with(end)) {
+            std::fs::copy(&path, to.join(&name)).unwrap();
+        }
+    }
+}
+
 fn design_with(directory: &Path, from: &str, to: &str) -> PathBuf {
     let text = std::fs::read_to_string("design/frontend.toml").unwrap();
     assert!(text.contains(from));
@@ -65,12 +77,15 @@ fn sizes_from_the_tables() {
 }
 
 #[test]
-fn slices_alone_cannot_size_the_ota() {
-    let out = folder("slices").join("out").join("sizing.toml");
+// The comparator is sized ahead of the OTA, whose load takes its input
+fn slices_alone_cannot_size_the_comparator() {
+    let directory = folder("slices");
+    copy_slices_and_crossings(&directory);
+    let out = directory.join("out").join("sizing.toml");
     std::fs::create_dir_all(out.parent().unwrap()).unwrap();
-    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), Path::new("tests/cases/tables"), &out);
+    let (ok, error, wrote) = size(Path::new("design/frontend.toml"), &directory, &out);
     assert!(!ok && !wrote);
-    assert!(error.contains("ota"), "{}", error);
+    assert!(error.contains("no comparator"), "{}", error);
 }
 
 #[test]
@@ -120,10 +135,13 @@ fn a_request_outside_the_tables_stops_sizing() {
     let directory = folder("outside");
     let design = design_with(&directory, "vcm_v = 0.80", "vcm_v = 1.70");
     let text = std::fs::read_to_string(&design).unwrap();
-    std::fs::write(&design, text.replace("swing_v = 0.35", "swing_v = 0.05")).unwrap();
+    std::fs::write(&design, text.replace("swing_v = 0.29", "swing_v = 0.05")).unwrap();
+    let tables = directory.join("tables");
+    std::fs::create_dir_all(&tables).unwrap();
+    copy_slices_and_crossings(&tables);
     let out = directory.join("out").join("sizing.toml");
     std::fs::create_dir_all(out.parent().unwrap()).unwrap();
-    let (ok, error, wrote) = size(&design, Path::new("tests/cases/tables"), &out);
+    let (ok, error, wrote) = size(&design, &tables, &out);
     assert!(!ok && !wrote);
     assert!(error.contains("vgs = ") && error.contains("range"), "{}", error);
 }

@@ -64,6 +64,7 @@ fn passing() -> Figures {
         delay_small_s: 8e-9,
         buffer_load_f: 3.5e-15,
         buffer_delay_s: 0.1e-9,
+        input_f: 17e-15,
         supply_a: 3.7e-6,
     }
 }
@@ -109,19 +110,19 @@ fn a_figure_that_is_not_a_number_is_a_shortfall() {
 }
 
 // REQUIREMENTS
-// Step: 0.1 V x 200 fF / (61 x 234.1 fF) = 1.40055 mV. Integrator output: 61 x 3 fF of bottom plates,
-// 30 fF of wiring, and 61 x 180 fF = 10.98 pF in series with 200 fF, 196.42 fF, so 409.42 fF.
+// Step: 0.1 V x 200 fF / (74 x 234.1 fF) = 1.15451 mV. Integrator output: 74 x 3 fF of bottom plates,
+// 30 fF of wiring, and 74 x 180 fF = 13.32 pF in series with 200 fF, 197.04 fF, so 449.04 fF.
 #[test]
 fn requirements_follow_the_rows_and_the_budget() {
     let found = requirements(&design(), 5.0, 1.3).unwrap();
     assert!((found.sigma_max_v - 5e-3 / 1.3).abs() < 1e-12);
     assert!(
-        (found.step_min_v / 1.40055e-3 - 1.0).abs() < 1e-4,
+        (found.step_min_v / 1.15451e-3 - 1.0).abs() < 1e-4,
         "{}",
         found.step_min_v
     );
-    assert!((found.kick_max_v / (0.05 * 1.40055e-3 / 1.6) - 1.0).abs() < 1e-4);
-    assert!((found.c_int_f / 409.42e-15 - 1.0).abs() < 1e-4, "{}", found.c_int_f);
+    assert!((found.kick_max_v / (0.05 * 1.15451e-3 / 1.6) - 1.0).abs() < 1e-4);
+    assert!((found.c_int_f / 449.04e-15 - 1.0).abs() < 1e-4, "{}", found.c_int_f);
     assert!((found.resolve_time_s - 498e-9).abs() < 1e-15);
     for (row, agreement) in [(0.0, 1.3), (-5.0, 1.3), (5.0, 0.99), (f64::NAN, 1.3)] {
         assert!(
@@ -515,4 +516,50 @@ fn op_and_on_drive_mirrored_gates_and_nothing_of_the_sr_latch() {
         .collect();
     mirrored.sort();
     assert_eq!(mirrored, driven("ON"));
+}
+
+// THE OTA'S LOAD
+// The OTA takes the greatest predicted input capacitance over the corners, whichever corner holds it
+fn with_inputs(first: f64, second: f64) -> borlet::comparator::ComparatorSizing {
+    let mut comparator = frontend_sizing().comparator().unwrap().clone();
+    let corners: Vec<String> = comparator.predicted.keys().cloned().collect();
+    for (index, corner) in corners.iter().enumerate() {
+        let value = match index {
+            0 => first,
+            1 => second,
+            _ => 1.0,
+        };
+        comparator.predicted.get_mut(corner).unwrap().input_ff = value;
+    }
+    comparator
+}
+
+#[test]
+fn the_ota_load_takes_the_greatest_input_in_either_order() {
+    for (first, second) in [(15.0, 17.0), (17.0, 15.0)] {
+        let load = with_inputs(first, second).input_load_f().unwrap();
+        assert!(
+            (load - 17.0e-15).abs() < 1e-20,
+            "{} and {} gave {}",
+            first,
+            second,
+            load
+        );
+    }
+}
+
+#[test]
+fn the_ota_load_is_refused_without_a_predicted_input() {
+    let mut comparator = frontend_sizing().comparator().unwrap().clone();
+    comparator.predicted.clear();
+    let error = comparator.input_load_f().unwrap_err();
+    assert!(error.0.contains("no predicted input capacitance"), "{}", error.0);
+}
+
+#[test]
+fn the_ota_load_is_refused_with_a_garbled_input() {
+    for garbled in [f64::NAN, 0.0, -16.0] {
+        let error = with_inputs(garbled, 17.0).input_load_f().unwrap_err();
+        assert!(error.0.contains("not a positive number"), "{}", error.0);
+    }
 }

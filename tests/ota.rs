@@ -2,13 +2,14 @@ mod common;
 
 use borlet::agree::ota_ac_ratios;
 use borlet::design::{Corner, Design, load_spec_bound};
+use borlet::ota::Rows;
 use borlet::ota::{
     Device, Figures, Requirements, Response, Size, Small, budget_gain, cascode_resistance, cf_units, least_area,
     parallel, shortfalls, transfer_time_constant, within_tables,
 };
-use borlet::size::{Sizing, size_frontend};
+use borlet::size::{Crossings, Sizing, add_ota, size_switches};
 use borlet::table::Polarity;
-use common::{corners, design, design_text, frontend_sizing, full_tables, tables};
+use common::{corners, design, design_text, frontend_sizing, full_crossings, full_tables, tables};
 use std::f64::consts::PI;
 use std::path::Path;
 
@@ -39,6 +40,7 @@ fn requirements() -> Requirements {
         gain_vv: 4000.0,
         swing_gain_vv: 2800.0,
         load_f: 233e-15,
+        comparator_f: 17e-15,
         summing_f: 474e-15,
         available_s: 498e-9,
         residue: 1e-4,
@@ -205,32 +207,32 @@ fn the_transfer_time_constant_matches_the_hand_figure() {
 
 // ERROR BUDGET
 // dC = 100/0.48 - 100/1.52 = 142.544 fF, so N1 VR dC = 256 x 0.1 V x 142.544 fF = 3.64912 pC. The room is
-// 0.35 - 3 x 5 mV = 0.335 V, and 3.64912 pC / (0.335 V x 180 fF) = 60.52, so 61 units make 10.98 pF.
-// The finite-gain term asks (256 + 133.12) x 256 x 142.544 fF / (2 x 0.15 x 10.98 pF) = 4310.7 V/V.
+// 0.29 - 3 x 5 mV = 0.275 V, and 3.64912 pC / (0.275 V x 180 fF) = 73.72, so 74 units make 13.32 pF.
+// The finite-gain term asks (256 + 133.12) x 256 x 142.544 fF / (2 x 0.15 x 13.32 pF) = 3553.4 V/V.
 const CHARGE_C: f64 = 256.0 * 0.1 * (100.0 / 0.48 - 100.0 / 1.52) * 1e-15;
 
 #[test]
-fn cf_takes_61_units_for_the_swing() {
+fn cf_takes_74_units_for_the_swing() {
     let design = design();
     assert!(near(design.largest_difference_f(), 142.544e-15, 1e-5));
-    assert_eq!(cf_units(&design).unwrap(), 61);
+    assert_eq!(cf_units(&design).unwrap(), 74);
 }
 
 #[test]
 fn the_budget_gain_matches_the_hand_figure() {
-    let gain = budget_gain(&design(), 61.0 * 180e-15);
-    assert!(near(gain, 4310.7, 1e-4), "{} V/V", gain);
+    let gain = budget_gain(&design(), 74.0 * 180e-15);
+    assert!(near(gain, 3553.4, 1e-4), "{} V/V", gain);
 }
 
-// 61 units hold the charge down to a room of 3.64912 pC / (61 x 180 fF) = 0.33234 V
+// 74 units hold the charge down to a room of 3.64912 pC / (74 x 180 fF) = 0.27396 V
 #[test]
-fn a_swing_just_short_of_61_units_takes_62() {
-    let edge = CHARGE_C / (61.0 * 180e-15) + 0.015;
+fn a_swing_just_short_of_74_units_takes_75() {
+    let edge = CHARGE_C / (74.0 * 180e-15) + 0.015;
     let mut design = design();
     design.cf.swing_v = edge + 1e-6;
-    assert_eq!(cf_units(&design).unwrap(), 61);
+    assert_eq!(cf_units(&design).unwrap(), 74);
     design.cf.swing_v = edge - 1e-6;
-    assert_eq!(cf_units(&design).unwrap(), 62);
+    assert_eq!(cf_units(&design).unwrap(), 75);
 }
 
 // DEVICE
@@ -240,7 +242,8 @@ fn slice_device<'a>(design: &Design, tables: &'a borlet::table::CornerTables, po
         finger_w_um: 1.0,
         fingers: 2,
     };
-    Device::new(design, tables, polarity, size)
+    let _ = design;
+    Device::new(tables, polarity, size)
 }
 
 #[test]
@@ -315,8 +318,34 @@ fn row_gain_db() -> f64 {
     load_spec_bound(Path::new("signoff/frontend.limits.toml"), "ota_gain", "min").unwrap()
 }
 
+fn rows() -> Rows {
+    Rows {
+        gain_db: row_gain_db(),
+        swing_gain_db: load_spec_bound(Path::new("signoff/frontend.toml"), "ota_swing_gain", "min").unwrap(),
+    }
+}
+
+// The comparator's input as the committed sizing predicts it, so that no comparator is sized here
 fn sized(design: &Design) -> Result<Sizing, String> {
-    size_frontend(design, &corners(), full_tables(), row_gain_db()).map_err(|e| e.0)
+    let corners = corners();
+    let mut sizing = size_switches(design, &corners, full_tables()).map_err(|e| e.0)?;
+    let comparator_f = frontend_sizing().comparator().unwrap().input_load_f().unwrap();
+    let (crossing_corners, crossing_tables) = full_crossings();
+    let crossings = Crossings {
+        corners: crossing_corners,
+        tables: crossing_tables,
+    };
+    add_ota(
+        &mut sizing,
+        design,
+        &corners,
+        full_tables(),
+        &crossings,
+        &rows(),
+        comparator_f,
+    )
+    .map_err(|e| e.0)?;
+    Ok(sizing)
 }
 
 #[test]
@@ -333,7 +362,13 @@ fn an_unreachable_gain_names_the_nearest_constraint_and_corner() {
     let error = sized(&design).unwrap_err();
     assert!(error.starts_with("ota cannot be sized:"), "{}", error);
     assert!(CONSTRAINTS.iter().any(|c| error.contains(c)), "{}", error);
-    assert!(corners().iter().any(|c| error.contains(&c.name)), "{}", error);
+    // The nearest point may be a sign-off corner or one of the design's crossings.
+    let crossings = design.ota_crossings();
+    let mut names = corners()
+        .into_iter()
+        .map(|c| c.name)
+        .chain(crossings.into_iter().map(|(c, _)| c.name));
+    assert!(names.any(|name| error.contains(&name)), "{}", error);
     assert!(error.contains("at best"), "{}", error);
 }
 
@@ -397,18 +432,49 @@ fn an_input_finger_of_0_42_um_is_accepted_and_0_41_um_refused() {
 }
 
 // AGREEMENT
-const AC_LOG: &str = "gain_db = 80\ngbw_hz = 1.4e7\n";
+const AC_LOG: &str = "gain_db = 80\ngbw_hz = 1.4e7\ngain_min_swing_db = 75\n";
 
 #[test]
 fn ac_ratios_are_simulated_over_predicted_in_v_per_v() {
     let sizing = frontend_sizing();
     let predicted = &sizing.ota().unwrap().predicted["tt"];
     let ratios = ota_ac_ratios(&sizing, "tt", AC_LOG).unwrap();
-    assert_eq!(ratios.len(), 2);
+    assert_eq!(ratios.len(), 3);
     assert_eq!(ratios[0].0, "gain_per_predicted");
     assert!(near(ratios[0].1, 1e4 / predicted.gain_vv, 1e-12), "{}", ratios[0].1);
     assert_eq!(ratios[1].0, "gbw_per_predicted");
     assert!(near(ratios[1].1, 1.4e7 / predicted.gbw_hz, 1e-12), "{}", ratios[1].1);
+    assert_eq!(ratios[2].0, "swing_gain_per_predicted");
+    let swing = 10f64.powf(75.0 / 20.0) / 10f64.powf(predicted.gain_swing_db / 20.0);
+    assert!(near(ratios[2].1, swing, 1e-12), "{}", ratios[2].1);
+}
+
+// 3 dB above the prediction is 1.4125 V/V over V/V, and 3 dB below is its inverse
+#[test]
+fn the_swing_ratio_takes_the_sense_of_the_difference() {
+    let sizing = frontend_sizing();
+    let predicted = sizing.ota().unwrap().predicted["tt"].gain_swing_db;
+    for (shift, ratio) in [(3.0, 1.41254), (-3.0, 0.70795)] {
+        let log = format!(
+            "gain_db = 80\ngbw_hz = 1.4e7\ngain_min_swing_db = {}\n",
+            predicted + shift
+        );
+        let found = ota_ac_ratios(&sizing, "tt", &log).unwrap()[2].1;
+        assert!(near(found, ratio, 1e-4), "{} dB: {}", shift, found);
+    }
+}
+
+#[test]
+fn an_ac_log_without_the_swing_gain_is_refused() {
+    let sizing = frontend_sizing();
+    let error = ota_ac_ratios(&sizing, "tt", "gain_db = 80\ngbw_hz = 1.4e7\n")
+        .unwrap_err()
+        .0;
+    assert!(error.contains("gain_min_swing_db"), "{}", error);
+    let garbled = ota_ac_ratios(&sizing, "tt", "gain_db = 80\ngbw_hz = 1.4e7\ngain_min_swing_db = low\n")
+        .unwrap_err()
+        .0;
+    assert!(garbled.contains("not a number"), "{}", garbled);
 }
 
 #[test]
@@ -466,14 +532,47 @@ fn a_finger_limit_that_is_not_a_number_is_refused() {
     );
 }
 
+fn needs(design: &Design, gain_db: f64, swing_gain_db: f64) -> Requirements {
+    let rows = Rows { gain_db, swing_gain_db };
+    borlet::ota::requirements(design, &rows, 17e-15, 498e-9, 1e-4).unwrap()
+}
+
 #[test]
 fn the_60_db_row_is_the_floor_under_the_budget_gain() {
-    // An allowance of one count asks the budget for 647 V/V, below the row's 1000
+    // An allowance of one count asks the budget for 533 V/V, below the row's 1000
     let loose = edited("gain_allowance_counts = 0.15", "gain_allowance_counts = 1.0").unwrap();
-    let floor = borlet::ota::requirements(&loose, 60.0, 498e-9, 1e-4).unwrap();
+    let floor = needs(&loose, 60.0, 40.0);
     assert!((floor.gain_vv - 1000.0).abs() < 1e-9, "{}", floor.gain_vv);
-    let tight = borlet::ota::requirements(&design(), 60.0, 498e-9, 1e-4).unwrap();
-    assert!(near(tight.gain_vv, 4310.7, 1e-4), "{}", tight.gain_vv);
+    assert!(near(floor.swing_gain_vv, 533.0, 1e-3), "{}", floor.swing_gain_vv);
+    let tight = needs(&design(), 60.0, 40.0);
+    assert!(near(tight.gain_vv, 3553.4, 1e-4), "{}", tight.gain_vv);
+}
+
+// 72.7 dB is 4315.2 V/V, above the budget's 3553.4 V/V, and 70 dB is 3162.3 V/V, below it
+#[test]
+fn the_swing_row_is_the_floor_under_the_budget_at_the_ends_of_the_swing() {
+    let above = needs(&design(), 60.0, 72.7);
+    assert!(near(above.swing_gain_vv, 4315.2, 1e-4), "{}", above.swing_gain_vv);
+    assert!(near(above.gain_vv, 3553.4, 1e-4), "{}", above.gain_vv);
+    let below = needs(&design(), 60.0, 70.0);
+    assert!(near(below.swing_gain_vv, 3553.4, 1e-4), "{}", below.swing_gain_vv);
+}
+
+#[test]
+fn the_comparator_input_adds_to_the_load() {
+    let design = design();
+    let rows = Rows {
+        gain_db: 60.0,
+        swing_gain_db: 72.7,
+    };
+    let without = borlet::ota::requirements(&design, &rows, 0.0, 498e-9, 1e-4).unwrap();
+    let with = borlet::ota::requirements(&design, &rows, 16.5e-15, 498e-9, 1e-4).unwrap();
+    // 74 bottom plates of 3 fF and 30 fF of wiring
+    assert!(near(without.load_f, 252e-15, 1e-9), "{}", without.load_f);
+    assert!(near(with.load_f - without.load_f, 16.5e-15, 1e-9));
+    for garbled in [f64::NAN, -1e-15, f64::INFINITY] {
+        assert!(borlet::ota::requirements(&design, &rows, garbled, 498e-9, 1e-4).is_err());
+    }
 }
 
 #[test]

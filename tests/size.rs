@@ -287,7 +287,7 @@ fn the_whole_block_sizes_the_same_every_time() {
 
 // DESIGN INPUT
 // Each key with a value just outside its range, then one just inside.
-const JUST_PAST: [(&str, &str, &str, &str); 39] = [
+const JUST_PAST: [(&str, &str, &str, &str); 35] = [
     ("vdd_v = 1.8", "vdd_v = 1.6199", "vdd_v = 1.62", "[1.62, 1.98]"),
     ("vdd_v = 1.8", "vdd_v = 1.9801", "vdd_v = 1.98", "[1.62, 1.98]"),
     (
@@ -364,18 +364,6 @@ const JUST_PAST: [(&str, &str, &str, &str); 39] = [
         "[0, 100]",
     ),
     (
-        "overlap_ff_nfet = 0.245",
-        "overlap_ff_nfet = -0.001",
-        "overlap_ff_nfet = 0.0",
-        "[0, 100]",
-    ),
-    (
-        "overlap_ff_pfet = 0.052",
-        "overlap_ff_pfet = 100.1",
-        "overlap_ff_pfet = 100.0",
-        "[0, 100]",
-    ),
-    (
         "unit_low_ff = 180.0",
         "unit_low_ff = 0.0",
         "unit_low_ff = 0.001",
@@ -387,24 +375,18 @@ const JUST_PAST: [(&str, &str, &str, &str); 39] = [
         "bottom_plate_ff = 0.0",
         "[0, 1000]",
     ),
-    ("swing_v = 0.35", "swing_v = 0.8", "swing_v = 0.79", "(0, 0.8)"),
+    ("swing_v = 0.29", "swing_v = 0.8", "swing_v = 0.79", "(0, 0.8)"),
     (
         "comparator_sigma_mv = 5.0",
-        "comparator_sigma_mv = 116.7",
-        "comparator_sigma_mv = 116.6",
-        "[0, 116.6",
+        "comparator_sigma_mv = 96.7",
+        "comparator_sigma_mv = 96.6",
+        "[0, 96.66",
     ),
     (
         "gain_allowance_counts = 0.15",
         "gain_allowance_counts = 0.0",
         "gain_allowance_counts = 0.001",
         "(0, 1]",
-    ),
-    (
-        "swing_drop_db = 3.0",
-        "swing_drop_db = 40.1",
-        "swing_drop_db = 40.0",
-        "[0, 40]",
     ),
     (
         "phase_margin_deg = 60.0",
@@ -429,12 +411,6 @@ const JUST_PAST: [(&str, &str, &str, &str); 39] = [
         "saturation_margin_v = -0.001",
         "saturation_margin_v = 0.0",
         "[0, 1.8)",
-    ),
-    (
-        "comparator_input_ff = 20.0",
-        "comparator_input_ff = -0.001",
-        "comparator_input_ff = 0.0",
-        "[0, 10000]",
     ),
     (
         "wiring_ff = 30.0",
@@ -498,6 +474,70 @@ fn a_nan_or_negative_load_is_refused() {
     }
 }
 
+// The supply and temperature lines first match those of the crossing ff_1v62_125c
+#[test]
+fn a_crossing_just_past_the_ranges_is_refused() {
+    for (from, outside, inside, says) in [
+        (
+            "vdd_v = 1.62\ntemp_c = 125\n",
+            "vdd_v = 1.619\ntemp_c = 125\n",
+            "vdd_v = 1.98\ntemp_c = 125\n",
+            "vdd_v = 1.619 is outside [1.62, 1.98]",
+        ),
+        (
+            "vdd_v = 1.62\ntemp_c = 125\n",
+            "vdd_v = 1.981\ntemp_c = 125\n",
+            "vdd_v = 1.62\ntemp_c = 125\n",
+            "vdd_v = 1.981 is outside [1.62, 1.98]",
+        ),
+        (
+            "vdd_v = 1.62\ntemp_c = 125\n",
+            "vdd_v = 1.62\ntemp_c = 125.1\n",
+            "vdd_v = 1.62\ntemp_c = -40\n",
+            "temp_c = 125.1 is outside [-40, 125]",
+        ),
+        (
+            "vdd_v = 1.62\ntemp_c = 125\n",
+            "vdd_v = 1.62\ntemp_c = -40.1\n",
+            "vdd_v = 1.62\ntemp_c = -40.0\n",
+            "temp_c = -40.1 is outside [-40, 125]",
+        ),
+    ] {
+        let error = edited(from, outside).unwrap_err();
+        assert!(
+            error.contains("ota.crossing 'ff_1v62_125c'") && error.contains(says),
+            "{}: {}",
+            outside,
+            error
+        );
+        edited(from, inside).unwrap();
+    }
+}
+
+#[test]
+fn a_crossing_with_the_name_of_a_corner_is_refused() {
+    let design = edited("name = \"ff_1v62_125c\"", "name = \"ff_hot\"").unwrap();
+    let corners = borlet::design::load_corners(Path::new("signoff/frontend.limits.toml")).unwrap();
+    let error = borlet::load_crossing_tables(Path::new("tests/cases/tables"), &design, &corners)
+        .unwrap_err()
+        .0;
+    assert!(
+        error.contains("'ff_hot' has the name of a sign-off corner"),
+        "{}",
+        error
+    );
+}
+
+#[test]
+fn a_missing_crossing_table_set_is_refused() {
+    let design = edited("tables = \"ss_125c\"", "tables = \"ss_126c\"").unwrap();
+    let corners = borlet::design::load_corners(Path::new("signoff/frontend.limits.toml")).unwrap();
+    let error = borlet::load_crossing_tables(Path::new("build/tables"), &design, &corners)
+        .unwrap_err()
+        .0;
+    assert!(error.contains("nfet_01v8_ss_126c.tsv"), "{}", error);
+}
+
 #[test]
 fn a_garbled_design_input_fails() {
     let text = design_text();
@@ -510,6 +550,10 @@ fn a_garbled_design_input_fails() {
         ("n1 = 256", "n1 = -256", "n1"),
         ("kit = \"sky130A\"", "kit = \"nokit\"", "nokit"),
         ("limits = \"signoff/frontend.limits.toml\"", "limits = \" \"", "limits"),
+        ("rows = \"signoff/frontend.toml\"", "rows = \"\"", "rows must name"),
+        ("tables = \"ss_125c\"", "tables = \"ss 125c\"", "plain words"),
+        ("name = \"sf_1v62_125c\"", "name = \"ss_1v62_125c\"", "named twice"),
+        ("temp_c = -40\n", "temp_c = \"cold\"\n", "temp_c"),
     ] {
         let error = Design::parse(Path::new("case.toml"), &text.replace(from, to))
             .unwrap_err()

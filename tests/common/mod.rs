@@ -1,3 +1,4 @@
+
 use borlet::design::{Corner, Design, load_corners};
 use borlet::size::{Sizing, size_switches};
 use borlet::table::CornerTables;
@@ -46,6 +47,17 @@ pub fn full_tables() -> &'static [CornerTables] {
         borlet::load_tables(Path::new("build/tables"), &design(), &corners())
             .unwrap_or_else(|error| panic!("the full tables are needed here, run make tables: {}", error))
     })
+}
+
+/// The OTA's crossings with their full table sets, loaded once for the whole test binary.
+#[allow(dead_code)]
+pub fn full_crossings() -> (&'static [Corner], &'static [CornerTables]) {
+    static CROSSINGS: OnceLock<(Vec<Corner>, Vec<CornerTables>)> = OnceLock::new();
+    let (corners, tables) = CROSSINGS.get_or_init(|| {
+        borlet::load_crossing_tables(Path::new("build/tables"), &design(), &corners())
+            .unwrap_or_else(|error| panic!("the full tables are needed here, run make tables: {}", error))
+    });
+    (corners, tables)
 }
 
 /// A fresh folder under the temporary folder, named by the test file, the process and the case.

@@ -33,7 +33,7 @@ OP and ON drive only the two inverters, which are reset to the same state with t
 ## Requirements
 
 - Offset. The sigma of the input offset must stay within 5 mV (row comparator_offset) and agree with its prediction within 0.7 to 1.3 (row comparator_offset_agreement). borlet sizes for a predicted sigma of 5 mV / 1.3 = 3.85 mV, so that a comparator that agrees with its prediction also meets the row.
-- Kickback. The error budget gives comparator hysteresis and kickback 0.05 of the smallest T2 step. That step is VR (C1 + C2) / CF on the linear law at the high MIM corner, 0.1 V x 200 fF / (61 x 234.1 fF) = 1.40 mV, so 70 uV. The kick lands on the integrator output, estimated at 409 fF: the CF bottom plates (183 fF), wiring (30 fF) and CF in series with the summing node (196 fF). borlet sizes the kick to 70 uV / 1.6 = 43.8 uV (design key kick_margin). The margin was 1.25 until the comparator's first crossing run, in which sf at 1.62 V and 125 C kicked up to 76.5 uV, 1.39 times the greatest kick that borlet predicted at the sign-off corners (54.9 uV at ff_hot), while the sign-off corners themselves read at most 1.02 times their prediction. The tables hold no sf process, so the sizing cannot evaluate that point itself, and the margin covers it instead.
+- Kickback. The error budget gives comparator hysteresis and kickback 0.05 of the smallest T2 step. That step is VR (C1 + C2) / CF on the linear law at the high MIM corner, 0.1 V x 200 fF / (74 x 234.1 fF) = 1.155 mV, so 57.7 uV. The kick lands on the integrator output, estimated at 449 fF: the CF bottom plates (222 fF), wiring (30 fF) and CF in series with the summing node (197 fF). borlet sizes the kick to 57.7 uV / 1.6 = 36.1 uV (design key kick_margin). With 61 units of CF, before the OTA's swing went from 0.35 V to 0.29 V, the step was 1.40 mV, the row 70 uV and the target 43.8 uV, and the comparator sized then meets the tighter target without change (35.9 uV predicted at ss_cold). The margin was 1.25 until the comparator's first crossing run, in which sf at 1.62 V and 125 C kicked up to 76.5 uV, 1.39 times the greatest kick that borlet predicted at the sign-off corners (54.9 uV at ff_hot), while the sign-off corners themselves read at most 1.02 times their prediction. The tables hold no sf process, so the sizing cannot evaluate that point itself, and the margin covers it instead.
 - Resolution. An input of 0.1 mV must be resolved within the half period less the gaps, 498 ns, at every corner.
 - Operating point. The tail keeps 0.1 V and the input pair 0.1 V above its saturation voltage after the latch's kick has pulled its drain down. The comparator draws at most 10 uA with IBIAS.
 
@@ -52,6 +52,8 @@ Each pair's sigma is the Pelgrom threshold term and the current-factor term time
 The kick is the charge that the latch pair's gate capacitances take when LT moves between VDD and its reset level (one threshold above the preamplifier output at 1 nA) and X between VSS and VDD, over the capacitance of PN. The input pair's gate-drain capacitance carries a share of it to the integrator output. The decision delay is the clock inverter, an integration phase in which X and then X and the output charge to the cross-coupled thresholds, regeneration from the current difference that the input leaves, the output inverter, and the NAND latch. A decision that sets CMP passes one NAND pfet, and one that clears it passes the other NAND's pfet and then two nfets in series, so the prediction takes the slower path.
 
 The inverter adds its gate capacitance to OP and ON at the start of regeneration (buffer_load_ff in the sizing file, 2.52 fF at tt). Its own delay into the NAND inputs (buffer_delay_ps, 9.95 ps at tt) takes its junctions, its gate-drain capacitance twice, since a step at its input lifts the output before the output falls, and the NAND gates, discharged by the nfet's saturation current. tests/comparator.rs drives OP of the committed inverters and NAND latch with a 1 ps edge at tt in ngspice: OP takes 2.67 fF of charge per volt over its swing, 1.06 times the prediction, and OPB falls through half supply 11.35 ps after OP rises through it, 1.14 times the prediction. The test holds both within 25 %.
+
+The integrator OTA drives one input while the other is held at VCM. borlet predicts that input's capacitance (input_ff in the sizing file, 15.62 fF at tt and 16.64 fF at ss_cold) as cgb + cgs (1 - f) + cgd (1 + A/2) of one side of the input pair. The tail node follows the driven gate by f = gm / (2 (gm + gmb)), and the preamplifier output on that side falls by half the gain A. The OTA's load takes the greatest of the three corners.
 
 ## Result
 

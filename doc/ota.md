@@ -28,7 +28,9 @@ Each bias branch carries the IBIAS current, and each PMOS source carries the tai
 
 ## Requirements
 
-The DC gain comes from the finite-gain term of the error budget, (N1 + N2) N1 dC / (2 A CF) within 0.15 counts at N1 = 256 and full scale on the inverse law. CF is the count of 10 um units at the low MIM corner that keeps N1 VR dC / CF plus 3 sigma of the comparator threshold within the 0.35 V swing, 61 units or 10.98 pF, so A must be 4,311 V/V (72.7 dB) or more. The 60 dB row of the specification is the floor below that. Over VCM +- 0.35 V at the output the gain may fall by 3 dB.
+The DC gain comes from the finite-gain term of the error budget, (N1 + N2) N1 dC / (2 A CF) within 0.15 counts at N1 = 256 and full scale on the inverse law. That term is largest where the integrator output is furthest from VCM, so the gain must hold at both ends of the swing and not only at VCM. The own row ota_swing_gain holds the least gain over the swing to 72.7 dB, the budget gain of the earlier CF of 61 units, and the locked 60 dB row is the floor at VCM.
+
+CF is the count of 10 um units at the low MIM corner that keeps N1 VR dC / CF plus 3 sigma of the comparator threshold within the swing. With a swing of 0.35 V that was 61 units (10.98 pF), but no OTA of this topology held 72.7 dB at the top of the swing at 1.62 V and 125 C (see Crossings below). The swing is now 0.29 V, which takes 74 units (13.32 pF), and the budget gain at that CF is 3,553 V/V (71.0 dB). The sizing asks for 71.0 dB at VCM and 72.7 dB at VCM +- 0.29 V.
 
 A transfer must settle to 1e-4 within the half period less the gaps, 498 ns. The integrator's time constant is (C_out + CF Cs / (CF + Cs)) / (beta gm) with beta = CF / (CF + Cs), where Cs is the summing node with the largest sensor pair, and S3's own RC time constant from the switch sizing is added to it.
 
@@ -36,9 +38,11 @@ The load on OUT is estimated from the layout that will be drawn:
 
 | part | fF | basis |
 | --- | --- | --- |
-| CF bottom plates | 183 | 61 metal3 plates of 3.0 fF, from the area and fringe capacitance of metal3 over substrate in the kit's Magic extraction rules |
-| comparator input | 20 | estimate until the comparator is sized |
+| CF bottom plates | 222 | 74 metal3 plates of 3.0 fF, from the area and fringe capacitance of metal3 over substrate in the kit's Magic extraction rules |
+| comparator input | 16.6 | borlet's prediction for the sized comparator, the greatest of the three corners |
 | wiring | 30 | estimate |
+
+The comparator's input is predicted as cgb + cgs (1 - f) + cgd (1 + A/2) of its input pair, where the tail node follows the driven gate by f = gm / (2 (gm + gmb)) and the preamplifier output on that side falls by half the preamplifier gain A. At tt it predicts 15.62 fF, and tests/cases/prediction/comparator_input.sp, an ac run of the sized comparator at 1 MHz with the clock low, measures 16.10 fF (0.97; tests/prediction.rs holds the two within 0.8 to 1.25). The review that asked for this summed the pair's gate capacitances from the tables to 22.3 fF, a sum that counts the gate to source and drain in full although the tail and the preamplifier output follow the gate in part.
 
 The phase margin must be 60 degrees or more with that load. At ss_cold at least 0.1 V must remain across the tail, and every device of the signal path must keep 0.1 V of drain voltage above its saturation voltage at VCM.
 
@@ -46,32 +50,49 @@ The phase margin must be 60 degrees or more with that load. At ss_cold at least 
 
 The tables give, for a 1 um finger at each corner's temperature, the current, gm/ID, gds and gate capacitances over L, vsb, vgs and vds. borlet solves the DC operating point of every candidate at each corner from them, with the body voltage of each device on the tables' source-bulk axis. The body effect gmb is taken from the change of current along that axis.
 
+Every candidate is evaluated at the three sign-off corners and at four crossings of the supply and temperature ranges, where the PMOS side has the least headroom at the top of the swing or the NMOS side the least at the bottom:
+
+| crossing | process | VDD, V | temp, C | table set |
+| --- | --- | --- | --- | --- |
+| ff_1v62_125c | ff | 1.62 | 125 | ff |
+| ss_1v62_125c | ss | 1.62 | 125 | ss_125c |
+| sf_1v62_125c | sf | 1.62 | 125 | sf_125c |
+| fs_1v62_m40c | fs | 1.62 | -40 | fs_m40c |
+
+char/sweep.sh writes the extra table sets beside those of the sign-off corners, and design/frontend.toml lists the crossings under [[ota.crossing]]. At a crossing S3's time constant comes from its sized fingers and that crossing's tables. Every constraint applies at every corner and crossing.
+
 The search picks the length and finger count (and with them gm/ID) of every group:
 
 - The input pair and the tail are taken from the least-area candidates that leave the tail its 0.1 V and reach the transconductance for settling.
 - The gain is shared between the upper half (sources and PMOS cascodes) and the lower half (mirror and NMOS cascodes) at five shares from 0.3 to 0.7. Each half is the least-area one that holds its share of the output conductance at VCM and at both ends of the swing, with its poles above a multiple (2, 3, 5 or 8) of the unit-gain frequency.
-- Every OTA so found is evaluated whole at every corner, and the least-area one that meets every constraint is kept.
+- Every OTA so found is evaluated whole at every corner and crossing, and the least-area one that meets every constraint is kept.
 
 Candidates of equal area keep the first found, so the same tables always give the same sizes. A request that no candidate meets fails with the constraint, the corner and the best figure found.
 
 ## Prediction
 
-borlet writes into build/sizing.toml, per corner, the DC gain at VCM and the least gain at the ends of the swing, the unity-gain frequency and phase margin with the estimated load, the voltage across the tail, the settling time of a transfer and the current from VDD.
+borlet writes into build/sizing.toml, per corner ([ota.predicted]) and per crossing ([ota.crossing]), the DC gain at VCM and the least gain at the ends of the swing, the unity-gain frequency and phase margin with the estimated load, the voltage across the tail, the settling time of a transfer and the current from VDD.
 
-The gain is gm_in (R_up || R_down), with R = ro_c + ro_s + (gm_c + gmb_c) ro_c ro_s for each cascode over the conductance below it. The frequency response takes half the signal through the fold node on the output side, and half through the other fold node, the mirror and the output-side cascode node. The mirror's input is a loop through its own cascode node, which gives (1 + s/py) / (1 + s/px + s^2/(px py)) in place of one pole. Node capacitances add the tables' intrinsic gate capacitances, the gate overlap of each finger edge (cgdo of the kit's models) and a drain junction per finger.
+The gain is gm_in (R_up || R_down), with R = ro_c + ro_s + (gm_c + gmb_c) ro_c ro_s for each cascode over the conductance below it. The frequency response takes half the signal through the fold node on the output side, and half through the other fold node, the mirror and the output-side cascode node. The mirror's input is a loop through its own cascode node, which gives (1 + s/py) / (1 + s/px + s^2/(px py)) in place of one pole. Node capacitances add the tables' gate capacitances, which already contain the gate overlap of both edges, and a drain junction per finger. An earlier version added the overlap (cgdo of the kit's models) a second time, 0.245 fF for each nfet finger edge.
 
 ## Result
 
-The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 180 um2 of fingers. The simulated figures are those of bench ota_ac in `signoff run signoff/frontend.toml` on the schematic, with the estimated load of 233 fF.
+The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 340.9 um2 of fingers, against 180 um2 for the sizing at the 0.35 V swing, and draws 9.6 to 10.2 uA from VDD by prediction. The simulated figures are those of bench ota_ac on the schematic with the estimated load of 268.6 fF, in the crossing run recorded in runs/ (the first three rows equal those of `signoff run signoff/frontend.toml`).
 
-| corner | gain predicted, dB | gain simulated, dB | least gain over the swing, simulated, dB | unity gain predicted, MHz | unity gain simulated, MHz | phase margin predicted, deg | phase margin simulated, deg |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 80.46 | 80.00 | 77.93 | 14.04 | 13.88 | 68.0 | 66.5 |
-| ss_cold | 79.14 | 79.86 | 75.31 | 15.16 | 14.99 | 67.3 | 64.6 |
-| ff_hot | 78.75 | 78.88 | 73.64 | 11.82 | 11.68 | 70.6 | 69.2 |
+| point | gain predicted, dB | gain simulated, dB | least gain over the swing predicted, dB | least gain over the swing simulated, dB | unity gain predicted, MHz | unity gain simulated, MHz | phase margin predicted, deg | phase margin simulated, deg |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 80.18 | 81.43 | 78.74 | 80.21 | 11.57 | 11.76 | 65.5 | 61.0 |
+| ss_cold | 80.26 | 80.18 | 78.71 | 78.79 | 12.36 | 12.54 | 67.0 | 60.5 |
+| ff_hot | 81.40 | 81.35 | 77.92 | 78.63 | 9.89 | 10.12 | 67.5 | 63.3 |
+| ff_1v62_125c | 80.17 | 80.27 | 75.39 | 76.27 | 9.87 | 10.10 | 66.9 | 62.5 |
+| ss_1v62_125c | 80.41 | 80.44 | 75.38 | 75.97 | 9.74 | 9.81 | 66.8 | 61.4 |
+| sf_1v62_125c | 80.47 | 80.51 | 75.53 | 76.25 | 9.90 | 10.05 | 66.4 | 61.7 |
+| fs_1v62_m40c | 80.00 | 79.86 | 78.42 | 78.54 | 12.40 | 12.60 | 67.5 | 61.3 |
 
-Simulated over predicted, the gain lies between 0.949 and 1.087 and the unity-gain frequency between 0.988 and 0.989. The settling of a transfer takes 319 to 374 ns by prediction against 498 ns, and the OTA draws 8.9 to 10.2 uA from VDD.
+The settling of a transfer takes 341 to 420 ns by prediction against 498 ns. The model reads the least gain over the swing within 1.5 dB of the simulation, and below it at every point. At tt it reads the gain at VCM 0.845 times a hand calculation from the gm and gds of the operating point (tests/cases/prediction/ota_op.sp, 12,084 V/V against 10,211 predicted): read at that operating point's own node voltages, the tables give the mirror's gds 34 % high at its 0.22 V drain and the sources' 21 % high, which is where multilinear reading between grid points bends most. The low reading sizes for more gain than is needed, and it stays listed in signoff/pending until the tables are read more closely there. It reads the phase margin 4.2 to 6.5 degrees high, more than the 1.5 to 3.7 degrees of earlier sizings now that the overlap is counted once. The sizing asks for 65 degrees (design/frontend.toml, phase_allowance_deg) and the own row ota_phase_margin holds the simulated margin to 60 degrees, which the least point (ss_cold, 60.5 degrees) meets. A sizing that asks for 66 degrees finds no OTA (65.6 degrees at tt at best), so the margin is listed in signoff/pending. The gds of a device near its saturation knee is the least accurate figure of the tables, whose vds grid steps by 90 mV, so every device of the signal path is kept 0.1 V above its saturation voltage.
 
-The small-signal model read the phase margin 1.5 to 3.7 degrees above ac simulations of earlier sizings (scratch runs, not kept), so the sizing asks for 65 degrees (design/frontend.toml, phase_allowance_deg), and the own row ota_phase_margin holds the simulated margin to 60 degrees. The gds of a device near its saturation knee is the least accurate figure of the tables, whose vds grid steps by 90 mV, so every device of the signal path is kept 0.1 V above its saturation voltage.
+The margins of VCM are printed with the sizing. VCM may fall 0.060 V before the tail has less than 0.1 V. S3 and the OTA still settle a transfer with VCM raised to 1.57 V, where the search stops, since S3 is a transmission gate whose pfet takes over as the nfet weakens.
 
-The margins of VCM are printed with the sizing. VCM may fall 0.061 V before the tail has less than 0.1 V. S3 and the OTA still settle a transfer with VCM raised to 1.57 V, where the search stops, since S3 is a transmission gate whose pfet takes over as the nfet weakens.
+## Crossings
+
+At a swing of 0.35 V the OTA sized at the sign-off corners alone lost its gain at the top of the swing at 1.62 V and 125 C, where the PMOS source and cascode share 0.47 V: 64.23 dB at ff, 62.53 dB at ss and 63.67 dB at sf (crossing run "first run" in runs/). Sized at those crossings as well, the search found no OTA of this topology at that swing. With the phase margin and saturation constraints dropped as well, the best it found at ss, 1.62 V and 125 C alone held 71.0 dB by prediction (scratch runs of the search, not kept). A swing of 0.33 V or 0.31 V found none that met every constraint, while 0.29 V did, so the swing went to 0.29 V and CF to 74 units. That costs 13 units of CF (about 1,300 um2 of MIM), 161 um2 of OTA fingers and no supply current. A swing of 0.295 V (73 units) sizes with 24 front-stage candidates in place of 6 but not with 6. The choice of CF count for least area comes with the CF array.
