@@ -1,51 +1,35 @@
 mod common;
+use common::crossing::{Edit, Runner, awk, copy_tree, edit_file, touch};
 use common::{accepted, refused, stdout};
 use std::fs;
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
 const CASES: &str = "tests/cases/crossing";
 const FIGURES: &str = "benches/crossing/switch_ron_figures.awk";
 const SUMMARY: &str = "benches/crossing/switch_ron_summary.awk";
+const RUNNER: Runner = Runner {
+    script: "benches/crossing/switch_ron.sh",
+    netlist: "build/netlist/switches.spice",
+    logs: ("STUB_LOG", "stub_log.txt"),
+};
 
 // HELPERS
 fn scratch(name: &str) -> PathBuf {
     common::scratch("crossing", name)
 }
 
-fn case(name: &str) -> String {
-    fs::read_to_string(Path::new(CASES).join(name)).unwrap()
-}
-
-/// A case file after an edit, written to a scratch folder of its own.
 fn edited(test: &str, name: &str, edit: impl Fn(String) -> String) -> PathBuf {
-    let path = scratch(&format!("{test}-{name}")).join(name);
-    fs::write(&path, edit(case(name))).unwrap();
-    path
+    common::crossing::edited("crossing", CASES, test, name, edit)
 }
-
-/// Name of a case, its edit, and what the refusal must say.
-type Edit = (&'static str, fn(String) -> String, &'static str);
 
 // FIGURES
 fn figures(log: &Path) -> Output {
-    Command::new("awk")
-        .args([
-            "-f",
-            FIGURES,
-            "-v",
-            "point=fs_cold",
-            "-v",
-            "process=fs",
-            "-v",
-            "vdd=1.62",
-            "-v",
-            "temp=-40",
-        ])
-        .arg(log)
-        .output()
-        .expect("awk must be on the path")
+    awk(
+        FIGURES,
+        &["point=fs_cold", "process=fs", "vdd=1.62", "temp=-40"],
+        &[log],
+    )
 }
 
 #[test]
@@ -110,12 +94,7 @@ fn a_missing_log_is_refused() {
 
 // SUMMARY
 fn summary(sizing: &Path, results: &Path) -> Output {
-    Command::new("awk")
-        .args(["-f", SUMMARY, "-v", "reference=ss_cold"])
-        .arg(sizing)
-        .arg(results)
-        .output()
-        .expect("awk must be on the path")
+    awk(SUMMARY, &["reference=ss_cold"], &[sizing, results])
 }
 
 fn sizing_case() -> PathBuf {
@@ -332,51 +311,24 @@ fn a_garbled_or_incomplete_sizing_is_refused() {
 // that prints a stored log, so these tests need neither the simulator nor the PDK.
 fn tree(test: &str) -> PathBuf {
     let root = scratch(&format!("tree-{test}"));
-    let copies = [
-        ("benches/crossing/switch_ron.sh", "benches/crossing/switch_ron.sh"),
-        (FIGURES, FIGURES),
-        (SUMMARY, SUMMARY),
-        ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
-        ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
-        ("benches/crossing/checks.sh", "benches/crossing/checks.sh"),
-        ("benches/crossing/body.awk", "benches/crossing/body.awk"),
-        ("char/ngspice_run.sh", "char/ngspice_run.sh"),
-        ("tests/cases/crossing/bench.sp", "benches/switch_ron.sp"),
-        ("tests/cases/crossing/bias.spice", "build/bench/bias.spice"),
-        ("tests/cases/crossing/sizing.toml", "build/sizing.toml"),
-        ("tests/cases/crossing/switches.spice", "build/netlist/switches.spice"),
-        ("tests/cases/crossing/ngspice_fs_cold.txt", "stub_log.txt"),
-        ("tests/cases/crossing/ngspice", "bin/ngspice"),
-    ];
-    for (from, to) in copies {
-        let target = root.join(to);
-        fs::create_dir_all(target.parent().unwrap()).unwrap();
-        fs::copy(from, &target).unwrap();
-    }
-    fs::set_permissions(root.join("bin/ngspice"), fs::Permissions::from_mode(0o755)).unwrap();
-    let library = root.join("pdk/sky130A/libs.tech/combined/sky130.lib.spice");
-    fs::create_dir_all(library.parent().unwrap()).unwrap();
-    fs::write(library, "").unwrap();
+    copy_tree(
+        &root,
+        &[RUNNER.script, FIGURES, SUMMARY],
+        &[
+            ("tests/cases/crossing/bench.sp", "benches/switch_ron.sp"),
+            ("tests/cases/crossing/bias.spice", "build/bench/bias.spice"),
+            ("tests/cases/crossing/sizing.toml", "build/sizing.toml"),
+            ("tests/cases/crossing/switches.spice", "build/netlist/switches.spice"),
+            ("tests/cases/crossing/ngspice_fs_cold.txt", "stub_log.txt"),
+            ("tests/cases/crossing/ngspice", "bin/ngspice"),
+        ],
+    );
+    touch(&root.join("pdk/sky130A/libs.tech/combined/sky130.lib.spice"));
     root
 }
 
-fn edit_file(path: &Path, edit: impl Fn(String) -> String) {
-    let text = fs::read_to_string(path).unwrap();
-    fs::write(path, edit(text)).unwrap();
-}
-
 fn crossing(root: &Path, jobs: &str) -> Output {
-    let path = format!("{}:{}", root.join("bin").display(), std::env::var("PATH").unwrap());
-    Command::new("bash")
-        .arg(root.join("benches/crossing/switch_ron.sh"))
-        .arg(root.join("build/netlist/switches.spice"))
-        .arg(root.join("out"))
-        .arg(jobs)
-        .env("PDK_ROOT", root.join("pdk"))
-        .env("PATH", path)
-        .env("STUB_LOG", root.join("stub_log.txt"))
-        .output()
-        .expect("bash must be on the path")
+    RUNNER.run(root, &[jobs])
 }
 
 #[test]

@@ -1,7 +1,7 @@
 mod common;
+use common::crossing::{Runner, awk, copy_tree, edit_file, figure, kit, limits_row, replace_figure, row, sizing_value};
 use common::{accepted, refused, stdout};
 use std::fs;
-use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -10,6 +10,11 @@ const SCRIPT: &str = "benches/crossing/comparator_offset.sh";
 const FIGURES: &str = "benches/crossing/comparator_offset_figures.awk";
 const SUMMARY: &str = "benches/crossing/comparator_offset_summary.awk";
 const SAMPLES: usize = 3;
+const RUNNER: Runner = Runner {
+    script: SCRIPT,
+    netlist: "build/netlist/comparator.spice",
+    logs: ("STUB_LOGS", "logs"),
+};
 
 const POINTS: [(&str, &str, &str, &str, &str); 13] = [
     ("tt", "tt", "1.8", "27", "nom"),
@@ -36,28 +41,9 @@ fn canned(seed: usize) -> String {
     fs::read_to_string(Path::new(CASES).join(format!("logs/seed_{seed}.txt"))).unwrap()
 }
 
-/// The number after "name = " in a canned log.
-fn figure(log: &str, name: &str) -> f64 {
-    let prefix = format!("{name} = ");
-    log.lines()
-        .find_map(|line| line.strip_prefix(&prefix))
-        .unwrap_or_else(|| panic!("no {name} in the canned log"))
-        .parse()
-        .unwrap()
-}
-
 fn predicted(corner: &str, name: &str) -> f64 {
     let text = fs::read_to_string(Path::new(CASES).join("sizing.toml")).unwrap();
-    let section = format!("[comparator.predicted.{corner}]");
-    let prefix = format!("{name} = ");
-    text.split(&section)
-        .nth(1)
-        .unwrap()
-        .lines()
-        .find_map(|line| line.strip_prefix(&prefix))
-        .unwrap()
-        .parse()
-        .unwrap()
+    sizing_value(&text, &format!("[comparator.predicted.{corner}]"), name)
 }
 
 fn sample_sigma(values: &[f64]) -> f64 {
@@ -66,87 +52,50 @@ fn sample_sigma(values: &[f64]) -> f64 {
     (values.iter().map(|value| (value - mean).powi(2)).sum::<f64>() / (count - 1.0)).sqrt()
 }
 
-fn replace_figure(log: &str, name: &str, value: &str) -> String {
-    let prefix = format!("{name} = ");
-    log.lines()
-        .map(|line| {
-            if line.starts_with(&prefix) {
-                format!("{prefix}{value}\n")
-            } else {
-                format!("{line}\n")
-            }
-        })
-        .collect()
-}
-
 // SCRIPT TREE
 // The script runs in a copy of the repository's layout with a stand-in ngspice
 // that prints the canned log of the deck's point and seed, and a kit library
 // with the mismatch sections and empty model files, so no simulation is run.
 fn tree(test: &str) -> PathBuf {
     let root = scratch(&format!("tree-{test}"));
-    let copies = [
-        (SCRIPT, SCRIPT),
-        (FIGURES, FIGURES),
-        (SUMMARY, SUMMARY),
-        ("benches/crossing/bias.awk", "benches/crossing/bias.awk"),
-        ("benches/crossing/ports.awk", "benches/crossing/ports.awk"),
-        ("benches/crossing/checks.sh", "benches/crossing/checks.sh"),
-        ("benches/crossing/body.awk", "benches/crossing/body.awk"),
-        ("benches/comparator_offset.sp", "benches/comparator_offset.sp"),
-        ("char/ngspice_run.sh", "char/ngspice_run.sh"),
-        ("tests/cases/crossing_comparator/bias.spice", "build/bench/bias.spice"),
-        ("tests/cases/crossing_comparator/sizing.toml", "build/sizing.toml"),
-        (
-            "tests/cases/crossing_comparator/comparator.spice",
-            "build/netlist/comparator.spice",
-        ),
-        ("tests/cases/crossing_comparator/ngspice", "bin/ngspice"),
-    ];
-    for (from, to) in copies {
-        let target = root.join(to);
-        fs::create_dir_all(target.parent().unwrap()).unwrap();
-        fs::copy(from, &target).unwrap();
-    }
-    fs::set_permissions(root.join("bin/ngspice"), fs::Permissions::from_mode(0o755)).unwrap();
+    copy_tree(
+        &root,
+        &[
+            SCRIPT,
+            FIGURES,
+            SUMMARY,
+            "benches/crossing/spec_limit.awk",
+            "benches/crossing/models.awk",
+            "benches/comparator_offset.sp",
+        ],
+        &[
+            ("tests/cases/crossing_comparator/frontend.toml", "signoff/frontend.toml"),
+            (
+                "tests/cases/crossing_comparator/frontend.limits.toml",
+                "signoff/frontend.limits.toml",
+            ),
+            ("tests/cases/crossing_comparator/bias.spice", "build/bench/bias.spice"),
+            ("tests/cases/crossing_comparator/sizing.toml", "build/sizing.toml"),
+            (
+                "tests/cases/crossing_comparator/comparator.spice",
+                "build/netlist/comparator.spice",
+            ),
+            ("tests/cases/crossing_comparator/ngspice", "bin/ngspice"),
+        ],
+    );
     fs::create_dir_all(root.join("logs")).unwrap();
     for seed in 1..=SAMPLES {
         fs::write(root.join(format!("logs/seed_{seed}.txt")), canned(seed)).unwrap();
     }
-
-    // STAND-IN KIT
-    let combined = root.join("pdk/sky130A/libs.tech/combined");
-    let mut library = String::new();
-    for process in ["tt", "ss", "ff", "sf", "fs"] {
-        library += &format!(
+    kit(&root, |process| {
+        format!(
             ".lib {process}_mm\n.param MC_MM_SWITCH=1\n.include continuous/parameters_fet_{process}.spice\n\
              .include continuous/parameters_res_nom.spice\n.include continuous/parameters_cap_nom.spice\n\
              .include continuous/models_fet.spice\n.include rescap/res_typical__cap_typical.spice\n\
              .include rescap/res_typical__cap_typical__lin.spice\n.endl {process}_mm\n\n"
-        );
-        touch(&combined.join(format!("continuous/parameters_fet_{process}.spice")));
-    }
-    for corner in ["nom", "low", "high"] {
-        touch(&combined.join(format!("continuous/parameters_res_{corner}.spice")));
-        touch(&combined.join(format!("continuous/parameters_cap_{corner}.spice")));
-    }
-    for corner in ["typical", "low", "high"] {
-        touch(&combined.join(format!("rescap/res_{corner}__cap_{corner}.spice")));
-        touch(&combined.join(format!("rescap/res_{corner}__cap_{corner}__lin.spice")));
-    }
-    touch(&combined.join("continuous/models_fet.spice"));
-    fs::write(combined.join("sky130.lib.spice"), library).unwrap();
+        )
+    });
     root
-}
-
-fn touch(path: &Path) {
-    fs::create_dir_all(path.parent().unwrap()).unwrap();
-    fs::write(path, "").unwrap();
-}
-
-fn edit_file(path: &Path, edit: impl Fn(String) -> String) {
-    let text = fs::read_to_string(path).unwrap();
-    fs::write(path, edit(text)).unwrap();
 }
 
 /// A canned log for one point and seed only, from the seed's own log after an edit.
@@ -155,38 +104,11 @@ fn point_log(root: &Path, point: &str, seed: usize, edit: impl Fn(String) -> Str
 }
 
 fn crossing_with(root: &Path, arguments: &[&str]) -> Output {
-    let path = format!("{}:{}", root.join("bin").display(), std::env::var("PATH").unwrap());
-    Command::new("bash")
-        .arg(root.join(SCRIPT))
-        .arg(root.join("build/netlist/comparator.spice"))
-        .arg(root.join("out"))
-        .args(arguments)
-        .env("PDK_ROOT", root.join("pdk"))
-        .env("PATH", path)
-        .env("STUB_LOGS", root.join("logs"))
-        .output()
-        .expect("bash must be on the path")
+    RUNNER.run(root, arguments)
 }
 
 fn crossing(root: &Path) -> Output {
     crossing_with(root, &["4", &SAMPLES.to_string()])
-}
-
-fn row(text: &str, point: &str) -> String {
-    let start = format!("| {point} | ");
-    text.lines()
-        .find(|line| line.starts_with(&start))
-        .unwrap_or_else(|| panic!("no row of {point} in\n{text}"))
-        .to_string()
-}
-
-fn limits_row(text: &str, point: &str) -> String {
-    let start = format!("| {point} | ");
-    text.lines()
-        .filter(|line| line.starts_with(&start))
-        .nth(1)
-        .unwrap_or_else(|| panic!("no limits row of {point} in\n{text}"))
-        .to_string()
 }
 
 // GOOD RUN
@@ -414,6 +336,70 @@ fn an_offset_sigma_just_past_its_limit_misses() {
     );
 }
 
+// The limits come from the rows of the tree's signoff files, so a tighter own row moves the kick limit.
+#[test]
+fn the_limits_follow_the_specification_rows() {
+    let root = tree("tight-kick");
+    edit_file(&root.join("signoff/frontend.toml"), |text| {
+        text.replace("max = 70 # in every sample", "max = 57.7 # in every sample")
+    });
+    point_log(&root, "fs_1v80_27c", 2, |log| {
+        replace_figure(&log, "kickback_uv", "57.71")
+    });
+    let output = crossing(&root);
+    let text = stdout(&output);
+    assert_eq!(output.status.code(), Some(3), "{}", text);
+    assert!(
+        text.contains("comparator_offset 5 mV, comparator_hysteresis 0.07 mV, comparator_kickback 57.7 uV"),
+        "{}",
+        text
+    );
+    assert!(
+        text.contains("misses: fs_1v80_27c kick over 57.7 uV in 1 of 3 samples"),
+        "{}",
+        text
+    );
+}
+
+#[test]
+fn a_missing_limit_row_or_file_stops_the_script() {
+    for (name, file, from, to, says) in [
+        (
+            "no-kick-row",
+            "signoff/frontend.toml",
+            "name = \"comparator_kickback\"",
+            "name = \"comparator_kick\"",
+            "no [[spec]] named comparator_kickback",
+        ),
+        (
+            "no-hysteresis-max",
+            "signoff/frontend.toml",
+            "max = 0.070\n",
+            "",
+            "[[spec]] comparator_hysteresis has no max",
+        ),
+        (
+            "garbled-offset-max",
+            "signoff/frontend.limits.toml",
+            "max = 5\n",
+            "max = \"5 mV\"\n",
+            "is '5 mV', not a number",
+        ),
+    ] {
+        let root = tree(name);
+        edit_file(&root.join(file), |text| {
+            assert!(text.contains(from), "{}", text);
+            text.replace(from, to)
+        });
+        refused(&crossing(&root), says);
+        assert!(!root.join("out").exists());
+    }
+
+    let root = tree("no-own-rows");
+    fs::remove_file(root.join("signoff/frontend.toml")).unwrap();
+    refused(&crossing(&root), "frontend.toml not found");
+}
+
 // WORST PICKS
 // Seed 1 and seed 3 of one point trade the greatest hysteresis and kick, first one
 // way and then the other, and seed 2 stays below both.
@@ -477,49 +463,28 @@ fn the_summary_does_not_depend_on_the_order_of_the_rows() {
 }
 
 fn summary(sizing: &Path, results: &Path) -> Output {
-    Command::new("awk")
-        .args([
-            "-f",
-            SUMMARY,
-            "-v",
-            "references=tt ss_cold ff_hot",
-            "-v",
-            &format!("samples={SAMPLES}"),
-        ])
-        .args([
-            "-v",
-            "max_sigma_mv=5",
-            "-v",
-            "max_hysteresis_mv=0.070",
-            "-v",
-            "max_kickback_uv=70",
-        ])
-        .args(["-v", "max_delay_small_ns=498"])
-        .arg(sizing)
-        .arg(results)
-        .output()
-        .expect("awk must be on the path")
+    let variables = [
+        "references=tt ss_cold ff_hot",
+        &format!("samples={SAMPLES}"),
+        "max_sigma_mv=5",
+        "max_hysteresis_mv=0.070",
+        "max_kickback_uv=70",
+        "max_delay_small_ns=498",
+    ];
+    awk(SUMMARY, &variables, &[sizing, results])
 }
 
 // REFUSED LOGS
 fn figures(log: &Path) -> Output {
-    Command::new("awk")
-        .args([
-            "-f",
-            FIGURES,
-            "-v",
-            "point=fs_1v80_27c",
-            "-v",
-            "process=fs",
-            "-v",
-            "vdd=1.8",
-            "-v",
-            "temp=27",
-        ])
-        .args(["-v", "rescap=nom", "-v", "seed=2"])
-        .arg(log)
-        .output()
-        .expect("awk must be on the path")
+    let variables = [
+        "point=fs_1v80_27c",
+        "process=fs",
+        "vdd=1.8",
+        "temp=27",
+        "rescap=nom",
+        "seed=2",
+    ];
+    awk(FIGURES, &variables, &[log])
 }
 
 fn edited_log(test: &str, edit: impl Fn(String) -> String) -> PathBuf {
@@ -670,10 +635,8 @@ fn a_missing_kit_file_or_tool_stops_the_script() {
 
     let root = tree("no-ngspice");
     fs::remove_file(root.join("bin/ngspice")).unwrap();
-    let output = Command::new("bash")
-        .arg(root.join(SCRIPT))
-        .arg(root.join("build/netlist/comparator.spice"))
-        .arg(root.join("out"))
+    let output = RUNNER
+        .command(&root)
         .arg("4")
         .env("PDK_ROOT", root.join("pdk"))
         .env("PATH", "/usr/bin:/bin")

@@ -15,14 +15,11 @@ root=$(cd "$crossing_dir/../.." && pwd)
 bench=$root/benches/comparator_offset.sp
 bias=$root/build/bench/bias.spice
 sizing=$root/build/sizing.toml
+spec=$root/signoff/frontend.toml
+spec_limits=$root/signoff/frontend.limits.toml
 source "$root/char/ngspice_run.sh"
 source "$crossing_dir/checks.sh"
 
-# LIMITS
-max_sigma_mv=5
-max_hysteresis_mv=0.070
-max_kickback_uv=70
-max_delay_small_ns=498
 
 # BIAS
 [ -f "$bias" ] || { echo "comparator_offset.sh: $bias not found; make writes it from build/sizing.toml" >&2; exit 1; }
@@ -36,7 +33,18 @@ crossing_ports comparator_offset.sh "$netlist" comparator "VDD VSS IBIAS INP INN
 
 # KIT AND TOOLS
 library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
-crossing_kit comparator_offset.sh "$library" "$sizing" || exit 1
+crossing_kit comparator_offset.sh "$library" "$sizing" "$spec" "$spec_limits" || exit 1
+
+# LIMITS
+# The offset row is the limits file's and the hysteresis and kick rows are our
+# own. delay_small must stay within the half clock period less the gaps.
+limit() {
+    awk -f "$crossing_dir/spec_limit.awk" -v tag=comparator_offset.sh -v bound=max -v row="$1" "$spec" "$spec_limits"
+}
+max_sigma_mv=$(limit comparator_offset) || exit 1
+max_hysteresis_mv=$(limit comparator_hysteresis) || exit 1
+max_kickback_uv=$(limit comparator_kickback) || exit 1
+max_delay_small_ns=498
 
 # POINTS
 # Name, process, VDD, temperature and the res and cap corner. The first three are
@@ -69,33 +77,8 @@ mkdir -p "$out/run" "$out/models"
 # nominal ones. The kit pairs its passive corners only with tt.
 folder=$(dirname "$library")
 while read -r point process vdd temp rescap; do
-    awk -v section="${process}_mm" -v folder="$folder" -v rescap="$rescap" '
-        function fail(message) {
-            printf "comparator_offset.sh: %s: %s\n", FILENAME, message > "/dev/stderr"
-            failed = 1
-            exit 1
-        }
-        $1 == ".lib" && $2 == section { inside = 1; found++; next }
-        inside && $1 == ".endl" { inside = 0; next }
-        !inside || $0 !~ /^\./ { next }
-        $1 == ".lib" { fail("section " section " calls another section") }
-        $1 == ".include" {
-            path = $2
-            gsub(/"/, "", path)
-            if (path !~ /^\//) path = folder "/" path
-            $0 = ".include " path
-        }
-        rescap != "nom" {
-            swapped += gsub(/parameters_res_nom/, "parameters_res_" rescap)
-            swapped += gsub(/parameters_cap_nom/, "parameters_cap_" rescap)
-            swapped += gsub(/res_typical__cap_typical/, "res_" rescap "__cap_" rescap)
-        }
-        { print }
-        END {
-            if (failed) exit 1
-            if (found != 1) fail("no single section " section)
-            if (rescap != "nom" && swapped != 4) fail("section " section " does not name the four nominal res and cap files")
-        }' "$library" > "$out/models/$point.spice"
+    awk -f "$crossing_dir/models.awk" -v tag=comparator_offset.sh -v section="${process}_mm" -v folder="$folder" \
+        -v rescap="$rescap" "$library" > "$out/models/$point.spice"
     while read -r card path; do
         if [ "$card" = .include ] && ! [ -f "$path" ]; then
             echo "comparator_offset.sh: $path not found, which section ${process}_mm of $library includes" >&2
@@ -163,6 +146,7 @@ status=0
     echo "netlist $netlist, sha256 $(sha256sum < "$out/comparator.spice" | cut -c1-16)"
     echo "bench $bench, sha256 $(sha256sum < "$out/comparator_offset.sp" | cut -c1-16)"
     echo "bias vcm = $vcm V, ibias = $ibias, cint = $cint, tclk = $tclk"
+    echo "limits from $spec and $spec_limits: comparator_offset $max_sigma_mv mV, comparator_hysteresis $max_hysteresis_mv mV, comparator_kickback $max_kickback_uv uV"
     echo "$(wc -l < "$list") runs, $samples samples a point with seeds 1 to $samples, $jobs at a time"
     echo
     awk -f "$crossing_dir/comparator_offset_summary.awk" -v references="tt ss_cold ff_hot" -v samples="$samples" \

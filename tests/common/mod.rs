@@ -1,3 +1,4 @@
+pub mod crossing;
 
 use borlet::design::{Corner, Design, load_corners};
 use borlet::size::{Sizing, size_switches};
