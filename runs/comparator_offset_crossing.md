@@ -1,8 +1,8 @@
 # comparator_offset crossing runs
 
-The comparator decides the sign of the integrator output against VCM (0.8 V) once per clock period of 1000 ns and must resolve 0.1 mV within 498 ns. The testbench `benches/comparator_offset.sp` finds the trip points after a low and after a high decision by bisection, each to 1 uV, and reports the offset as their mean, the hysteresis as their difference, the decision delay at 1 mV and 0.1 mV of overdrive (`delay_ns`, `delay_small_ns`), and the largest kick on the integrator output's estimated capacitance (`cint`, 409.422 fF).
+The comparator decides the sign of the integrator output against VCM (0.8 V) once per clock period of 1000 ns and must resolve 0.1 mV within 498 ns. The testbench `benches/comparator_offset.sp` finds the trip points after a low and after a high decision by bisection, each to 1 uV, and reports the offset as their mean, the hysteresis as their difference, the decision delay at 1 mV and 0.1 mV of overdrive (`delay_ns`, `delay_small_ns`), and the largest kick on the integrator output's estimated capacitance (`cint`, 409.422 fF in the first two runs and 449.041 fF in the third).
 
-Sign-off runs this testbench at tt, ss_cold and ff_hot only, with 40 mismatch samples each. On 2026-12-24 we ran it with 20 mismatch samples (seeds 1 to 20) at those three corners and at ten points outside them, on the schematic netlist, twice. The first run missed the kick limit at sf, 1.62 V and 125 C. The sizing's kick margin was raised for it, and the second run, on the resized comparator, holds every limit at every point.
+Sign-off runs this testbench at tt, ss_cold and ff_hot only, with 40 mismatch samples each. On 2026-12-24 we ran it with 20 mismatch samples (seeds 1 to 20) at those three corners and at ten points outside them, on the schematic netlist, three times. The first run missed the kick limit at sf, 1.62 V and 125 C. The sizing's kick margin was raised for it, and the second run, on the resized comparator, holds every limit at every point. The third run followed the OTA's resize, which gave CF 74 units in place of 61, a larger integrator output and tighter kick and hysteresis rows, on the same comparator.
 
 ## Runs
 
@@ -10,8 +10,9 @@ Sign-off runs this testbench at tt, ss_cold and ff_hot only, with 40 mismatch sa
 | --- | --- | --- | --- |
 | first | 4ce4f42d174b8358 | kick_margin = 1.25, kick capacitors 2 fingers of 4 um, 100.8 um2 | 10 min 58 s, four runs at a time at lowered priority on 8 cores shared with other jobs |
 | second | 326767d7d8af85a0 | kick_margin = 1.6, kick capacitors 4 fingers of 4 um, 117.2 um2 | 6 min 23 s, eight runs at a time |
+| third | 326767d7d8af85a0 | as the second, with `cint=449.041f` and the limits read from the specification's rows | 4 min 12 s, eight runs at a time |
 
-Both runs used the testbench with sha256 521f19f8908b3aff and the bias of `build/bench/bias.spice` (`vcm=0.8 ibias=2u cint=409.422f tclk=1000n`), with the commands
+The first two runs used the testbench with sha256 521f19f8908b3aff and the bias of `build/bench/bias.spice` (`vcm=0.8 ibias=2u cint=409.422f tclk=1000n`), with the commands
 
 ```
 make JOBS=8 all
@@ -75,9 +76,47 @@ The limits are an offset sigma of at most 5 mV, and in every sample a hysteresis
 | sf_1v80_27c | yes | yes | 0 | yes | 0 | yes | 0 |
 | fs_1v80_27c | yes | yes | 0 | yes | 0 | yes | 0 |
 
+## Third run
+
+The OTA's swing went from 0.35 V to 0.29 V, so CF has 74 units and the integrator output carries 449.041 fF (`cint` in `build/bench/bias.spice`). The smaller T2 step tightens the own rows to a kick of at most 57.7 uV and a hysteresis of at most 0.0577 mV. The script now reads those two limits and the 5 mV offset limit from the `max` of their `[[spec]]` rows in `signoff/frontend.toml` and `signoff/frontend.limits.toml`, in place of the 70 uV and 0.070 mV it held before. The comparator netlist and the testbench are those of the second run. A first call of the script at the new bias, before it read the rows, gave the same figures for every point.
+
+| point | process | VDD (V) | temp (C) | res/cap | samples | offset sigma (mV) | sigma / predicted | max hysteresis (mV) | seed | max kick (uV) | seed | max kick / predicted | max delay_small (ns) | seed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | nom | 20 | 3.571 | 0.947 | 0.02930 | 6 | 31.59 | 18 | 1.088 | 16.60 | 2 |
+| ss_cold | ss | 1.62 | -40 | low | 20 | 3.823 | 1.007 | 0.01709 | 4 | 35.22 | 18 | 0.982 | 20.65 | 2 |
+| ff_hot | ff | 1.98 | 125 | low | 20 | 3.653 | 0.955 | 0.01282 | 18 | 31.77 | 18 | 0.937 | 16.46 | 2 |
+| ss_1v62_m40c | ss | 1.62 | -40 | nom | 20 | 3.823 | - | 0.01709 | 4 | 35.22 | 18 | - | 20.65 | 2 |
+| ff_1v62_125c | ff | 1.62 | 125 | nom | 20 | 3.670 | - | 0.01404 | 18 | 39.84 | 18 | - | 15.15 | 2 |
+| ss_1v62_125c | ss | 1.62 | 125 | nom | 20 | 3.626 | - | 0.02625 | 6 | 37.11 | 18 | - | 17.20 | 2 |
+| sf_1v62_125c | sf | 1.62 | 125 | nom | 20 | 3.664 | - | 0.02197 | 17 | 53.29 | 18 | - | 14.63 | 2 |
+| fs_1v62_m40c | fs | 1.62 | -40 | nom | 20 | 3.737 | - | 0.01160 | 11 | 29.91 | 18 | - | 19.39 | 2 |
+| ss_1v98_m40c | ss | 1.98 | -40 | nom | 20 | 3.626 | - | 0.01526 | 16 | 26.35 | 18 | - | 19.74 | 2 |
+| ss_1v62_m40c_high | ss | 1.62 | -40 | high | 20 | 3.823 | - | 0.01709 | 4 | 35.22 | 18 | - | 20.65 | 2 |
+| ff_1v98_125c_high | ff | 1.98 | 125 | high | 20 | 3.653 | - | 0.01282 | 18 | 31.77 | 18 | - | 16.46 | 2 |
+| sf_1v80_27c | sf | 1.8 | 27 | nom | 20 | 3.567 | - | 0.03296 | 11 | 33.59 | 18 | - | 15.27 | 2 |
+| fs_1v80_27c | fs | 1.8 | 27 | nom | 20 | 3.598 | - | 0.02930 | 17 | 30.17 | 18 | - | 18.45 | 2 |
+
+The limits are an offset sigma of at most 5 mV, and in every sample a hysteresis of at most 0.0577 mV, a kick of at most 57.7 uV and a delay_small of at most 498 ns.
+
+| point | sigma <= 5 mV | hysteresis <= 0.0577 mV | samples over | kick <= 57.7 uV | samples over | delay_small <= 498 ns | samples over |
+|---|---|---|---|---|---|---|---|
+| tt | yes | yes | 0 | yes | 0 | yes | 0 |
+| ss_cold | yes | yes | 0 | yes | 0 | yes | 0 |
+| ff_hot | yes | yes | 0 | yes | 0 | yes | 0 |
+| ss_1v62_m40c | yes | yes | 0 | yes | 0 | yes | 0 |
+| ff_1v62_125c | yes | yes | 0 | yes | 0 | yes | 0 |
+| ss_1v62_125c | yes | yes | 0 | yes | 0 | yes | 0 |
+| sf_1v62_125c | yes | yes | 0 | yes | 0 | yes | 0 |
+| fs_1v62_m40c | yes | yes | 0 | yes | 0 | yes | 0 |
+| ss_1v98_m40c | yes | yes | 0 | yes | 0 | yes | 0 |
+| ss_1v62_m40c_high | yes | yes | 0 | yes | 0 | yes | 0 |
+| ff_1v98_125c_high | yes | yes | 0 | yes | 0 | yes | 0 |
+| sf_1v80_27c | yes | yes | 0 | yes | 0 | yes | 0 |
+| fs_1v80_27c | yes | yes | 0 | yes | 0 | yes | 0 |
+
 ## Findings
 
-- The kick is largest at sf, 1.62 V and 125 C, 57.90 uV at seed 18, 12.1 uV inside the 70 uV limit. It is 1.47 times borlet's greatest prediction at the sign-off corners (39.3 uV at ss_cold), where the first run gave 1.39, so the margin of 1.6 is not to be cut.
-- The largest offset sigma is 3.824 mV at ss_cold, 1.007 times its prediction. Over the other points it lies between 3.568 and 3.737 mV.
-- The largest hysteresis is 0.03052 mV at tt, seed 13, 0.0395 mV inside the 0.070 mV limit.
-- The slowest decision at 0.1 mV of overdrive takes 20.72 ns at ss_cold, seed 2, far inside the 498 ns available.
+- The kick is largest at sf, 1.62 V and 125 C, 53.29 uV at seed 18 in the third run, 4.4 uV inside the 57.7 uV row. The larger integrator output took it down from 57.90 uV in the second run. It is 1.49 times borlet's greatest prediction at the sign-off corners (35.87 uV at ss_cold), where the second run gave 1.47 and the first 1.39, so the margin of 1.6 is not to be cut.
+- The largest offset sigma is 3.823 mV at ss_cold, 1.007 times its prediction. Over the other points it lies between 3.567 and 3.737 mV.
+- The largest hysteresis is 0.03296 mV at sf, 1.8 V and 27 C, seed 11, 0.0247 mV inside the 0.0577 mV row.
+- The slowest decision at 0.1 mV of overdrive takes 20.65 ns at ss_cold, seed 2, far inside the 498 ns available.
