@@ -1,5 +1,7 @@
 mod common;
-use common::crossing::{Runner, awk, copy_tree, edit_file, figure, kit, limits_row, replace_figure, row, sizing_value};
+use common::crossing::{
+    Runner, awk, copy_tree, edit_file, figure, figures_awk, kit, limits_row, replace_figure, row, sizing_value,
+};
 use common::{accepted, refused, stdout};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -484,7 +486,7 @@ fn figures(log: &Path) -> Output {
         "rescap=nom",
         "seed=2",
     ];
-    awk(FIGURES, &variables, &[log])
+    figures_awk(FIGURES, &variables, log)
 }
 
 fn edited_log(test: &str, edit: impl Fn(String) -> String) -> PathBuf {
@@ -530,6 +532,18 @@ fn a_missing_or_doubled_figure_is_refused() {
     refused(&figures(&log), "offset_mv is printed twice");
     let log = edited_log("empty", |_| String::new());
     refused(&figures(&log), "no offset_mv");
+}
+
+// The bench echoes its failed checks as lines that begin with Error, and goes on.
+#[test]
+fn a_log_with_an_error_line_is_refused() {
+    let log = edited_log("error-line", |log| {
+        log.replace(
+            "kickback_uv",
+            "Error: comparator_offset: up: at 0.5 mV the kick at INP was not measured\nkickback_uv",
+        )
+    });
+    refused(&figures(&log), "reports an error");
 }
 
 #[test]

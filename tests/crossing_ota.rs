@@ -1,6 +1,6 @@
 mod common;
 use common::crossing::{
-    Edit, Runner, awk, copy_tree, edit_file, kit, limits_row, replace_figure, row, sizing_value, stub_path,
+    Edit, Runner, awk, copy_tree, edit_file, figures_awk, kit, limits_row, replace_figure, row, sizing_value, stub_path,
 };
 use common::{accepted, refused, stdout};
 use std::fs;
@@ -93,7 +93,7 @@ fn reversed(text: &str) -> String {
 // FIGURES
 fn figures(log: &Path) -> Output {
     let variables = ["point=sf_1v62_125c", "process=sf", "vdd=1.62", "temp=125", "rescap=low"];
-    awk(FIGURES, &variables, &[log])
+    figures_awk(FIGURES, &variables, log)
 }
 
 #[test]
@@ -139,6 +139,21 @@ fn a_missing_or_doubled_figure_is_refused() {
     refused(&figures(&log), "gain_min_swing_db is printed twice");
     let log = edited("empty", "logs/default.txt", |_| String::new());
     refused(&figures(&log), "no gain_db");
+}
+
+#[test]
+fn a_figure_script_without_names_is_refused() {
+    let script = scratch("no-names").join("no_names.awk");
+    fs::write(
+        &script,
+        "BEGIN { tag = \"no_names.awk\" }\nfunction check_figures() {}\n",
+    )
+    .unwrap();
+    let log = Path::new(CASES).join("logs/default.txt");
+    refused(
+        &figures_awk(script.to_str().unwrap(), &[], &log),
+        "no figure names given",
+    );
 }
 
 #[test]

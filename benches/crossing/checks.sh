@@ -44,3 +44,23 @@ crossing_kit() {
         command -v "$tool" > /dev/null || { echo "$tag: $tool not found" >&2; return 1; }
     done
 }
+
+# MODELS
+# Writes OUT/POINT.spice for each line "point process vdd temp rescap" of the
+# points, from section process+suffix of the library, and checks that every
+# file it includes exists.
+crossing_models() {
+    local tag=$1 library=$2 out=$3 suffix=$4 points=$5
+    local folder point process vdd temp rescap card path
+    folder=$(dirname "$library")
+    while read -r point process vdd temp rescap; do
+        awk -f "$(dirname "${BASH_SOURCE[0]}")/models.awk" -v tag="$tag" -v section="$process$suffix" \
+            -v folder="$folder" -v rescap="$rescap" "$library" > "$out/$point.spice" || return 1
+        while read -r card path; do
+            if [ "$card" = .include ] && ! [ -f "$path" ]; then
+                echo "$tag: $path not found, which section $process$suffix of $library includes" >&2
+                return 1
+            fi
+        done < "$out/$point.spice"
+    done <<< "$points"
+}

@@ -75,17 +75,7 @@ mkdir -p "$out/run" "$out/models"
 # Each point takes the mismatch section of its process from the combined library,
 # as sign-off does, with the res and cap files of its corner in place of the
 # nominal ones. The kit pairs its passive corners only with tt.
-folder=$(dirname "$library")
-while read -r point process vdd temp rescap; do
-    awk -f "$crossing_dir/models.awk" -v tag=comparator_offset.sh -v section="${process}_mm" -v folder="$folder" \
-        -v rescap="$rescap" "$library" > "$out/models/$point.spice"
-    while read -r card path; do
-        if [ "$card" = .include ] && ! [ -f "$path" ]; then
-            echo "comparator_offset.sh: $path not found, which section ${process}_mm of $library includes" >&2
-            exit 1
-        fi
-    done < "$out/models/$point.spice"
-done <<< "$points"
+crossing_models comparator_offset.sh "$library" "$out/models" "_mm" "$points" || exit 1
 
 # SNAPSHOT
 # The netlist and the bias are copied once, so that a rebuild during the runs
@@ -115,8 +105,8 @@ run_one() {
 
     ngspice_run comparator_offset.sh "$folder" comparator_offset.sp
 
-    awk -f "$crossing_dir/comparator_offset_figures.awk" -v point="$point" -v process="$process" -v vdd="$vdd" \
-        -v temp="$temp" -v rescap="$rescap" -v seed="$seed" "$folder/ngspice.log" > "$folder/result.tsv"
+    awk -f "$crossing_dir/comparator_offset_figures.awk" -f "$crossing_dir/figures.awk" -v point="$point" \
+        -v process="$process" -v vdd="$vdd" -v temp="$temp" -v rescap="$rescap" -v seed="$seed" "$folder/ngspice.log" > "$folder/result.tsv"
 }
 export -f run_one ngspice_folder ngspice_run
 export out body crossing_dir

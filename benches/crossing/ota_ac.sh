@@ -70,17 +70,7 @@ mkdir -p "$out/run" "$out/models"
 # passive device, so the res and cap corner should leave every figure unchanged.
 # It is applied all the same, so that the deck equals sign-off's at the sign-off
 # corners and the summary can show the equality.
-folder=$(dirname "$library")
-while read -r point process vdd temp rescap; do
-    awk -f "$crossing_dir/models.awk" -v tag=ota_ac.sh -v section="$process" -v folder="$folder" -v rescap="$rescap" \
-        "$library" > "$out/models/$point.spice"
-    while read -r card path; do
-        if [ "$card" = .include ] && ! [ -f "$path" ]; then
-            echo "ota_ac.sh: $path not found, which section $process of $library includes" >&2
-            exit 1
-        fi
-    done < "$out/models/$point.spice"
-done <<< "$points"
+crossing_models ota_ac.sh "$library" "$out/models" "" "$points" || exit 1
 
 # SNAPSHOT
 # The netlist, bias, testbench and sizing are copied once, so that a rebuild
@@ -109,8 +99,8 @@ run_one() {
 
     ngspice_run ota_ac.sh "$folder" ota_ac.sp
 
-    awk -f "$crossing_dir/ota_ac_figures.awk" -v point="$point" -v process="$process" -v vdd="$vdd" \
-        -v temp="$temp" -v rescap="$rescap" "$folder/ngspice.log" > "$folder/result.tsv"
+    awk -f "$crossing_dir/ota_ac_figures.awk" -f "$crossing_dir/figures.awk" -v point="$point" -v process="$process" \
+        -v vdd="$vdd" -v temp="$temp" -v rescap="$rescap" "$folder/ngspice.log" > "$folder/result.tsv"
 }
 export -f run_one ngspice_folder ngspice_run
 export out body crossing_dir

@@ -110,9 +110,21 @@ pub fn awk(script: &str, variables: &[&str], files: &[&Path]) -> Output {
     command.args(files).output().expect("awk must be on the path")
 }
 
+/// A runner's figure script, read ahead of the figure parser that the runners share.
+#[allow(dead_code)]
+pub fn figures_awk(script: &str, variables: &[&str], log: &Path) -> Output {
+    let mut command = Command::new("awk");
+    command.args(["-f", script, "-f", "benches/crossing/figures.awk"]);
+    for variable in variables {
+        command.args(["-v", variable]);
+    }
+    command.arg(log).output().expect("awk must be on the path")
+}
+
 // SCRIPT TREE
 /// The bench scripts that every crossing runner calls.
-const RUNNER_SCRIPTS: [&str; 5] = [
+const RUNNER_SCRIPTS: [&str; 6] = [
+    "benches/crossing/figures.awk",
     "benches/crossing/bias.awk",
     "benches/crossing/ports.awk",
     "benches/crossing/checks.sh",
