@@ -236,23 +236,21 @@ fn a_swing_just_short_of_74_units_takes_75() {
 }
 
 // DEVICE
-fn slice_device<'a>(design: &Design, tables: &'a borlet::table::CornerTables, polarity: Polarity) -> Device<'a> {
+fn slice_device(tables: &borlet::table::CornerTables, polarity: Polarity) -> Device<'_> {
     let size = Size {
         l_um: 0.15,
         finger_w_um: 1.0,
         fingers: 2,
     };
-    let _ = design;
     Device::new(tables, polarity, size)
 }
 
 #[test]
 fn vgs_for_returns_the_vgs_that_carries_the_current() {
-    let design = design();
     let corners = corners();
     for tables in &tables(&corners) {
         for polarity in [Polarity::N, Polarity::P] {
-            let device = slice_device(&design, tables, polarity);
+            let device = slice_device(tables, polarity);
             let most = device.current(1.98, 0.18, 0.0).unwrap();
             for current in [0.1e-6, 2e-6, 50e-6] {
                 assert!(current < most, "{} A is beyond the slice", current);
@@ -274,10 +272,9 @@ fn vgs_for_returns_the_vgs_that_carries_the_current() {
 
 #[test]
 fn a_current_beyond_the_last_vgs_is_refused() {
-    let design = design();
     let corners = corners();
     let tables = tables(&corners);
-    let device = slice_device(&design, &tables[0], Polarity::N);
+    let device = slice_device(&tables[0], Polarity::N);
     let most = device.current(1.98, 0.18, 0.0).unwrap();
     let error = device.vgs_for(2.0 * most, Some(0.18), 0.0).unwrap_err().0;
     assert!(error.contains("the table's vgs = 1.98 V"), "{}", error);
