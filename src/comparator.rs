@@ -4,6 +4,7 @@ use crate::mismatch::Pelgrom;
 use crate::ota::{Device, OtaGroup, Size, Small, cf_units, check_groups};
 use crate::range::Range;
 use crate::size::round_sig;
+use crate::skip::Skipped;
 use crate::table::{Bias, CornerTables, Figure, Polarity};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -532,6 +533,7 @@ pub struct Sized {
     pub area_um2: f64,
     pub figures: Vec<Figures>,
     pub preamps_tried: usize,
+    pub skipped: Skipped,
 }
 
 fn choices(lengths: &[f64], fingers: &[u32], most: u32, width: f64) -> Vec<Size> {
@@ -728,6 +730,7 @@ pub fn size_comparator(
                     sizes: sizes.clone(),
                     figures,
                     preamps_tried: tried,
+                    skipped: Skipped::default(),
                 });
                 break;
             }

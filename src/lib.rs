@@ -8,6 +8,7 @@ pub mod netlist;
 pub mod ota;
 pub mod range;
 pub mod size;
+pub mod skip;
 pub mod table;
 pub mod tile;
 

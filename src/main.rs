@@ -95,7 +95,7 @@ fn run(cli: Cli) -> Result<()> {
             let (crossings, crossing_tables) = borlet::load_crossing_tables(&directory, &design, &corners)?;
             let pelgroms = borlet::load_pelgroms(&mismatch, &design, &corners)?;
             let mut sizing = size_switches(&design, &corners, &tables)?;
-            add_comparator(
+            let comparator_note = add_comparator(
                 &mut sizing,
                 &design,
                 &corners,
@@ -109,9 +109,9 @@ fn run(cli: Cli) -> Result<()> {
                 corners: &crossings,
                 tables: &crossing_tables,
             };
-            add_ota(&mut sizing, &design, &corners, &tables, &crossings, &rows, comparator_f)?;
+            let ota_note = add_ota(&mut sizing, &design, &corners, &tables, &crossings, &rows, comparator_f)?;
             write_atomic(&out, sizing.to_text()?.as_bytes())?;
-            print!("{}", borlet::size::report(&sizing));
+            print!("{}{}{}", borlet::size::report(&sizing), comparator_note, ota_note);
             Ok(())
         }
         Command::Netlist { sizing, out } => {

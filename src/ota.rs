@@ -2,6 +2,7 @@ use crate::design::{Corner, Design};
 use crate::error::{Error, Result, fail};
 use crate::range::Range;
 use crate::size::{SwitchSizing, least, round_sig};
+use crate::skip::Skipped;
 use crate::table::{Bias, CornerTables, Figure, Polarity, Table};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -1193,6 +1194,8 @@ pub struct Sized {
     pub sizes: Sizes,
     pub area_um2: f64,
     pub figures: Vec<Figures>,
+    pub evaluated: usize,
+    pub skipped: Skipped,
 }
 
 pub fn sizes_from(parts: &[(&str, Size)]) -> Sizes {
@@ -1310,6 +1313,8 @@ pub fn size_ota(
                         sizes,
                         area_um2,
                         figures,
+                        evaluated: 0,
+                        skipped: Skipped::default(),
                     });
                 } else {
                     let worst = misses
@@ -1325,8 +1330,13 @@ pub fn size_ota(
     }
 
     let areas: Vec<f64> = evaluated.iter().map(|s| s.area_um2).collect();
+    let count = tried.len();
     match least_area(&areas) {
-        Some(index) => Ok(evaluated.swap_remove(index)),
+        Some(index) => {
+            let mut sized = evaluated.swap_remove(index);
+            sized.evaluated = count;
+            Ok(sized)
+        }
         None => match (nearest, last_error) {
             (Some(miss), _) => fail(format!(
                 "ota cannot be sized: {} at {} is {} at best, against {}",

@@ -672,7 +672,7 @@ pub fn add_ota(
     crossings: &Crossings,
     rows: &ota::Rows,
     comparator_f: f64,
-) -> Result<()> {
+) -> Result<String> {
     let requirements = ota::requirements(
         design,
         rows,
@@ -704,7 +704,12 @@ pub fn add_ota(
         &requirements,
         margin,
     ));
-    sizing.check("sizing")
+    sizing.check("sizing")?;
+    Ok(format!(
+        "ota search: {} OTAs evaluated; {}\n",
+        sized.evaluated,
+        sized.skipped.describe()
+    ))
 }
 
 // The comparator's offset target comes from its row and the upper bound of its agreement row
@@ -716,11 +721,16 @@ pub fn add_comparator(
     pelgroms: &[(Pelgrom, Pelgrom)],
     offset_row_mv: f64,
     agreement_max: f64,
-) -> Result<()> {
+) -> Result<String> {
     let requirements = comparator::requirements(design, offset_row_mv, agreement_max)?;
     let sized = comparator::size_comparator(design, corners, tables, pelgroms, &requirements)?;
     sizing.comparator = Some(comparator::comparator_sizing(design, corners, &sized, &requirements));
-    sizing.check("sizing")
+    sizing.check("sizing")?;
+    Ok(format!(
+        "comparator search: {} preamplifiers tried; {}\n",
+        sized.preamps_tried,
+        sized.skipped.describe()
+    ))
 }
 
 pub fn round_sig(value: f64, digits: i32) -> f64 {
