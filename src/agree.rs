@@ -11,8 +11,9 @@ pub fn printed_value(log: &str, name: &str) -> Result<f64> {
         if left.trim() != name {
             continue;
         }
-        let token = right.split_whitespace().next().unwrap_or("");
-        let value: f64 = token
+        // A unit or any other word after the number is refused, since it would be read past silently
+        let value: f64 = right
+            .trim()
             .parse()
             .ok()
             .filter(|v: &f64| v.is_finite())
@@ -64,14 +65,15 @@ pub fn ota_ac_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'
     ])
 }
 
-// The offset is signed, so the row's sigma over the samples is the simulated sigma over the predicted one
+// The offset is signed, so the row's sigma over the samples is the simulated sigma over the predicted one, and
+// an offset of zero is a sample like any other. Every other figure must be positive where a ratio is formed.
 pub fn comparator_offset_ratios(sizing: &Sizing, corner: &str, log: &str) -> Result<Vec<(&'static str, f64)>> {
     let predicted = sizing.comparator()?.predicted_sigma_mv(corner)?;
     let offset_mv = printed_value(log, "offset_mv")?;
     let delay_ns = printed_value(log, "delay_ns")?;
     let kickback_uv = printed_value(log, "kickback_uv")?;
     let figures = &sizing.comparator()?.predicted[corner];
-    if delay_ns <= 0.0 || kickback_uv < 0.0 || figures.kickback_uv <= 0.0 {
+    if delay_ns <= 0.0 || kickback_uv <= 0.0 || figures.delay_ns <= 0.0 || figures.kickback_uv <= 0.0 {
         return fail(format!(
             "delay_ns = {} and kickback_uv = {} cannot be compared with {} ns and {} uV",
             delay_ns, kickback_uv, figures.delay_ns, figures.kickback_uv

@@ -18,6 +18,7 @@ pub const HEADER_KEYS: [&str; 10] = [
 ];
 pub const LIST_KEYS: [&str; 3] = ["l_um", "vgs_moderate_v", "vgs_strong_v"]; // one value per biased length
 pub const LEAST_PAIRS: usize = 10;
+const VT_TERMS: usize = 3;
 pub const REPORT_LENGTHS_UM: [f64; 4] = [0.15, 0.5, 1.0, 4.0];
 
 #[derive(Debug, Clone, PartialEq)]
@@ -389,6 +390,29 @@ pub fn fit(table: &MismatchTable) -> Result<Pelgrom> {
             }
         })
         .collect();
+    if let Some(point) = points.iter().find(|point| point.pairs < LEAST_PAIRS) {
+        return fail(format!(
+            "{}: L = {} um has a point of {} pairs, a point needs at least {}",
+            name, point.l_um, point.pairs, LEAST_PAIRS
+        ));
+    }
+    if let Some(point) = points
+        .iter()
+        .find(|point| !(point.vt_area > 0.0 && point.beta_area > 0.0))
+    {
+        return fail(format!(
+            "{}: L = {} um has a mean square of {} mV^2 um^2 in threshold and {} %^2 um^2 in current factor, and a spread must be positive",
+            name, point.l_um, point.vt_area, point.beta_area
+        ));
+    }
+    if points.len() <= VT_TERMS {
+        return fail(format!(
+            "{}: {} points for {} threshold terms leave no degree of freedom",
+            name,
+            points.len(),
+            VT_TERMS
+        ));
+    }
     let mut lengths: Vec<f64> = points.iter().map(|point| point.l_um).collect();
     lengths.dedup();
     if lengths.len() < 3 {

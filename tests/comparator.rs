@@ -328,6 +328,8 @@ fn the_post_divides_the_offset_by_the_predicted_sigma() {
     let log = "offset_mv = -2.5\ndelay_ns = 20\nkickback_uv = 30\n";
     let ratios = comparator_offset_ratios(&sizing, "ss_cold", log).unwrap();
     assert_eq!(ratios[0].0, "offset_per_predicted_sigma");
+    let centred = comparator_offset_ratios(&sizing, "ss_cold", &log.replace("-2.5", "0")).unwrap();
+    assert_eq!(centred[0].1, 0.0);
     assert!((ratios[0].1 - (-2.5 / predicted.offset_sigma_mv)).abs() < 1e-12);
     assert!((ratios[1].1 - 20.0 / predicted.delay_ns).abs() < 1e-12);
     assert!((ratios[2].1 - 30.0 / predicted.kickback_uv).abs() < 1e-12);
@@ -336,6 +338,9 @@ fn the_post_divides_the_offset_by_the_predicted_sigma() {
         "offset_mv = abc\ndelay_ns = 20\nkickback_uv = 30\n",
         "offset_mv = 1\noffset_mv = 2\ndelay_ns = 20\nkickback_uv = 30\n",
         "offset_mv = 1\ndelay_ns = 0\nkickback_uv = 30\n",
+        "offset_mv = 1\ndelay_ns = 20\nkickback_uv = 0\n",
+        "offset_mv = 1.5 mV\ndelay_ns = 20\nkickback_uv = 30\n",
+        "offset_mv = 1\ndelay_ns = 20 ns\nkickback_uv = 30\n",
     ] {
         assert!(
             comparator_offset_ratios(&sizing, "ss_cold", broken).is_err(),
@@ -354,6 +359,16 @@ fn the_post_divides_the_offset_by_the_predicted_sigma() {
         .unwrap()
         .kickback_uv = 0.0;
     assert!(comparator_offset_ratios(&unkicked, "ss_cold", log).is_err());
+    let mut instant = frontend_sizing();
+    instant
+        .comparator
+        .as_mut()
+        .unwrap()
+        .predicted
+        .get_mut("ss_cold")
+        .unwrap()
+        .delay_ns = 0.0;
+    assert!(comparator_offset_ratios(&instant, "ss_cold", log).is_err());
 }
 
 #[test]

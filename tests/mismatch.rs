@@ -517,6 +517,50 @@ fn a_fit_needs_three_lengths() {
     assert_eq!(fitted.l_range_um, (0.5, 2.0));
 }
 
+// A fit called directly holds the floors that parsing holds, so a table built in code cannot slip past them
+#[test]
+fn a_fit_refuses_a_point_of_too_few_pairs() {
+    let rows = exact_pairs(&VT_TERMS, BETA_TERM, &LENGTHS, 10);
+    let (point, rest) = take_point(&rows, 1.0, 2);
+    let short = [rest.clone(), point[1..].to_vec()].concat();
+    refused(
+        fit(&table(short)),
+        &["nfet_01v8 tt: L = 1 um has a point of 9 pairs, a point needs at least 10"],
+    );
+    fit(&table([rest, point].concat())).unwrap();
+}
+
+#[test]
+fn a_fit_needs_more_points_than_threshold_terms() {
+    let one_finger = |rows: Vec<Pair>| -> Vec<Pair> { rows.into_iter().filter(|pair| pair.fingers == 1).collect() };
+    let three = one_finger(exact_pairs(&VT_TERMS, BETA_TERM, &[0.5, 1.0, 2.0], 10));
+    refused(
+        fit(&table(three)),
+        &["nfet_01v8 tt: 3 points for 3 threshold terms leave no degree of freedom"],
+    );
+    let four = one_finger(exact_pairs(&VT_TERMS, BETA_TERM, &[0.5, 1.0, 2.0, 4.0], 10));
+    fit(&table(four)).unwrap();
+}
+
+#[test]
+fn a_fit_refuses_a_point_without_spread() {
+    let no_beta = exact_pairs(&VT_TERMS, 0.0, &LENGTHS, 10);
+    refused(
+        fit(&table(no_beta)),
+        &[
+            "nfet_01v8 tt: L = 0.15 um has a mean square of",
+            "in current factor, and a spread must be positive",
+        ],
+    );
+    let rows = exact_pairs(&VT_TERMS, BETA_TERM, &LENGTHS, 10);
+    let (point, rest) = take_point(&rows, 2.0, 4);
+    let flat: Vec<Pair> = point.into_iter().map(|pair| Pair { dvt_v: 0.0, ..pair }).collect();
+    refused(
+        fit(&table([rest, flat].concat())),
+        &["nfet_01v8 tt: L = 2 um has a mean square of 0 mV^2 um^2 in threshold"],
+    );
+}
+
 // A_VT^2 = c (x - x0)^2 - d with x = 1/L dips between the measured lengths of
 // 0.25 and 0.35 um (x = 4 and 2.857), where x0 = 3.43. The measured points
 // themselves stay positive.
@@ -534,8 +578,8 @@ fn a_fit_whose_square_dips_below_zero_is_refused() {
 
 // A_VT^2 = +-(1/L - 1/L_end) + offset reaches its least at one end of the
 // range, at 4 um for the rising law and at 0.15 um for the falling one. Below
-// zero the end point has all-zero pairs, and the fit lands between the offset
-// and zero there.
+// zero the end point is held at 1e-6 mV^2 um^2, since a point without spread is
+// refused before the fit, and the fit lands between the offset and zero there.
 #[test]
 fn a_fit_that_falls_to_zero_at_either_end_is_refused() {
     for (slope, end_um, says) in [(1.0, 4.0, "at L = 4.0000 um"), (-1.0, 0.15, "at L = 0.1500 um")] {
@@ -544,7 +588,7 @@ fn a_fit_that_falls_to_zero_at_either_end_is_refused() {
             let rows: Vec<Pair> = LENGTHS
                 .iter()
                 .flat_map(|&l_um| {
-                    let clamped = [model_vt(&law, l_um).max(0.0), 0.0, 0.0];
+                    let clamped = [model_vt(&law, l_um).max(1e-6), 0.0, 0.0];
                     exact_pairs(&clamped, 0.1, &[l_um], 10)
                 })
                 .collect();

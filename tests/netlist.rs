@@ -92,7 +92,15 @@ fn a_missing_repeated_or_garbled_figure_fails() {
     );
     let negative = LOG.replace("= 2000", "= -2000");
     assert!(switch_ron_ratios(&sized, "tt", &negative).is_err());
-    assert_eq!(printed_value("x = 1.5e3 ohm\n", "x").unwrap(), 1500.0);
+    assert_eq!(printed_value("x = 1.5e3\n", "x").unwrap(), 1500.0);
+    assert_eq!(printed_value("x =  1.5e3 \n", "x").unwrap(), 1500.0);
+    assert!(
+        printed_value("x = 1.5e3 ohm\n", "x")
+            .unwrap_err()
+            .0
+            .contains("'1.5e3 ohm', not a number")
+    );
+    assert!(printed_value("x = \n", "x").is_err());
 }
 
 // SIZING FILE
