@@ -1,8 +1,8 @@
 mod common;
 use std::f64::consts::PI;
 
-// Each test compares one predicted figure at tt with a hand calculation from an ngspice run, in a band that
-// catches a factor of 2. A comparison that misses its band is a listed miss: it stays here, prints the miss,
+// Each test compares one predicted figure at tt with an ngspice run or a hand calculation from one, in a band
+// that catches a factor of 2. A comparison that misses its band is a listed miss: it stays here, prints the miss,
 // and passes only while signoff/pending holds the row that names it.
 const PENDING: &str = "signoff/pending";
 
@@ -156,6 +156,193 @@ fn settling_at_tt_agrees_with_a_hand_calculation() {
     assert!((hand - 343.4e-9).abs() < 1e-9, "{}", hand);
     let predicted = ota.predicted["tt"].settle_ns * 1e-9;
     assert!((predicted / hand - 1.0).abs() < 0.05, "{} against {}", predicted, hand);
+}
+
+// From tests/cases/prediction/ota_settle.sp: a transient of views/netlist/ota.spice at tt (kit models, 27 C,
+// 1.8 V, IBIAS 2 uA, INP at VCM) closed as the integrator with ideal capacitors. CF is fed back from OUT to the
+// summing node, the sensor pair of the largest difference reaches it through S3's tt resistance, and the load
+// is on OUT. The pair's driven plates move by VR in opposite directions, and the time runs from that edge until
+// OUT stays within the residue of its final step.
+const SETTLE_S: f64 = 388.188e-9;
+const SETTLE_STEP_V: f64 = -1.07001e-3;
+const SETTLE_DECK: &str = "tests/cases/prediction/ota_settle.sp";
+
+// A missing, repeated or garbled parameter fails
+fn deck_param(deck: &str, name: &str) -> f64 {
+    let values: Vec<&str> = deck
+        .lines()
+        .filter(|line| line.to_lowercase().starts_with(".param "))
+        .flat_map(|line| line.split_whitespace().skip(1))
+        .filter_map(|token| token.split_once('='))
+        .filter(|(key, _)| *key == name)
+        .map(|(_, value)| value)
+        .collect();
+    assert_eq!(values.len(), 1, "the deck sets {} {} times", name, values.len());
+    values[0]
+        .parse()
+        .unwrap_or_else(|_| panic!("the deck sets {} to '{}', not a number", name, values[0]))
+}
+
+fn close(value: f64, expected: f64) -> bool {
+    (value / expected - 1.0).abs() < 1e-5
+}
+
+#[test]
+fn settling_deck_holds_the_sizing_and_the_design_input() {
+    let deck = std::fs::read_to_string(SETTLE_DECK).unwrap();
+    let sizing = common::frontend_sizing();
+    let design = common::design();
+    let s3 = sizing.switches.throw.iter().find(|t| t.name == "s3_sum").unwrap();
+    let c0 = design.conditions.c0_ff * 1e-15;
+    let kx = design.conditions.kx_max;
+    for (name, expected) in [
+        ("cf", sizing.ota.as_ref().unwrap().cf_pf * 1e-12),
+        ("c1", c0 / (1.0 - kx)),
+        ("c2", c0 / (1.0 + kx)),
+        ("wiring", design.switches.summing_node_ff * 1e-15),
+        ("s3_ohm", s3.ron_ohm["tt"]),
+        ("residue", sizing.switches.settle_error),
+    ] {
+        let value = deck_param(&deck, name);
+        assert!(
+            close(value, expected),
+            "{} = {} in the deck against {}",
+            name,
+            value,
+            expected
+        );
+    }
+}
+
+#[test]
+#[should_panic(expected = "sets s3_ohm 0 times")]
+fn a_missing_deck_parameter_fails() {
+    deck_param(".param cf=13.32e-12\n", "s3_ohm");
+}
+
+#[test]
+#[should_panic(expected = "sets cf 2 times")]
+fn a_repeated_deck_parameter_fails() {
+    deck_param(".param cf=13.32e-12\n.param vdd=1.8 cf=1e-12\n", "cf");
+}
+
+#[test]
+#[should_panic(expected = "not a number")]
+fn a_garbled_deck_parameter_fails() {
+    deck_param(".param cf=13.32p\n", "cf");
+}
+
+#[test]
+fn settling_at_tt_agrees_with_a_transient() {
+    let sizing = common::frontend_sizing();
+    let ota = sizing.ota.as_ref().unwrap();
+
+    // The step is the charge of one transfer over CF, small enough that the OTA does not slew
+    let design = common::design();
+    let c0 = design.conditions.c0_ff * 1e-15;
+    let kx = design.conditions.kx_max;
+    let charge = design.conditions.vr_v * (c0 / (1.0 - kx) - c0 / (1.0 + kx));
+    let step = -charge / (ota.cf_pf * 1e-12);
+    assert!(
+        (SETTLE_STEP_V / step - 1.0).abs() < 0.01,
+        "{} against {}",
+        SETTLE_STEP_V,
+        step
+    );
+
+    // The charge first lifts OUT by 17.6 mV through CF before the OTA pulls it back, which the model's start
+    // at one step leaves out, while OUT then closes on its final value faster than the model's time constant.
+    // S3 takes 11.5 ns of the prediction, and a run with S3 shorted settled 3.8 ns sooner.
+    let predicted = ota.predicted["tt"].settle_ns * 1e-9;
+    let ratio = predicted / SETTLE_S;
+    assert!(
+        (0.8..1.25).contains(&ratio),
+        "settling predicted {} against {} in the transient",
+        predicted,
+        SETTLE_S
+    );
+}
+
+// From tests/cases/prediction/comparator_reset.sp: a transient of views/netlist/comparator.spice at tt (kit
+// models, 27 C, 1.8 V, IBIAS 2 uA) with both inputs at VCM and the clock held low, read at 1 us once the NAND
+// latch has settled with CMP low. PN and PP read the same.
+const COMPARATOR_TAIL_V: f64 = 0.15913;
+const COMPARATOR_PREAMP_OUT_V: f64 = 0.617976;
+const COMPARATOR_SUPPLY_A: f64 = 3.7566e-6;
+
+// The deck's IBIAS source feeds the bias diode from VDD
+const COMPARATOR_IBIAS_A: f64 = 2.0e-6;
+
+#[test]
+fn comparator_preamplifier_at_tt_agrees_with_the_reset_state() {
+    let sizing = common::frontend_sizing();
+    let predicted = &sizing.comparator().unwrap().predicted["tt"];
+    let ratio = predicted.tail_v / COMPARATOR_TAIL_V;
+    assert!(
+        (0.8..1.25).contains(&ratio),
+        "tail predicted {} V against {} V",
+        predicted.tail_v,
+        COMPARATOR_TAIL_V
+    );
+
+    // A ratio says little of a node one gate-source voltage below VDD, so it is held within 50 mV
+    let off = predicted.preamp_out_v - COMPARATOR_PREAMP_OUT_V;
+    assert!(
+        off.abs() < 0.05,
+        "preamplifier output predicted {} V against {} V",
+        predicted.preamp_out_v,
+        COMPARATOR_PREAMP_OUT_V
+    );
+}
+
+#[test]
+fn comparator_supply_at_tt_agrees_with_the_reset_state() {
+    let sizing = common::frontend_sizing();
+    let predicted = &sizing.comparator().unwrap().predicted["tt"];
+    let supply = predicted.supply_ua * 1e-6;
+    let ratio = supply / COMPARATOR_SUPPLY_A;
+    assert!(
+        (0.8..1.25).contains(&ratio),
+        "supply predicted {} against {}",
+        supply,
+        COMPARATOR_SUPPLY_A
+    );
+
+    // IBIAS is more than half of the whole, so the tail's own share is held as well
+    let ibias = common::design().conditions.ibias_ua * 1e-6;
+    let tail = (supply - ibias) / (COMPARATOR_SUPPLY_A - COMPARATOR_IBIAS_A);
+    assert!(
+        (0.8..1.25).contains(&tail),
+        "tail current predicted {} against {}",
+        supply - ibias,
+        COMPARATOR_SUPPLY_A - COMPARATOR_IBIAS_A
+    );
+}
+
+// From tests/cases/prediction/comparator_clocked.sp: the same netlist and conditions with INP 1 mV above VCM and
+// the clock of the comparator_offset bench, the latch tail node LT at the end of the second reset half, which
+// ends at the level of the first, and the current of the latch pair there
+const COMPARATOR_LATCH_TAIL_V: f64 = 1.38023;
+const COMPARATOR_LATCH_LEAK_A: f64 = 5.05801e-10;
+
+#[test]
+fn comparator_latch_reset_level_at_tt_agrees_with_a_clocked_transient() {
+    let sizing = common::frontend_sizing();
+    let predicted = sizing.comparator().unwrap().predicted["tt"].latch_reset_v;
+    let leak = common::design().comparator.reset_leak_na * 1e-9;
+    within_or_listed(
+        predicted - COMPARATOR_LATCH_TAIL_V,
+        -0.05..0.05,
+        "borlet:check:comparator_latch_reset_model",
+        &format!(
+            "latch tail in reset predicted {} V at a pair leak of {:.2} nA against {} V at {:.2} nA at the end of \
+             the reset half",
+            predicted,
+            leak * 1e9,
+            COMPARATOR_LATCH_TAIL_V,
+            COMPARATOR_LATCH_LEAK_A * 1e9
+        ),
+    );
 }
 
 // From tests/cases/prediction/comparator_input.sp: the AC current into INP at 1 MHz over 2 pi f, at tt
