@@ -712,7 +712,9 @@ pub fn shortfalls(corner: &str, figures: &Figures, requirements: &Requirements) 
 // voltage and reach the transconductance for settling. The gain is split between the upper half (sources and
 // pcascodes) and the lower half (mirror and ncascodes) at several shares, each half is the least-area one that
 // holds its share with its poles above a multiple of the unity-gain frequency, and every resulting OTA is then
-// evaluated whole. The least-area OTA that meets every constraint at every corner is kept.
+// evaluated whole. The least-area OTA that meets every constraint at every corner is kept. A candidate that
+// cannot be evaluated is passed over and counted under its stage, and a stage that keeps nothing and misses
+// nothing for a shortfall stops the search with those errors.
 #[derive(Debug, Clone, Copy)]
 struct Choice {
     l_um: f64,
@@ -772,7 +774,8 @@ fn fronts(
     tables: &[CornerTables],
     requirements: &Requirements,
     s3_time_constants: &[f64],
-) -> Vec<Front> {
+    skipped: &mut Skipped,
+) -> Result<Vec<Front>> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let vcm = design.conditions.vcm_v;
     let junction_n = design.layout.junction_ff_nfet * 1e-15;
@@ -786,59 +789,67 @@ fn fronts(
         gds: f64,
         drain_c: f64,
     }
+    let input_figures = |option: Choice, corner: &Corner, table: &CornerTables| -> Result<InputFigures> {
+        let device = Device::new(table, Polarity::N, size_of(option, design));
+        let fold_v = corner.vdd - 0.25;
+        let mut tail_v = 0.15;
+        let mut vgs = vcm;
+        for _ in 0..4 {
+            vgs = device.vgs_for(0.5 * reference, Some(fold_v - tail_v), tail_v)?;
+            tail_v = (vcm - vgs).max(FLOOR_V);
+        }
+        let small = device.small(vgs, fold_v - tail_v, tail_v)?;
+        Ok(InputFigures {
+            tail_v,
+            gm: small.gm,
+            gds: small.gds,
+            drain_c: small.cgd + option.fingers as f64 * junction_n,
+        })
+    };
+    let before = skipped.total();
     let mut inputs = Vec::new();
     for option in options(tables, &FINGER_CHOICES, most) {
-        let mut per_corner = Vec::new();
-        for (corner, table) in corners.iter().zip(tables) {
-            let device = Device::new(table, Polarity::N, size_of(option, design));
-            let fold_v = corner.vdd - 0.25;
-            let mut tail_v = 0.15;
-            let mut vgs = vcm;
-            let mut ok = true;
-            for _ in 0..4 {
-                match device.vgs_for(0.5 * reference, Some(fold_v - tail_v), tail_v) {
-                    Ok(value) => vgs = value,
-                    Err(_) => {
-                        ok = false;
-                        break;
-                    }
-                }
-                tail_v = (vcm - vgs).max(FLOOR_V);
-            }
-            if !ok {
-                break;
-            }
-            let Ok(small) = device.small(vgs, fold_v - tail_v, tail_v) else {
-                break;
-            };
-            per_corner.push(InputFigures {
-                tail_v,
-                gm: small.gm,
-                gds: small.gds,
-                drain_c: small.cgd + option.fingers as f64 * junction_n,
-            });
-        }
-        if per_corner.len() == corners.len() {
-            inputs.push((option, per_corner));
+        let per_corner: Result<Vec<InputFigures>> = corners
+            .iter()
+            .zip(tables)
+            .map(|(corner, table)| input_figures(option, corner, table))
+            .collect();
+        match per_corner {
+            Ok(figures) => inputs.push((option, figures)),
+            Err(error) => skipped.count("input pairs", &error),
         }
     }
+    stop_on_errors(&inputs, false, before, skipped)?;
 
     // TAILS
+    let before = skipped.total();
     let mut tails = Vec::new();
     for option in options(tables, &FINGER_CHOICES, most) {
-        let mut vbn = Vec::new();
-        for table in tables {
-            let device = Device::new(table, Polarity::N, size_of(option, design));
-            match device.vgs_for(reference, None, 0.0) {
-                Ok(value) => vbn.push(value),
-                Err(_) => break,
-            }
-        }
-        if vbn.len() == corners.len() {
-            tails.push((option, vbn));
+        let vbn: Result<Vec<f64>> = tables
+            .iter()
+            .map(|table| Device::new(table, Polarity::N, size_of(option, design)).vgs_for(reference, None, 0.0))
+            .collect();
+        match vbn {
+            Ok(vbn) => tails.push((option, vbn)),
+            Err(error) => skipped.count("tails", &error),
         }
     }
+    stop_on_errors(&tails, false, before, skipped)?;
 
+    // PAIRS WITH TAILS
+    // The tail must carry nearly its mirrored current across the voltage that the pair leaves it
+    let saturated = |tail: Choice, vbn: &[f64], figures: &[InputFigures]| -> Result<bool> {
+        for (index, table) in tables.iter().enumerate() {
+            let device = Device::new(table, Polarity::N, size_of(tail, design));
+            let current = device.current(vbn[index], figures[index].tail_v, 0.0)?;
+            if current.is_nan() || current < 0.9 * reference {
+                return Ok(false);
+            }
+        }
+        Ok(true)
+    };
+    let before = skipped.total();
+    let mut shortfall = false;
     let mut list = Vec::new();
     for (input, figures) in &inputs {
         let enough = (0..corners.len()).all(|index| {
@@ -848,18 +859,20 @@ fn fronts(
             figures[index].tail_v >= requirements.tail_min_v && figures[index].gm >= needed
         });
         if !enough {
+            shortfall = true;
             continue;
         }
         for (tail, vbn) in &tails {
-            // The tail must carry nearly its mirrored current across the voltage that the pair leaves it
-            let saturated = tables.iter().enumerate().all(|(index, table)| {
-                let device = Device::new(table, Polarity::N, size_of(*tail, design));
-                device
-                    .current(vbn[index], figures[index].tail_v, 0.0)
-                    .is_ok_and(|current| current >= 0.9 * reference)
-            });
-            if !saturated {
-                continue;
+            match saturated(*tail, vbn, figures) {
+                Ok(true) => {}
+                Ok(false) => {
+                    shortfall = true;
+                    continue;
+                }
+                Err(error) => {
+                    skipped.count("front stages", &error);
+                    continue;
+                }
             }
             list.push(Front {
                 input: *input,
@@ -872,8 +885,9 @@ fn fronts(
             });
         }
     }
+    stop_on_errors(&list, shortfall, before, skipped)?;
     list.sort_by(|a, b| a.area.total_cmp(&b.area));
-    list
+    Ok(list)
 }
 
 fn swing_outputs(design: &Design) -> [f64; 3] {
@@ -898,129 +912,158 @@ fn stacks(
     corners: &[Corner],
     tables: &[CornerTables],
     polarity: Polarity,
-) -> Vec<(Choice, Choice, Vec<Stack>)> {
+    skipped: &mut Skipped,
+) -> Result<Vec<(Choice, Choice, Vec<Stack>)>> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let most = design.ota.max_fingers;
-    let (junction, start) = match polarity {
-        Polarity::N => (design.layout.junction_ff_nfet * 1e-15, 0.2),
-        Polarity::P => (design.layout.junction_ff_pfet * 1e-15, 0.25),
+    let (junction, start, stage) = match polarity {
+        Polarity::N => (design.layout.junction_ff_nfet * 1e-15, 0.2, "ncascode stacks"),
+        Polarity::P => (design.layout.junction_ff_pfet * 1e-15, 0.25, "pcascode stacks"),
     };
     let outputs = swing_outputs(design);
-    let mut list = Vec::new();
-    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
-        for &cascode in &options(tables, &FINGER_CHOICES, most) {
-            let mut per_corner = Vec::new();
-            'corner: for (corner, table) in corners.iter().zip(tables) {
-                let diode_device = Device::new(table, polarity, size_of(diode, design));
-                let cascode_device = Device::new(table, polarity, size_of(cascode, design));
-                let Ok(bias) = diode_device.vgs_for(reference, None, 0.0) else {
-                    break;
-                };
-                let mut stack = Stack {
-                    node_v: [0.0; 3],
-                    gm: [0.0; 3],
-                    gds: [0.0; 3],
-                    source_c: 0.0,
-                    drain_c: 0.0,
-                    margin: 0.0,
-                };
-                for (slot, &out) in outputs.iter().enumerate() {
-                    let out = match polarity {
-                        Polarity::N => out,
-                        Polarity::P => corner.vdd - out,
-                    };
-                    let mut node = start;
-                    let mut vgs = 0.0;
-                    for _ in 0..4 {
-                        if node >= out {
-                            break 'corner;
-                        }
-                        let Ok(value) = cascode_device.vgs_for(0.5 * reference, Some(out - node), node) else {
-                            break 'corner;
-                        };
-                        vgs = value;
-                        node = (bias - vgs).max(FLOOR_V);
-                    }
-                    if node >= out {
-                        break 'corner;
-                    }
-                    let Ok(small) = cascode_device.small(vgs, out - node, node) else {
-                        break 'corner;
-                    };
-                    stack.node_v[slot] = node;
-                    stack.gm[slot] = small.gm + small.gmb;
-                    stack.gds[slot] = small.gds;
-                    if slot == 1 {
-                        stack.source_c = small.cgs + cascode.fingers as f64 * junction;
-                        stack.drain_c = small.cgd + cascode.fingers as f64 * junction;
-                        stack.margin = out - node - small.vdsat;
-                    }
+
+    // A stack at one corner, or none where the cascode's source node reaches its drain
+    let stack_at = |diode: Choice, cascode: Choice, corner: &Corner, table: &CornerTables| -> Result<Option<Stack>> {
+        let diode_device = Device::new(table, polarity, size_of(diode, design));
+        let cascode_device = Device::new(table, polarity, size_of(cascode, design));
+        let bias = diode_device.vgs_for(reference, None, 0.0)?;
+        let mut stack = Stack {
+            node_v: [0.0; 3],
+            gm: [0.0; 3],
+            gds: [0.0; 3],
+            source_c: 0.0,
+            drain_c: 0.0,
+            margin: 0.0,
+        };
+        for (slot, &out) in outputs.iter().enumerate() {
+            let out = match polarity {
+                Polarity::N => out,
+                Polarity::P => corner.vdd - out,
+            };
+            let mut node = start;
+            let mut vgs = 0.0;
+            for _ in 0..4 {
+                if node >= out {
+                    return Ok(None);
                 }
-                per_corner.push(stack);
+                vgs = cascode_device.vgs_for(0.5 * reference, Some(out - node), node)?;
+                node = (bias - vgs).max(FLOOR_V);
             }
-            if per_corner.len() == corners.len() {
-                list.push((diode, cascode, per_corner));
+            if node >= out {
+                return Ok(None);
+            }
+            let small = cascode_device.small(vgs, out - node, node)?;
+            stack.node_v[slot] = node;
+            stack.gm[slot] = small.gm + small.gmb;
+            stack.gds[slot] = small.gds;
+            if slot == 1 {
+                stack.source_c = small.cgs + cascode.fingers as f64 * junction;
+                stack.drain_c = small.cgd + cascode.fingers as f64 * junction;
+                stack.margin = out - node - small.vdsat;
             }
         }
+        Ok(Some(stack))
+    };
+
+    let before = skipped.total();
+    let mut shortfall = false;
+    let mut list = Vec::new();
+    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
+        'cascode: for &cascode in &options(tables, &FINGER_CHOICES, most) {
+            let mut per_corner = Vec::new();
+            for (corner, table) in corners.iter().zip(tables) {
+                match stack_at(diode, cascode, corner, table) {
+                    Ok(Some(stack)) => per_corner.push(stack),
+                    Ok(None) => {
+                        shortfall = true;
+                        continue 'cascode;
+                    }
+                    Err(error) => {
+                        skipped.count(stage, &error);
+                        continue 'cascode;
+                    }
+                }
+            }
+            list.push((diode, cascode, per_corner));
+        }
     }
-    list
+    stop_on_errors(&list, shortfall, before, skipped)?;
+    Ok(list)
 }
 
 // Sources, pcascodes and the pcascodes' bias diode
-fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+fn upper_halves(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    skipped: &mut Skipped,
+) -> Result<Vec<Half>> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let most = design.ota.max_fingers;
     let junction_p = design.layout.junction_ff_pfet * 1e-15;
-    let folds = stacks(design, corners, tables, Polarity::P);
+    let folds = stacks(design, corners, tables, Polarity::P, skipped)?;
 
-    let mut halves = Vec::new();
+    // SOURCES
+    let before = skipped.total();
+    let mut sources = Vec::new();
     for source in options(tables, &FINGER_CHOICES, most) {
-        let mut vsg = Vec::new();
-        for table in tables {
+        let vsg: Result<Vec<f64>> = tables
+            .iter()
+            .map(|table| Device::new(table, Polarity::P, size_of(source, design)).vgs_for(reference, None, 0.0))
+            .collect();
+        match vsg {
+            Ok(vsg) => sources.push((source, vsg)),
+            Err(error) => skipped.count("sources", &error),
+        }
+    }
+    stop_on_errors(&sources, false, before, skipped)?;
+
+    // SOURCES UNDER EACH FOLD
+    // Conductance below the cascode at each output voltage, the fold node's capacitance and the least margin
+    let below_fold = |source: Choice, vsg: &[f64], per_corner: &[Stack]| -> Result<(Vec<[f64; 3]>, Vec<f64>, f64)> {
+        let mut below = Vec::new();
+        let mut node_c = Vec::new();
+        let mut margin = f64::INFINITY;
+        for (index, table) in tables.iter().enumerate() {
             let device = Device::new(table, Polarity::P, size_of(source, design));
-            match device.vgs_for(reference, None, 0.0) {
-                Ok(value) => vsg.push(value),
-                Err(_) => break,
-            }
-        }
-        if vsg.len() != corners.len() {
-            continue;
-        }
-        'fold: for (diode, cascode, per_corner) in &folds {
-            let mut below = Vec::new();
-            let mut node_c = Vec::new();
-            let mut margin = f64::INFINITY;
-            for (index, table) in tables.iter().enumerate() {
-                let device = Device::new(table, Polarity::P, size_of(source, design));
-                let fold = &per_corner[index];
-                let mut conductances = [0.0; 3];
-                for (slot, conductance) in conductances.iter_mut().enumerate() {
-                    let drain = fold.node_v[slot];
-                    if slot == 1 {
-                        let Ok(small) = device.small(vsg[index], drain, 0.0) else {
-                            continue 'fold;
-                        };
-                        *conductance = small.gds;
-                        node_c.push(fold.source_c + small.cgd + source.fingers as f64 * junction_p);
-                        margin = margin.min(drain - small.vdsat).min(fold.margin);
-                    } else {
-                        let point = Bias {
-                            l_um: source.l_um,
-                            vsb: 0.0,
-                            vgs: vsg[index],
-                            vds: drain,
-                        };
-                        let Ok(gds) = table.pfet.lookup(Figure::Gds, point) else {
-                            continue 'fold;
-                        };
-                        *conductance = gds * device.size.fingers as f64 * device.size.finger_w_um / table.pfet.w_um;
-                    }
+            let fold = &per_corner[index];
+            let mut conductances = [0.0; 3];
+            for (slot, conductance) in conductances.iter_mut().enumerate() {
+                let drain = fold.node_v[slot];
+                if slot == 1 {
+                    let small = device.small(vsg[index], drain, 0.0)?;
+                    *conductance = small.gds;
+                    node_c.push(fold.source_c + small.cgd + source.fingers as f64 * junction_p);
+                    margin = margin.min(drain - small.vdsat).min(fold.margin);
+                } else {
+                    let point = Bias {
+                        l_um: source.l_um,
+                        vsb: 0.0,
+                        vgs: vsg[index],
+                        vds: drain,
+                    };
+                    let gds = table.pfet.lookup(Figure::Gds, point)?;
+                    *conductance = gds * device.size.fingers as f64 * device.size.finger_w_um / table.pfet.w_um;
                 }
-                below.push(conductances);
             }
+            below.push(conductances);
+        }
+        Ok((below, node_c, margin))
+    };
+    let before = skipped.total();
+    let mut halves = Vec::new();
+    for (source, vsg) in &sources {
+        for (diode, cascode, per_corner) in &folds {
+            let (below, node_c, margin) = match below_fold(*source, vsg, per_corner) {
+                Ok(found) => found,
+                Err(error) => {
+                    skipped.count("upper halves", &error);
+                    continue;
+                }
+            };
             halves.push(Half {
-                parts: [source, *cascode, *diode],
-                area: group_count("source") as f64 * option_area(source, design)
+                parts: [*source, *cascode, *diode],
+                area: group_count("source") as f64 * option_area(*source, design)
                     + group_count("pcascode") as f64 * option_area(*cascode, design)
                     + group_count("pbias") as f64 * option_area(*diode, design),
                 below,
@@ -1034,17 +1077,24 @@ fn upper_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
             });
         }
     }
+    stop_on_errors(&halves, false, before, skipped)?;
     halves.sort_by(|a, b| a.area.total_cmp(&b.area));
-    halves
+    Ok(halves)
 }
 
 // Mirror, ncascodes and the ncascodes' bias diode
-fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Vec<Half> {
+fn lower_halves(
+    design: &Design,
+    corners: &[Corner],
+    tables: &[CornerTables],
+    skipped: &mut Skipped,
+) -> Result<Vec<Half>> {
     let reference = design.conditions.ibias_ua * 1e-6;
     let most = design.ota.max_fingers;
     let junction_n = design.layout.junction_ff_nfet * 1e-15;
-    let cascodes = stacks(design, corners, tables, Polarity::N);
+    let cascodes = stacks(design, corners, tables, Polarity::N, skipped)?;
 
+    let before = skipped.total();
     let mut halves = Vec::new();
     for mirror in options(tables, &FINGER_CHOICES, most) {
         let grids: Vec<DrainGrid> = tables
@@ -1066,8 +1116,12 @@ fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
                 let mut conductances = [0.0; 3];
                 for (slot, conductance) in conductances.iter_mut().enumerate() {
                     let drain = entry.node_v[slot];
-                    let Some(small) = grid.at(drain) else {
-                        continue 'cascode;
+                    let small = match grid.at(drain) {
+                        Ok(small) => small,
+                        Err(error) => {
+                            skipped.count("lower halves", &error);
+                            continue 'cascode;
+                        }
                     };
                     *conductance = small.gds;
                     if slot == 1 {
@@ -1097,14 +1151,18 @@ fn lower_halves(design: &Design, corners: &[Corner], tables: &[CornerTables]) ->
             });
         }
     }
+    stop_on_errors(&halves, false, before, skipped)?;
     halves.sort_by(|a, b| a.area.total_cmp(&b.area));
-    halves
+    Ok(halves)
 }
 
-// A device carrying a fixed current, on a grid of drain voltages, for the many cascodes that set its drain
+// A device carrying a fixed current, on a grid of drain voltages, for the many cascodes that set its drain.
+// The grid probes every drain whether a cascode sets it or not, and some lie where the tables give no figure
+// (at 0 V the device carries nothing). Such a point is no error until a half needs it, so it keeps its message
+// and the half is counted.
 struct DrainGrid {
     step: f64,
-    points: Vec<Option<Small>>,
+    points: Vec<Result<Small>>,
 }
 
 const DRAIN_STEP_V: f64 = 0.01;
@@ -1115,8 +1173,8 @@ impl DrainGrid {
         let points = (0..DRAIN_POINTS)
             .map(|k| {
                 let drain = k as f64 * DRAIN_STEP_V;
-                let vgs = device.vgs_for(current, Some(drain), 0.0).ok()?;
-                device.small(vgs, drain, 0.0).ok()
+                let vgs = device.vgs_for(current, Some(drain), 0.0)?;
+                device.small(vgs, drain, 0.0)
             })
             .collect();
         DrainGrid {
@@ -1125,16 +1183,21 @@ impl DrainGrid {
         }
     }
 
-    fn at(&self, drain: f64) -> Option<Small> {
+    fn at(&self, drain: f64) -> Result<Small> {
         let position = drain / self.step;
-        if position.is_nan() || position < 0.0 {
-            return None;
+        let last = self.points.len() - 1;
+        if position.is_nan() || position < 0.0 || position >= last as f64 {
+            return fail(format!(
+                "a mirror drain of {} V is outside the grid of 0 to {} V",
+                drain,
+                last as f64 * self.step
+            ));
         }
         let index = position.floor() as usize;
-        let (a, b) = (self.points.get(index)?.as_ref()?, self.points.get(index + 1)?.as_ref()?);
+        let (a, b) = (self.points[index].clone()?, self.points[index + 1].clone()?);
         let t = position - index as f64;
         let mix = |x: f64, y: f64| x + t * (y - x);
-        Some(Small {
+        Ok(Small {
             id: mix(a.id, b.id),
             gm: mix(a.gm, b.gm),
             gmb: mix(a.gmb, b.gmb),
@@ -1216,25 +1279,35 @@ pub fn size_ota(
     requirements: &Requirements,
     s3_time_constants: &[f64],
 ) -> Result<Sized> {
-    within_tables(design, corners, tables)?;
-    let fronts = fronts(design, corners, tables, requirements, s3_time_constants);
-    if fronts.is_empty() {
-        return fail(front_message(design, corners, tables, requirements));
-    }
-    let uppers = upper_halves(design, corners, tables);
-    let lowers = lower_halves(design, corners, tables);
-    if uppers.is_empty() || lowers.is_empty() {
+    let corner_count = corners.len();
+    if tables.len() != corner_count || s3_time_constants.len() != corner_count {
         return fail(format!(
-            "ota: no {} half biases up at every corner within the tables",
-            if uppers.is_empty() { "upper" } else { "lower" }
+            "ota: {} corners, but {} table sets and {} S3 time constants",
+            corner_count,
+            tables.len(),
+            s3_time_constants.len()
         ));
     }
+    within_tables(design, corners, tables)?;
+    let mut skipped = Skipped::default();
+    let fronts = fronts(design, corners, tables, requirements, s3_time_constants, &mut skipped)?;
+    if fronts.is_empty() {
+        return fail(noted(front_message(design, corners, tables, requirements), &skipped));
+    }
+    let uppers = upper_halves(design, corners, tables, &mut skipped)?;
+    let lowers = lower_halves(design, corners, tables, &mut skipped)?;
+    if uppers.is_empty() || lowers.is_empty() {
+        let message = format!(
+            "ota: no {} half biases up at every corner within the tables",
+            if uppers.is_empty() { "upper" } else { "lower" }
+        );
+        return fail(noted(message, &skipped));
+    }
 
+    let before = skipped.total();
     let mut evaluated: Vec<Sized> = Vec::new();
     let mut tried: Vec<Sizes> = Vec::new();
-    let mut nearest: Option<Shortfall> = None;
-    let mut last_error: Option<Error> = None;
-    let corner_count = corners.len();
+    let mut misses_found: Vec<Shortfall> = Vec::new();
     for front in fronts.iter().take(FRONT_CANDIDATES) {
         let omega: Vec<f64> = (0..corner_count).map(|c| front.gm[c] / requirements.load_f).collect();
         for &share in &GAIN_SPLITS {
@@ -1290,23 +1363,24 @@ pub fn size_ota(
                     continue;
                 }
                 tried.push(sizes.clone());
-                let mut figures = Vec::new();
-                let mut misses = Vec::new();
-                for (index, (corner, table)) in corners.iter().zip(tables).enumerate() {
-                    match evaluate(design, corner, table, &sizes, requirements, s3_time_constants[index]) {
-                        Ok(result) => {
-                            misses.extend(shortfalls(&corner.name, &result, requirements));
-                            figures.push(result);
-                        }
-                        Err(error) => {
-                            last_error = Some(error);
-                            break;
-                        }
+                let whole: Result<Vec<Figures>> = corners
+                    .iter()
+                    .zip(tables)
+                    .zip(s3_time_constants)
+                    .map(|((corner, table), &s3)| evaluate(design, corner, table, &sizes, requirements, s3))
+                    .collect();
+                let figures = match whole {
+                    Ok(figures) => figures,
+                    Err(error) => {
+                        skipped.count("OTAs", &error);
+                        continue;
                     }
-                }
-                if figures.len() != corner_count {
-                    continue;
-                }
+                };
+                let mut misses: Vec<Shortfall> = corners
+                    .iter()
+                    .zip(&figures)
+                    .flat_map(|(corner, result)| shortfalls(&corner.name, result, requirements))
+                    .collect();
                 if misses.is_empty() {
                     let area_um2 = sizes.area_um2(design.layout.sd_length_um);
                     evaluated.push(Sized {
@@ -1316,35 +1390,71 @@ pub fn size_ota(
                         evaluated: 0,
                         skipped: Skipped::default(),
                     });
-                } else {
-                    let worst = misses
-                        .into_iter()
-                        .min_by(|a, b| a.ratio.total_cmp(&b.ratio))
-                        .expect("misses is not empty");
-                    if nearest.as_ref().is_none_or(|best| worst.ratio > best.ratio) {
-                        nearest = Some(worst);
-                    }
+                } else if let Some(worst) = worst_miss(&misses) {
+                    misses_found.push(misses.swap_remove(worst));
                 }
             }
         }
     }
 
     let areas: Vec<f64> = evaluated.iter().map(|s| s.area_um2).collect();
-    let count = tried.len();
-    match least_area(&areas) {
+    if let Some(index) = least_area(&areas) {
+        let mut sized = evaluated.swap_remove(index);
+        sized.evaluated = tried.len();
+        sized.skipped = skipped;
+        return Ok(sized);
+    }
+    stop_on_errors(&evaluated, !misses_found.is_empty(), before, &skipped)?;
+    let message = match nearest_miss(&misses_found) {
         Some(index) => {
-            let mut sized = evaluated.swap_remove(index);
-            sized.evaluated = count;
-            Ok(sized)
-        }
-        None => match (nearest, last_error) {
-            (Some(miss), _) => fail(format!(
+            let miss = &misses_found[index];
+            format!(
                 "ota cannot be sized: {} at {} is {} at best, against {}",
                 miss.constraint, miss.corner, miss.figure, miss.limit
-            )),
-            (None, Some(error)) => fail(format!("ota cannot be sized: {}", error)),
-            (None, None) => fail(halves_message(&fronts, &uppers, &lowers, corners, requirements)),
-        },
+            )
+        }
+        None => halves_message(&fronts, &uppers, &lowers, corners, requirements),
+    };
+    fail(noted(message, &skipped))
+}
+
+// An OTA's worst miss has the least ratio, and of equal ratios the first found is kept
+pub fn worst_miss(misses: &[Shortfall]) -> Option<usize> {
+    let mut worst: Option<usize> = None;
+    for (index, miss) in misses.iter().enumerate() {
+        if worst.is_none_or(|kept| miss.ratio.total_cmp(&misses[kept].ratio).is_lt()) {
+            worst = Some(index);
+        }
+    }
+    worst
+}
+
+// Of the OTAs' worst misses, the one nearest its limit has the greatest ratio, and of equal ratios the first
+// found is kept
+pub fn nearest_miss(misses: &[Shortfall]) -> Option<usize> {
+    let mut nearest: Option<usize> = None;
+    for (index, miss) in misses.iter().enumerate() {
+        if nearest.is_none_or(|kept| miss.ratio > misses[kept].ratio) {
+            nearest = Some(index);
+        }
+    }
+    nearest
+}
+
+// A stage that kept no candidate, and passed over some for an error but none for a shortfall, stops the search
+pub fn stop_on_errors<T>(kept: &[T], shortfall: bool, before: usize, skipped: &Skipped) -> Result<()> {
+    if kept.is_empty() && !shortfall && skipped.total() > before {
+        return skipped.only_errors("ota");
+    }
+    Ok(())
+}
+
+// A message that the search gives up with also says what it skipped
+fn noted(message: String, skipped: &Skipped) -> String {
+    if skipped.is_empty() {
+        message
+    } else {
+        format!("{}; {}", message, skipped.describe())
     }
 }
 

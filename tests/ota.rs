@@ -2,13 +2,16 @@ mod common;
 
 use borlet::agree::ota_ac_ratios;
 use borlet::design::{Corner, Design, load_spec_bound};
+use borlet::error::Error;
 use borlet::ota::Rows;
 use borlet::ota::{
-    Device, Figures, Requirements, Response, Size, Small, budget_gain, cascode_resistance, cf_units, least_area,
-    parallel, shortfalls, transfer_time_constant, within_tables,
+    Device, Figures, Requirements, Response, Shortfall, Size, Small, budget_gain, cascode_resistance, cf_units,
+    least_area, nearest_miss, parallel, shortfalls, size_ota, stop_on_errors, transfer_time_constant, within_tables,
+    worst_miss,
 };
 use borlet::size::{Crossings, Sizing, add_ota, size_switches};
-use borlet::table::Polarity;
+use borlet::skip::Skipped;
+use borlet::table::{AXES, CornerTables, Polarity, Table};
 use common::{corners, design, design_text, frontend_sizing, full_crossings, full_tables, tables};
 use std::f64::consts::PI;
 use std::path::Path;
@@ -144,6 +147,40 @@ fn least_area_picks_the_smaller_in_either_order() {
 fn least_area_keeps_the_first_of_a_tie_and_none_of_nothing() {
     assert_eq!(least_area(&[150.0, 150.0]), Some(0));
     assert_eq!(least_area(&[]), None);
+}
+
+fn miss(ratio: f64) -> Shortfall {
+    Shortfall {
+        constraint: CONSTRAINTS[3],
+        corner: "tt".into(),
+        figure: format!("{} deg", 65.0 * ratio),
+        limit: "65.0 deg".into(),
+        ratio,
+    }
+}
+
+#[test]
+fn the_nearest_miss_has_the_greater_ratio_in_either_order() {
+    assert_eq!(nearest_miss(&[miss(0.8), miss(0.9)]), Some(1));
+    assert_eq!(nearest_miss(&[miss(0.9), miss(0.8)]), Some(0));
+}
+
+#[test]
+fn the_nearest_miss_keeps_the_first_of_a_tie_and_none_of_nothing() {
+    assert_eq!(nearest_miss(&[miss(0.9), miss(0.9)]), Some(0));
+    assert_eq!(nearest_miss(&[]), None);
+}
+
+#[test]
+fn the_worst_miss_of_an_ota_has_the_least_ratio_in_either_order() {
+    assert_eq!(worst_miss(&[miss(0.8), miss(0.9)]), Some(0));
+    assert_eq!(worst_miss(&[miss(0.9), miss(0.8)]), Some(1));
+}
+
+#[test]
+fn the_worst_miss_keeps_the_first_of_a_tie_and_none_of_nothing() {
+    assert_eq!(worst_miss(&[miss(0.8), miss(0.8)]), Some(0));
+    assert_eq!(worst_miss(&[]), None);
 }
 
 // RESPONSE
@@ -310,6 +347,164 @@ fn a_supply_of_1_8_v_is_within_the_tables() {
     within_tables(&design(), &[corner_at(1.8)], std::slice::from_ref(tt)).unwrap();
 }
 
+// SKIPPED CANDIDATES
+fn one_error() -> Skipped {
+    let mut skipped = Skipped::default();
+    skipped.count("OTAs", &Error("vds = 0.15 is outside the table's range".into()));
+    skipped
+}
+
+#[test]
+fn a_stage_that_kept_nothing_and_met_only_errors_stops_with_them() {
+    let error = stop_on_errors::<u32>(&[], false, 0, &one_error()).unwrap_err().0;
+    assert!(
+        error.starts_with("ota: every candidate failed for an error, none for a shortfall")
+            && error.contains("1 OTAs skipped for an error (first: vds = 0.15 is outside the table's range)"),
+        "{}",
+        error
+    );
+}
+
+#[test]
+fn a_shortfall_a_kept_candidate_or_an_earlier_error_lets_the_search_go_on() {
+    let skipped = one_error();
+    stop_on_errors::<u32>(&[], true, 0, &skipped).unwrap();
+    stop_on_errors(&[7u32], false, 0, &skipped).unwrap();
+    stop_on_errors::<u32>(&[], false, skipped.total(), &skipped).unwrap();
+}
+
+// A table with each named axis kept from low to high, and its header to match
+fn recut(text: &str, cuts: &[(&str, f64, f64)]) -> String {
+    let kept = |axis: &str, value: &str| {
+        let value: f64 = value.parse().unwrap();
+        cuts.iter()
+            .all(|(name, low, high)| *name != axis || (*low..=*high).contains(&value))
+    };
+    let mut header = Vec::new();
+    let mut rows = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split([' ', '\t']).collect();
+        match words[..] {
+            ["#", axis, ..] if AXES.contains(&axis) => {
+                let values: Vec<&str> = words[2..].iter().copied().filter(|v| kept(axis, v)).collect();
+                header.push(format!("# {} {}", axis, values.join(" ")));
+            }
+            ["#", "rows", _] => header.push("# rows".to_string()),
+            ["#", ..] | ["l_um", ..] => header.push(line.to_string()),
+            _ => {
+                if AXES.iter().zip(&words).all(|(axis, value)| kept(axis, value)) {
+                    rows.push(line);
+                }
+            }
+        }
+    }
+    let count = format!("# rows {}", rows.len());
+    let header: Vec<&str> = header
+        .iter()
+        .map(|line| if line == "# rows" { count.as_str() } else { line })
+        .collect();
+    format!("{}\n{}\n", header.join("\n"), rows.join("\n"))
+}
+
+fn cut(folder: &str, cuts: &[(&str, f64, f64)]) -> CornerTables {
+    let table = |name: &str| {
+        let path = Path::new(folder).join(name);
+        let text = std::fs::read_to_string(&path).unwrap();
+        Table::parse(&path, &recut(&text, cuts)).unwrap()
+    };
+    CornerTables {
+        nfet: table("nfet_01v8_tt.tsv"),
+        pfet: table("pfet_01v8_tt.tsv"),
+    }
+}
+
+fn named(name: &str) -> Corner {
+    Corner {
+        name: name.into(),
+        ..corner_at(1.8)
+    }
+}
+
+// The input pair's tail starts at 0.15 V, above a body axis that ends at 0.1 V
+#[test]
+fn every_input_pair_outside_the_tables_stops_the_search_with_the_errors() {
+    let design = design();
+    let shallow = cut("tests/cases/ota", &[("vsb", 0.0, 0.1)]);
+    let tt = named("tt");
+    within_tables(&design, std::slice::from_ref(&tt), std::slice::from_ref(&shallow)).unwrap();
+    let error = size_ota(&design, &[tt], &[shallow], &requirements(), &[1e-9])
+        .unwrap_err()
+        .0;
+    assert!(
+        error.starts_with("ota: every candidate failed for an error, none for a shortfall")
+            && error.contains("24 input pairs skipped for an error")
+            && error.contains("vsb = 0.15 is outside the table's range 0 to 0.1"),
+        "{}",
+        error
+    );
+}
+
+// Lengths come from the first corner's tables, so every option of 2 um fails at the second
+#[test]
+fn a_length_missing_at_one_corner_is_counted_at_each_stage() {
+    let design = design();
+    let corners = [named("tt"), named("tt_short")];
+    let tables = [
+        cut("tests/cases/ota", &[]),
+        cut("tests/cases/ota", &[("l_um", 0.0, 1.0)]),
+    ];
+    let sized = size_ota(&design, &corners, &tables, &requirements(), &[1e-9; 2]).unwrap();
+    let note = sized.skipped.describe();
+    for counted in [
+        "8 input pairs skipped for an error (first: tests/cases/ota/nfet_01v8_tt.tsv: l_um = 2 is outside",
+        "8 tails skipped for an error (first: tests/cases/ota/nfet_01v8_tt.tsv: l_um = 2 is outside",
+        "8 sources skipped for an error (first: tests/cases/ota/pfet_01v8_tt.tsv: l_um = 2 is outside",
+        "80 pcascode stacks skipped for an error (first: tests/cases/ota/pfet_01v8_tt.tsv: l_um = 2 is outside",
+        "80 ncascode stacks skipped for an error (first: tests/cases/ota/nfet_01v8_tt.tsv: l_um = 2 is outside",
+        "lower halves skipped for an error",
+    ] {
+        assert!(note.contains(counted), "{}: {}", counted, note);
+    }
+    assert!(
+        sized.sizes.groups.values().all(|size| size.l_um <= 1.0),
+        "{:?}",
+        sized.sizes
+    );
+}
+
+// Drain axes from 0.18 V leave out the tail's start at 0.15 V in the operating point
+#[test]
+fn drains_below_the_tables_are_counted_and_an_ota_search_of_errors_alone_stops() {
+    let design = design();
+    let raised = cut("tests/cases/ota", &[("vgs", 0.45, 2.0), ("vds", 0.18, 2.0)]);
+    let error = size_ota(&design, &[named("tt")], &[raised], &requirements(), &[1e-9])
+        .unwrap_err()
+        .0;
+    assert!(
+        error.starts_with("ota: every candidate failed for an error, none for a shortfall"),
+        "{}",
+        error
+    );
+    for counted in [
+        "OTAs skipped for an error (first: tests/cases/ota/nfet_01v8_tt.tsv: vds = 0.15 is outside",
+        "front stages skipped for an error",
+        "upper halves skipped for an error",
+        "lower halves skipped for an error",
+    ] {
+        assert!(error.contains(counted), "{}: {}", counted, error);
+    }
+}
+
+#[test]
+fn unequal_counts_of_corners_and_table_sets_are_refused() {
+    let tables = [cut("tests/cases/ota", &[])];
+    let corners = [named("tt"), named("tt_short")];
+    let error = size_ota(&design(), &corners, &tables, &requirements(), &[1e-9; 2])
+        .unwrap_err()
+        .0;
+    assert!(error.contains("2 corners, but 1 table sets"), "{}", error);
+}
+
 // WHOLE SIZING
 fn row_gain_db() -> f64 {
     load_spec_bound(Path::new("signoff/frontend.limits.toml"), "ota_gain", "min").unwrap()
@@ -322,8 +517,9 @@ fn rows() -> Rows {
     }
 }
 
-// The comparator's input as the committed sizing predicts it, so that no comparator is sized here
-fn sized(design: &Design) -> Result<Sizing, String> {
+// The comparator's input as the committed sizing predicts it, so that no comparator is sized here. The note
+// is what borlet size prints after the result.
+fn sized(design: &Design) -> Result<(Sizing, String), String> {
     let corners = corners();
     let mut sizing = size_switches(design, &corners, full_tables()).map_err(|e| e.0)?;
     let comparator_f = frontend_sizing().comparator().unwrap().input_load_f().unwrap();
@@ -332,7 +528,7 @@ fn sized(design: &Design) -> Result<Sizing, String> {
         corners: crossing_corners,
         tables: crossing_tables,
     };
-    add_ota(
+    let note = add_ota(
         &mut sizing,
         design,
         &corners,
@@ -342,15 +538,26 @@ fn sized(design: &Design) -> Result<Sizing, String> {
         comparator_f,
     )
     .map_err(|e| e.0)?;
-    Ok(sizing)
+    Ok((sizing, note))
 }
 
 #[test]
-fn sizing_twice_gives_the_same_sizing() {
+fn sizing_twice_gives_the_same_sizing_and_note() {
     let design = design();
     let first = sized(&design).unwrap();
     let second = sized(&design).unwrap();
     assert_eq!(first, second);
+}
+
+// The full tables hold no gm/ID in their first drain step, where some halves leave a device
+#[test]
+fn the_note_counts_the_halves_skipped_on_the_full_tables() {
+    let (_, note) = sized(&design()).unwrap();
+    assert!(note.starts_with("ota search: "), "{}", note);
+    for counted in ["upper halves skipped for an error", "lower halves skipped for an error"] {
+        assert!(note.contains(counted), "{}: {}", counted, note);
+    }
+    assert!(note.contains("gm_id is undefined near"), "{}", note);
 }
 
 #[test]
