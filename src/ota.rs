@@ -1879,12 +1879,9 @@ pub fn s3_margin(
                     .iter()
                     .find(|t| t.name == spec.name)
                     .ok_or_else(|| Error(format!("the switch sizing has no {} throw", spec.name)))?;
-                let ron =
-                    match crate::size::throw_ron(&shifted, corner, table, spec, throw.nfet_fingers, throw.pfet_fingers)
-                    {
-                        Ok(ron) => ron,
-                        Err(_) => return Ok(false),
-                    };
+                // A switch that cannot be evaluated sets no limit, so its error stops the margin search
+                let ron = crate::size::throw_ron(&shifted, corner, table, spec, throw.nfet_fingers, throw.pfet_fingers)
+                    .map_err(|error| Error(format!("ota: S3 margin at VCM = {} V: {}", vcm, error)))?;
                 if residue_log * (ron * spec.load_f + ota_tau) > available {
                     return Ok(false);
                 }

@@ -6,8 +6,8 @@ use borlet::error::Error;
 use borlet::ota::Rows;
 use borlet::ota::{
     Device, Figures, Requirements, Response, Shortfall, Size, Small, budget_gain, cascode_resistance, cf_units,
-    least_area, nearest_miss, parallel, shortfalls, size_ota, stop_on_errors, transfer_time_constant, within_tables,
-    worst_miss,
+    least_area, nearest_miss, parallel, s3_margin, shortfalls, size_ota, stop_on_errors, transfer_time_constant,
+    within_tables, worst_miss,
 };
 use borlet::size::{Crossings, Sizing, add_ota, size_switches};
 use borlet::skip::Skipped;
@@ -503,6 +503,41 @@ fn unequal_counts_of_corners_and_table_sets_are_refused() {
         .unwrap_err()
         .0;
     assert!(error.contains("2 corners, but 1 table sets"), "{}", error);
+}
+
+// VCM MARGIN
+// On the slices S3 settles up to 1.75 V, where the search stops. S3's nfet sees vdd - VCM on its gate, so a
+// gate axis from 0.225 V ends the tables at VCM = 1.575 V, below that.
+#[test]
+fn an_s3_margin_past_the_tables_is_refused_rather_than_taken_as_a_limit() {
+    let design = design();
+    let switches = frontend_sizing().switches;
+    let tt = corners()[0].clone();
+    let full = cut("tests/cases/tables", &[]);
+    let (margin, top, found) = s3_margin(
+        &design,
+        std::slice::from_ref(&tt),
+        &[full],
+        &switches,
+        &[figures()],
+        &[1e-9],
+    )
+    .unwrap();
+    assert!(
+        !found && (top - 1.75).abs() < 1e-9 && (margin - 0.95).abs() < 1e-9,
+        "{} {}",
+        margin,
+        top
+    );
+    let raised = cut("tests/cases/tables", &[("vgs", 0.225, 2.0)]);
+    let error = s3_margin(&design, &[tt], &[raised], &switches, &[figures()], &[1e-9])
+        .unwrap_err()
+        .0;
+    assert!(
+        error.starts_with("ota: S3 margin at VCM = 1.75 V:") && error.contains("vgs = 0.05"),
+        "{}",
+        error
+    );
 }
 
 // WHOLE SIZING
