@@ -49,7 +49,7 @@ sigma^2 = sigma_in^2 + (gm_load / gm_in)^2 sigma_load^2 + (sigma_latch / A)^2, w
 
 Each pair's sigma is the Pelgrom threshold term and the current-factor term times ID/gm. The latch's term is that of its input pair. Its cross-coupled pairs, tail and reset devices were left out after a scratch Monte Carlo of an earlier latch (24 seeds at tt, not kept) gave them 1.8 mV at the latch input against 8.2 mV for the input pair, which is under 1 % of the variance at the comparator input.
 
-The kick is the charge that the latch pair's gate capacitances take when LT moves between VDD and its reset level (one threshold above the preamplifier output at 1 nA) and X between VSS and VDD, over the capacitance of PN. The input pair's gate-drain capacitance carries a share of it to the integrator output. The decision delay is the clock inverter, an integration phase in which X and then X and the output charge to the cross-coupled thresholds, regeneration from the current difference that the input leaves, the output inverter, and the NAND latch. A decision that sets CMP passes one NAND pfet, and one that clears it passes the other NAND's pfet and then two nfets in series, so the prediction takes the slower path.
+The kick is the charge that the latch pair's gate capacitances take when LT moves between VDD and its reset level (one threshold above the preamplifier output at 1 nA) and X between VSS and VDD, over the capacitance of PN. The input pair's gate-drain capacitance carries a share of it to the integrator output. At tt the reset level reads 1.310 V against 1.380 V at the end of a reset half in a clocked run of the netlist (tests/cases/prediction/comparator_clocked.sp). The model takes the latch pair with no source-bulk voltage, while its body sits at VDD, 0.42 V above its source, and the pair carries 0.51 nA in all there rather than 1 nA. The low level overstates the swing of LT and so the kick, and it stays listed in signoff/pending. The tail voltage, preamplifier output and supply at tt agree with an operating point of the netlist in reset (tests/cases/prediction/comparator_reset.sp) within 3 %. The decision delay is the clock inverter, an integration phase in which X and then X and the output charge to the cross-coupled thresholds, regeneration from the current difference that the input leaves, the output inverter, and the NAND latch. A decision that sets CMP passes one NAND pfet, and one that clears it passes the other NAND's pfet and then two nfets in series, so the prediction takes the slower path.
 
 The inverter adds its gate capacitance to OP and ON at the start of regeneration (buffer_load_ff in the sizing file, 2.52 fF at tt). Its own delay into the NAND inputs (buffer_delay_ps, 9.95 ps at tt) takes its junctions, its gate-drain capacitance twice, since a step at its input lifts the output before the output falls, and the NAND gates, discharged by the nfet's saturation current. tests/comparator.rs drives OP of the committed inverters and NAND latch with a 1 ps edge at tt in ngspice: OP takes 2.67 fF of charge per volt over its swing, 1.06 times the prediction, and OPB falls through half supply 11.35 ps after OP rises through it, 1.14 times the prediction. The test holds both within 25 %.
 
