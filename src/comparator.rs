@@ -312,6 +312,18 @@ fn preamp(design: &Design, corner: &Corner, d: &Parts) -> Result<Preamp> {
     })
 }
 
+// Offsets of the input pair and of the loads, referred to the input
+fn preamp_sigmas(d: &Parts, point: &Preamp, mismatch: &Mismatch) -> Result<(f64, f64)> {
+    let (input, load) = (point.input, point.load);
+    let sigma_input = mismatch.pair_sigma_v(Polarity::N, d.input.size, input.id / input.gm)?;
+    let sigma_load = mismatch.pair_sigma_v(Polarity::P, d.load.size, load.id / load.gm)? * load.gm / input.gm;
+    Ok((sigma_input, sigma_load))
+}
+
+pub fn operating_point(design: &Design, corner: &Corner, tables: &CornerTables, sizes: &Sizes) -> Result<Preamp> {
+    preamp(design, corner, &parts(sizes, tables)?)
+}
+
 pub fn evaluate(
     design: &Design,
     corner: &Corner,
@@ -410,8 +422,7 @@ fn finish(
     };
 
     // OFFSET REFERRED TO THE INPUT
-    let sigma_input = mismatch.pair_sigma_v(Polarity::N, d.input.size, input.id / input.gm)?;
-    let sigma_load = mismatch.pair_sigma_v(Polarity::P, d.load.size, load.id / load.gm)? * load.gm / input.gm;
+    let (sigma_input, sigma_load) = preamp_sigmas(d, point, mismatch)?;
     let sigma_latch = mismatch.pair_sigma_v(Polarity::P, d.latch_input.size, latch_input.id / latch_input.gm)? / gain;
     let sigma = (sigma_input.powi(2) + sigma_load.powi(2) + sigma_latch.powi(2)).sqrt();
 
@@ -483,9 +494,10 @@ impl Shortfall {
     }
 }
 
-pub fn shortfalls(corner: &str, figures: &Figures, requirements: &Requirements) -> Vec<Shortfall> {
+// Each check is a constraint, its figure, its bound and whether the bound is an upper one
+fn judge(corner: &str, checks: &[(&'static str, f64, f64, bool)]) -> Vec<Shortfall> {
     let mut found = Vec::new();
-    let mut check = |constraint: &'static str, figure: f64, bound: f64, at_most: bool| {
+    for &(constraint, figure, bound, at_most) in checks {
         let holds = if at_most { figure <= bound } else { figure >= bound };
         if !holds {
             found.push(Shortfall {
@@ -496,31 +508,179 @@ pub fn shortfalls(corner: &str, figures: &Figures, requirements: &Requirements) 
                 at_most,
             });
         }
-    };
-    check("offset sigma (V)", figures.sigma_v, requirements.sigma_max_v, true);
-    check("kickback (V)", figures.kick_v, requirements.kick_max_v, true);
-    check(
-        "resolve time (s)",
-        figures.delay_small_s,
-        requirements.resolve_time_s,
-        true,
-    );
-    check("tail voltage (V)", figures.tail_v, requirements.tail_min_v, false);
-    check(
-        "input pair above vdsat (V)",
-        figures.saturation_v,
-        requirements.saturation_margin_v,
-        false,
-    );
-    check("supply current (A)", figures.supply_a, requirements.supply_max_a, true);
+    }
     found
+}
+
+pub fn shortfalls(corner: &str, figures: &Figures, requirements: &Requirements) -> Vec<Shortfall> {
+    judge(
+        corner,
+        &[
+            ("offset sigma (V)", figures.sigma_v, requirements.sigma_max_v, true),
+            ("kickback (V)", figures.kick_v, requirements.kick_max_v, true),
+            (
+                "resolve time (s)",
+                figures.delay_small_s,
+                requirements.resolve_time_s,
+                true,
+            ),
+            ("tail voltage (V)", figures.tail_v, requirements.tail_min_v, false),
+            (
+                "input pair above vdsat (V)",
+                figures.saturation_v,
+                requirements.saturation_margin_v,
+                false,
+            ),
+            ("supply current (A)", figures.supply_a, requirements.supply_max_a, true),
+        ],
+    )
+}
+
+// The constraints that no latch side can change, at one corner: the tail voltage, the supply current and the
+// offset of the input pair and loads. Input pair above vdsat and resolve time are left to the whole
+// comparator, because the latch side's kick and gain move them.
+pub fn preamp_shortfalls(
+    design: &Design,
+    corner: &Corner,
+    tables: &CornerTables,
+    mismatch: &Mismatch,
+    sizes: &Sizes,
+    point: &Preamp,
+    requirements: &Requirements,
+) -> Result<Vec<Shortfall>> {
+    let d = parts(sizes, tables)?;
+    let (sigma_input, sigma_load) = preamp_sigmas(&d, point, mismatch)?;
+    let supply = design.conditions.ibias_ua * 1e-6 + point.tail_current_a;
+    Ok(judge(
+        &corner.name,
+        &[
+            (
+                "offset sigma (V)",
+                sigma_input.hypot(sigma_load),
+                requirements.sigma_max_v,
+                true,
+            ),
+            ("tail voltage (V)", point.tail_v, requirements.tail_min_v, false),
+            ("supply current (A)", supply, requirements.supply_max_a, true),
+        ],
+    ))
+}
+
+// The least excess seen for each constraint, and of equal excesses the first
+#[derive(Debug, Clone, Default)]
+pub struct Nearest(pub BTreeMap<&'static str, Shortfall>);
+
+impl Nearest {
+    pub fn keep(&mut self, found: &[Shortfall]) {
+        for s in found {
+            if self.0.get(s.constraint).is_none_or(|kept| s.excess() < kept.excess()) {
+                self.0.insert(s.constraint, s.clone());
+            }
+        }
+    }
+}
+
+// PICKS
+// Candidates go in order of area, and those of equal area in the order given
+pub fn by_area<T>(candidates: &mut [(f64, T)]) {
+    candidates.sort_by(|x, y| x.0.total_cmp(&y.0));
+}
+
+// The candidate that completes at the least area, from a list in order of area. None completes below its own
+// area with the base and the least rest, so the first whose sum cannot beat the best so far ends the search.
+pub fn least_complete<T, X>(
+    sorted: &[(f64, T)],
+    base: f64,
+    rest: f64,
+    mut complete: impl FnMut(&(f64, T), f64) -> Result<Option<(f64, X)>>,
+) -> Result<Option<(f64, X)>> {
+    let mut best: Option<(f64, X)> = None;
+    for candidate in sorted {
+        let bound = best.as_ref().map_or(f64::INFINITY, |found| found.0);
+        if base + candidate.0 + rest >= bound {
+            break;
+        }
+        if let Some(found) = complete(candidate, bound)?
+            && found.0 < bound
+        {
+            best = Some(found);
+        }
+    }
+    Ok(best)
+}
+
+// The first candidate that completes, from a list in order of area, if its area with the base lies below
+// the bound
+pub fn first_complete<T, X>(
+    sorted: &[(f64, T)],
+    base: f64,
+    bound: f64,
+    mut complete: impl FnMut(&T) -> Result<Option<X>>,
+) -> Result<Option<X>> {
+    for (area, candidate) in sorted {
+        if base + area >= bound {
+            break;
+        }
+        if let Some(found) = complete(candidate)? {
+            return Ok(Some(found));
+        }
+    }
+    Ok(None)
+}
+
+// TABLE RANGE
+// Every length that the search gives a group must lie within the length axes at every corner, so that no
+// candidate is refused for that alone. Every node lies between ground and vdd, so the vsb, vgs and vds
+// axes must span that range.
+pub fn within_tables(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Result<()> {
+    let Some(reference) = tables.first() else {
+        return fail("comparator: no table sets to search");
+    };
+    let mut lengths = reference.nfet.axes[0].clone();
+    lengths.extend(fixed_sizes(design).iter().map(|(_, size)| size.l_um));
+    for (corner, set) in corners.iter().zip(tables) {
+        for table in [&set.nfet, &set.pfet] {
+            let axis = &table.axes[0];
+            let (first, last) = (axis[0], axis[axis.len() - 1]);
+            if let Some(outside) = lengths.iter().find(|&&l_um| l_um < first || l_um > last) {
+                return fail(format!(
+                    "no comparator can be sized from these tables: L = {} um at {} is outside {}'s l_um range {} to {} um",
+                    outside,
+                    corner.name,
+                    table.path.display(),
+                    first,
+                    last
+                ));
+            }
+            for (axis, name) in [(1, "vsb"), (2, "vgs"), (3, "vds")] {
+                let values = &table.axes[axis];
+                let (first, last) = (values[0], values[values.len() - 1]);
+                for (what, value) in [("ground", 0.0), ("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)] {
+                    if value < first || value > last {
+                        return fail(format!(
+                            "no comparator can be sized from these tables: {} = {} V at {} is outside {}'s {} range {} to {} V",
+                            what,
+                            value,
+                            corner.name,
+                            table.path.display(),
+                            name,
+                            first,
+                            last
+                        ));
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
 }
 
 // SEARCH
 // The preamplifier's operating point depends only on its own groups. Preamplifiers go in order of area, each
-// is solved once per corner and must meet every constraint that it alone sets, and then the latch side of
-// least area that completes it is found. A preamplifier whose area with the least latch side cannot beat
-// the best comparator so far ends the search.
+// is solved once per corner and must meet the constraints that no latch side can change, and then the latch
+// side of least area that completes it is found. A preamplifier whose area with the least latch side cannot
+// beat the best comparator so far ends the search. A candidate whose evaluation fails is passed over and
+// counted with its stage and first message.
 pub const INPUT_FINGERS: [u32; 6] = [1, 2, 3, 4, 6, 8];
 pub const LOAD_FINGERS: [u32; 4] = [1, 2, 3, 4];
 pub const TAIL_FINGERS: [u32; 2] = [1, 2];
@@ -571,18 +731,6 @@ pub fn fixed_sizes(design: &Design) -> Vec<(&'static str, Size)> {
     ]
 }
 
-struct Nearest(BTreeMap<&'static str, Shortfall>);
-
-impl Nearest {
-    fn keep(&mut self, found: &[Shortfall]) {
-        for s in found {
-            if self.0.get(s.constraint).is_none_or(|kept| s.excess() < kept.excess()) {
-                self.0.insert(s.constraint, s.clone());
-            }
-        }
-    }
-}
-
 pub fn size_comparator(
     design: &Design,
     corners: &[Corner],
@@ -598,6 +746,7 @@ pub fn size_comparator(
             pelgroms.len()
         ));
     }
+    within_tables(design, corners, tables)?;
     let lengths: Vec<f64> = tables[0].nfet.axes[0].clone();
     let width = design.layout.finger_w_um;
     let most = design.comparator.max_fingers;
@@ -616,95 +765,90 @@ pub fn size_comparator(
             for load in choices(&lengths, &LOAD_FINGERS, most, width) {
                 let bias = Size { fingers: 1, ..tail };
                 let area = 2.0 * input.area_um2(sd) + 2.0 * load.area_um2(sd) + tail.area_um2(sd) + bias.area_um2(sd);
-                preamps.push((area, tail, input, load));
+                preamps.push((area, (tail, input, load)));
             }
         }
     }
-    preamps.sort_by(|x, y| x.0.total_cmp(&y.0));
+    by_area(&mut preamps);
     let mut latches = Vec::new();
     for latch in choices(&lengths, &INPUT_FINGERS, most, width) {
         for cap in choices(&lengths, &CAP_FINGERS, most, width) {
-            latches.push((2.0 * latch.area_um2(sd) + 2.0 * cap.area_um2(sd), latch, cap));
+            latches.push((2.0 * latch.area_um2(sd) + 2.0 * cap.area_um2(sd), (latch, cap)));
         }
     }
-    latches.sort_by(|x, y| x.0.total_cmp(&y.0));
-    let least_latch = latches.first().map_or(0.0, |entry| entry.0);
+    by_area(&mut latches);
+    let Some(&(least_latch, (first_latch, first_cap))) = latches.first() else {
+        return fail(format!("comparator: no latch side of at most {} fingers a group", most));
+    };
 
-    let mut best: Option<Sized> = None;
-    let mut nearest = Nearest(BTreeMap::new());
+    // EACH PREAMPLIFIER
+    let mut nearest = Nearest::default();
+    let mut skipped = Skipped::default();
     let mut tried = 0;
-    for (preamp_area, tail, input, load) in preamps {
-        let bound = best.as_ref().map_or(f64::INFINITY, |b| b.area_um2);
-        if fixed_area + preamp_area + least_latch >= bound {
-            break;
-        }
-
-        // The input pair alone must meet the offset target, which needs no tables
+    let size_preamp = |&(preamp_area, (tail, input, load)): &(f64, (Size, Size, Size)), bound: f64| {
+        // The input pair alone must meet the offset target at its worst corner, which needs no tables
         let input_w = input.finger_w_um * input.fingers as f64;
-        let mut alone = 0.0f64;
-        for (nfet, _) in pelgroms {
-            alone = alone.max(nfet.sigma_dvt_v(input.l_um, input_w)?);
+        let mut alone: Option<(f64, &Corner)> = None;
+        for (corner, (nfet, _)) in corners.iter().zip(pelgroms) {
+            let sigma = nfet.sigma_dvt_v(input.l_um, input_w)?;
+            if alone.is_none_or(|(worst, _)| sigma > worst) {
+                alone = Some((sigma, corner));
+            }
         }
-        if alone > requirements.sigma_max_v {
-            continue;
+        if let Some((sigma, corner)) = alone {
+            let found = judge(
+                &corner.name,
+                &[("offset sigma (V)", sigma, requirements.sigma_max_v, true)],
+            );
+            if !found.is_empty() {
+                nearest.keep(&found);
+                return Ok(None);
+            }
         }
         tried += 1;
 
+        // The preamplifier reads none of the latch side, which stays the least until one is chosen
         let mut sizes = fixed.clone();
         sizes.insert("tail".into(), tail);
         sizes.insert("bias".into(), Size { fingers: 1, ..tail });
         sizes.insert("input".into(), input);
         sizes.insert("load".into(), load);
-        let (first_latch, first_cap) = (latches[0].1, latches[0].2);
         sizes.insert("latch_input".into(), first_latch);
         sizes.insert("kick_cap".into(), first_cap);
 
-        // Operating points and what the preamplifier sets alone
+        // Operating points and what no latch side can change
         let mut points = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
             let d = parts(&sizes, &tables[c])?;
             match preamp(design, corner, &d) {
                 Ok(point) => points.push(point),
-                Err(_) => break,
+                Err(error) => {
+                    skipped.count("preamplifier operating points", &error);
+                    return Ok(None);
+                }
             }
-        }
-        if points.len() != corners.len() {
-            continue;
         }
         let mut own = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
-            let d = parts(&sizes, &tables[c])?;
             let mismatch = Mismatch {
                 nfet: &pelgroms[c].0,
                 pfet: &pelgroms[c].1,
             };
-            if let Ok(f) = finish(design, corner, &d, &points[c], &mismatch, requirements) {
-                let preamp_sigma = f.sigma_input_v.hypot(f.sigma_load_v);
-                let mut found = shortfalls(&corner.name, &f, requirements);
-                found.retain(|s| s.constraint != "offset sigma (V)" && s.constraint != "kickback (V)");
-                if preamp_sigma > requirements.sigma_max_v {
-                    found.push(Shortfall {
-                        corner: corner.name.clone(),
-                        constraint: "offset sigma (V)",
-                        figure: preamp_sigma,
-                        bound: requirements.sigma_max_v,
-                        at_most: true,
-                    });
+            match preamp_shortfalls(design, corner, &tables[c], &mismatch, &sizes, &points[c], requirements) {
+                Ok(found) => own.extend(found),
+                Err(error) => {
+                    skipped.count("preamplifier offsets", &error);
+                    return Ok(None);
                 }
-                own.extend(found);
             }
         }
         if !own.is_empty() {
             nearest.keep(&own);
-            continue;
+            return Ok(None);
         }
 
         // The latch side of least area that completes it
-        for &(latch_area, latch, cap) in &latches {
-            let total = fixed_area + preamp_area + latch_area;
-            if total >= best.as_ref().map_or(f64::INFINITY, |b| b.area_um2) {
-                break;
-            }
+        let completed = first_complete(&latches, fixed_area + preamp_area, bound, |&(latch, cap)| {
             sizes.insert("latch_input".into(), latch);
             sizes.insert("kick_cap".into(), cap);
             let mut figures = Vec::new();
@@ -714,31 +858,43 @@ pub fn size_comparator(
                     nfet: &pelgroms[c].0,
                     pfet: &pelgroms[c].1,
                 };
-                let Ok(f) = finish(design, corner, &d, &points[c], &mismatch, requirements) else {
-                    break;
+                let f = match finish(design, corner, &d, &points[c], &mismatch, requirements) {
+                    Ok(f) => f,
+                    Err(error) => {
+                        skipped.count("latch sides", &error);
+                        return Ok(None);
+                    }
                 };
                 let found = shortfalls(&corner.name, &f, requirements);
                 if !found.is_empty() {
                     nearest.keep(&found);
-                    break;
+                    return Ok(None);
                 }
                 figures.push(f);
             }
-            if figures.len() == corners.len() {
-                best = Some(Sized {
-                    area_um2: area_um2(&sizes, sd),
-                    sizes: sizes.clone(),
-                    figures,
-                    preamps_tried: tried,
-                    skipped: Skipped::default(),
-                });
-                break;
-            }
-        }
-    }
-    if let Some(mut sized) = best {
+            Ok(Some(figures))
+        })?;
+        Ok(completed.map(|figures| {
+            let area = area_um2(&sizes, sd);
+            let sized = Sized {
+                area_um2: area,
+                sizes: sizes.clone(),
+                figures,
+                preamps_tried: 0,
+                skipped: Skipped::default(),
+            };
+            (area, sized)
+        }))
+    };
+    let best = least_complete(&preamps, fixed_area, least_latch, size_preamp)?;
+
+    if let Some((_, mut sized)) = best {
         sized.preamps_tried = tried;
+        sized.skipped = skipped;
         return Ok(sized);
+    }
+    if nearest.0.is_empty() && !skipped.is_empty() {
+        return skipped.only_errors("comparator");
     }
     let mut message = format!(
         "no comparator of at most {} fingers a group meets every constraint ({} preamplifiers tried);",
@@ -749,6 +905,9 @@ pub fn size_comparator(
             " {} came nearest at {:.4e} against {:.4e} ({});",
             constraint, s.figure, s.bound, s.corner
         ));
+    }
+    if !skipped.is_empty() {
+        message.push_str(&format!(" {}", skipped.describe()));
     }
     fail(message.trim_end_matches(';').to_string())
 }

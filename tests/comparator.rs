@@ -2,12 +2,15 @@ mod common;
 
 use borlet::agree::comparator_offset_ratios;
 use borlet::comparator::{
-    self, COMPARATOR_PORTS, DEVICES, Figures, Requirements, Sizes, area_um2, evaluate, fixed_sizes, requirements,
-    shortfalls, size_comparator,
+    self, COMPARATOR_PORTS, DEVICES, Figures, Nearest, Requirements, Shortfall, Sizes, area_um2, by_area, evaluate,
+    first_complete, fixed_sizes, least_complete, operating_point, preamp_shortfalls, requirements, shortfalls,
+    size_comparator, within_tables,
 };
-use borlet::design::Design;
+use borlet::design::{Corner, Design};
 use borlet::mismatch::Pelgrom;
+use borlet::ota::Size;
 use borlet::size::Sizing;
+use borlet::table::Table;
 use common::{corners, design, design_text, frontend_sizing, full_tables};
 use std::path::Path;
 use std::sync::OnceLock;
@@ -161,37 +164,96 @@ fn small_design() -> Design {
     edited("max_fingers = 8", "max_fingers = 2")
 }
 
+fn reversed<T: Clone>(items: &[T]) -> Vec<T> {
+    items.iter().rev().cloned().collect()
+}
+
+// At 2 fingers a group the 5 mV row cannot be met, and a 7 mV row is met within seconds
 #[test]
 fn the_search_does_not_depend_on_the_order_of_the_corners() {
     let design = small_design();
     let corners = corners();
     let tables = full_tables();
     let fits = pelgroms();
-    let needs = requirements(&design, 5.0, 1.3).unwrap();
+    let needs = requirements(&design, 7.0, 1.3).unwrap();
     let forward = size_comparator(&design, &corners, tables, fits, &needs);
-    let reversed_corners: Vec<_> = corners.iter().rev().cloned().collect();
-    let reversed_tables: Vec<_> = tables.iter().rev().cloned().collect();
-    let reversed_fits: Vec<_> = fits.iter().rev().cloned().collect();
-    let backward = size_comparator(&design, &reversed_corners, &reversed_tables, &reversed_fits, &needs);
+    let backward = size_comparator(&design, &reversed(&corners), &reversed(tables), &reversed(fits), &needs);
     match (forward, backward) {
         (Ok(a), Ok(b)) => {
             assert_eq!(a.sizes, b.sizes);
             assert_eq!(a.area_um2, b.area_um2);
+            assert_eq!(a.figures, reversed(&b.figures));
+            assert_eq!(a.preamps_tried, b.preamps_tried);
         }
-        (Err(a), Err(b)) => assert!(a.0.starts_with("no comparator") && b.0.starts_with("no comparator")),
-        (a, b) => panic!("the orders disagree: {:?} / {:?}", a.is_ok(), b.is_ok()),
+        (a, b) => panic!("both orders must size the comparator: {:?} / {:?}", a.err(), b.err()),
     }
 }
 
+fn nearest_figure(message: &str, constraint: &str) -> (f64, f64, String) {
+    let start = message
+        .find(&format!("{} came nearest at ", constraint))
+        .unwrap_or_else(|| panic!("no nearest {} in: {}", constraint, message));
+    let words: Vec<&str> = message[start + constraint.len()..].split_whitespace().collect();
+    let number = |word: &str| -> f64 { word.parse().unwrap_or_else(|_| panic!("'{}' in: {}", word, message)) };
+    let corner = words[6]
+        .trim_start_matches('(')
+        .trim_end_matches([')', ';'])
+        .to_string();
+    (number(words[3]), number(words[5]), corner)
+}
+
+// At 0.5 mV no input pair of at most 2 fingers meets the target alone, so the offset that came nearest is the
+// least over the input pairs of each one's worst corner
 #[test]
 fn an_unreachable_target_names_the_constraint_and_its_nearest_figure() {
     let design = small_design();
+    let corners = corners();
     let needs = requirements(&design, 0.5, 1.3).unwrap();
-    let error = size_comparator(&design, &corners(), full_tables(), pelgroms(), &needs)
+    let mut least: Option<(f64, String)> = None;
+    for &l_um in &full_tables()[0].nfet.axes[0] {
+        for fingers in comparator::INPUT_FINGERS.iter().filter(|&&count| count <= 2) {
+            let area = l_um * design.layout.finger_w_um * *fingers as f64;
+            let mut worst: Option<(f64, String)> = None;
+            for (corner, (nfet, _)) in corners.iter().zip(pelgroms()) {
+                let sigma = nfet.a_vt_mv_um(l_um).unwrap() * 1e-3 / area.sqrt();
+                if worst.as_ref().is_none_or(|w| sigma > w.0) {
+                    worst = Some((sigma, corner.name.clone()));
+                }
+            }
+            let worst = worst.unwrap();
+            if least.as_ref().is_none_or(|l| worst.0 < l.0) {
+                least = Some(worst);
+            }
+        }
+    }
+    let (expected, expected_corner) = least.unwrap();
+    assert!(expected > needs.sigma_max_v);
+
+    let forward = size_comparator(&design, &corners, full_tables(), pelgroms(), &needs)
         .map(|_| ())
         .unwrap_err()
         .0;
-    assert!(error.starts_with("no comparator of at most 2 fingers"), "{}", error);
+    let backward = size_comparator(
+        &design,
+        &reversed(&corners),
+        &reversed(full_tables()),
+        &reversed(pelgroms()),
+        &needs,
+    )
+    .map(|_| ())
+    .unwrap_err()
+    .0;
+    assert_eq!(forward, backward);
+    assert!(forward.starts_with("no comparator of at most 2 fingers"), "{}", forward);
+    let (figure, bound, corner) = nearest_figure(&forward, "offset sigma (V)");
+    assert!(
+        (figure / expected - 1.0).abs() < 1e-4,
+        "{} against {}",
+        figure,
+        expected
+    );
+    assert!((bound / needs.sigma_max_v - 1.0).abs() < 1e-4, "{}", bound);
+    assert_eq!(corner, expected_corner);
 }
 
 #[test]
@@ -203,6 +265,355 @@ fn mismatched_corner_lists_are_refused() {
         .unwrap_err()
         .0;
     assert!(error.contains("2 table sets"), "{}", error);
+}
+
+// PICKS
+#[test]
+fn candidates_go_in_order_of_area_and_equal_areas_keep_their_order() {
+    for (given, expected) in [
+        (vec![(7.0, "b"), (3.0, "a"), (5.0, "c")], ["a", "c", "b"]),
+        (vec![(5.0, "c"), (3.0, "a"), (7.0, "b")], ["a", "c", "b"]),
+        (vec![(3.0, "a"), (3.0, "c"), (7.0, "b")], ["a", "c", "b"]),
+        (vec![(7.0, "b"), (3.0, "c"), (3.0, "a")], ["c", "a", "b"]),
+    ] {
+        let mut sorted = given.clone();
+        by_area(&mut sorted);
+        let names: Vec<&str> = sorted.iter().map(|entry| entry.1).collect();
+        assert_eq!(names, expected, "{:?}", given);
+    }
+}
+
+// Latch sides of area 3, 5 and 7 on a base of 10, of which the least does not complete
+#[test]
+fn the_first_latch_side_in_order_of_area_that_completes_is_taken() {
+    for given in [
+        vec![(7.0, "b"), (3.0, "a"), (5.0, "c")],
+        vec![(5.0, "c"), (3.0, "a"), (7.0, "b")],
+    ] {
+        let mut sorted = given.clone();
+        by_area(&mut sorted);
+        for (bound, expected, tried) in [
+            (f64::INFINITY, Some("c"), vec!["a", "c"]),
+            (15.0 + 1e-9, Some("c"), vec!["a", "c"]),
+            (15.0, None, vec!["a"]),
+            (13.0, None, vec![]),
+        ] {
+            let mut asked = Vec::new();
+            let found = first_complete(&sorted, 10.0, bound, |&name| {
+                asked.push(name);
+                Ok((name != "a").then_some(name))
+            })
+            .unwrap();
+            assert_eq!(found, expected, "bound {}", bound);
+            assert_eq!(asked, tried, "bound {}", bound);
+        }
+    }
+}
+
+// Preamplifiers of area 1, 2, 2.5, 3 and 4 on a base of 10 with a least latch side of 1. The first completes
+// at 16, the second at 14, and the third at 14 or 13.5 or not at all. With the bound at 14 the fourth reaches
+// it exactly and ends the search.
+#[test]
+fn the_least_area_comparator_is_kept_and_the_area_bound_ends_the_search() {
+    for third in [None, Some(14.0), Some(13.5)] {
+        let completes = |name: &str| match name {
+            "p1" => Some(16.0),
+            "p2" => Some(14.0),
+            "p3" => third,
+            _ => Some(10.0),
+        };
+        for given in [
+            vec![(1.0, "p1"), (4.0, "p5"), (3.0, "p4"), (2.5, "p3"), (2.0, "p2")],
+            vec![(2.0, "p2"), (2.5, "p3"), (3.0, "p4"), (4.0, "p5"), (1.0, "p1")],
+        ] {
+            let mut sorted = given.clone();
+            by_area(&mut sorted);
+            let mut asked = Vec::new();
+            let best = least_complete(&sorted, 10.0, 1.0, |&(_, name), bound| {
+                asked.push((name, bound));
+                Ok(completes(name).map(|area| (area, name)))
+            })
+            .unwrap();
+            let expected = match third {
+                Some(area) if area < 14.0 => (area, "p3"),
+                _ => (14.0, "p2"),
+            };
+            assert_eq!(best, Some(expected), "{:?}", third);
+            assert_eq!(
+                asked,
+                [("p1", f64::INFINITY), ("p2", 16.0), ("p3", 14.0)],
+                "{:?}",
+                third
+            );
+        }
+    }
+}
+
+fn shortfall(constraint: &'static str, figure: f64, bound: f64, at_most: bool) -> Shortfall {
+    Shortfall {
+        corner: format!("at {}", figure),
+        constraint,
+        figure,
+        bound,
+        at_most,
+    }
+}
+
+// The offset's bound is an upper one and the tail voltage's a lower one, so the nearest tail voltage is the
+// greater figure
+#[test]
+fn the_nearest_shortfall_of_each_constraint_is_kept_in_either_order() {
+    let found = [
+        shortfall("offset sigma (V)", 4.0e-3, 3.8e-3, true),
+        shortfall("offset sigma (V)", 3.9e-3, 3.8e-3, true),
+        shortfall("tail voltage (V)", 0.05, 0.1, false),
+        shortfall("tail voltage (V)", 0.08, 0.1, false),
+    ];
+    for order in [found.to_vec(), reversed(&found)] {
+        let mut together = Nearest::default();
+        together.keep(&order);
+        let mut one_by_one = Nearest::default();
+        for s in &order {
+            one_by_one.keep(std::slice::from_ref(s));
+        }
+        for nearest in [together, one_by_one] {
+            assert_eq!(nearest.0.len(), 2);
+            assert_eq!(nearest.0["offset sigma (V)"].figure, 3.9e-3);
+            assert_eq!(nearest.0["tail voltage (V)"].figure, 0.08);
+        }
+    }
+}
+
+// SKIPPED CANDIDATES
+// A bias current of 1 mA is more than the bias diode, one finger of at least 1 um, carries within the tables'
+// vgs axis, so every preamplifier that the loose target lets past its input pair fails at its operating point
+#[test]
+fn a_search_whose_every_candidate_fails_for_an_error_stops_with_the_errors() {
+    let design = Design::parse(
+        Path::new("case.toml"),
+        &design_text()
+            .replacen("ibias_ua = 2.0", "ibias_ua = 1000.0", 1)
+            .replacen("max_fingers = 8", "max_fingers = 2", 1),
+    )
+    .unwrap();
+    assert_eq!(design.comparator.max_fingers, 2);
+    let needs = requirements(&design, 200.0, 1.3).unwrap();
+    let lengths = &full_tables()[0].nfet.axes[0];
+    let mirrors = lengths.iter().filter(|&&l| l >= 1.0).count();
+    let preamps = mirrors * 2 * (lengths.len() * 2) * (lengths.len() * 2);
+    let error = size_comparator(&design, &corners(), full_tables(), pelgroms(), &needs)
+        .map(|_| ())
+        .unwrap_err()
+        .0;
+    assert!(
+        error.starts_with("comparator: every candidate failed for an error, none for a shortfall"),
+        "{}",
+        error
+    );
+    assert!(
+        error.contains(&format!(
+            "{} preamplifier operating points skipped for an error (first: ",
+            preamps
+        )),
+        "{}",
+        error
+    );
+    assert!(error.contains("needs more than the table's vgs"), "{}", error);
+}
+
+// At 2 fingers a group and a 20 mV row some preamplifiers cannot carry their current at ss_cold and some
+// latch sides find no voltage for their tail node, and the comparator is still sized
+#[test]
+fn a_sized_comparator_carries_what_its_search_skipped() {
+    let design = small_design();
+    let needs = requirements(&design, 20.0, 1.3).unwrap();
+    let sized = size_comparator(&design, &corners(), full_tables(), pelgroms(), &needs).unwrap();
+    let text = sized.skipped.describe();
+    let mut counted = 0;
+    for (stage, first) in [
+        ("preamplifier operating points", "needs more than the table's vgs"),
+        ("latch sides", "no operating point between"),
+    ] {
+        let clause = text
+            .split("; ")
+            .find(|clause| clause.contains(stage))
+            .unwrap_or_else(|| panic!("no {} in: {}", stage, text));
+        let count: usize = clause.split_whitespace().next().unwrap().parse().unwrap();
+        assert!(count > 0 && clause.contains(first), "{}", clause);
+        counted += count;
+    }
+    assert_eq!(counted, sized.skipped.total(), "{}", text);
+}
+
+// PREAMPLIFIER FILTER
+// The committed preamplifier with the least latch side (0.15 um, 1 finger each) and with a 4-finger kick_cap
+// of 4 um, which lowers the kick at the preamplifier output. The offset target is loosened to let the small
+// latch pair pass, and the margin above vdsat is set between the two sides' least figures.
+fn with_latch_side(cap: (f64, u32)) -> Sizes {
+    let mut sizes = committed_sizes();
+    let size = |(l_um, fingers): (f64, u32)| Size {
+        l_um,
+        finger_w_um: 1.0,
+        fingers,
+    };
+    sizes.insert("latch_input".into(), size((0.15, 1)));
+    sizes.insert("kick_cap".into(), size(cap));
+    sizes
+}
+
+#[test]
+fn a_preamplifier_that_only_a_larger_latch_side_completes_passes_the_filter() {
+    let design = design();
+    let corners = corners();
+    let mut needs = requirements(&design, 5.0, 1.3).unwrap();
+    needs.sigma_max_v = 12e-3;
+    let (least, larger) = (with_latch_side((0.15, 1)), with_latch_side((4.0, 4)));
+    let figures = |sizes: &Sizes| -> Vec<Figures> {
+        corners
+            .iter()
+            .enumerate()
+            .map(|(c, corner)| {
+                let mismatch = comparator::Mismatch {
+                    nfet: &pelgroms()[c].0,
+                    pfet: &pelgroms()[c].1,
+                };
+                evaluate(&design, corner, &full_tables()[c], &mismatch, sizes, &needs).unwrap()
+            })
+            .collect()
+    };
+    let (least_figures, larger_figures) = (figures(&least), figures(&larger));
+    let lowest = |figures: &[Figures]| figures.iter().map(|f| f.saturation_v).fold(f64::INFINITY, f64::min);
+    let (at_least, at_larger) = (lowest(&least_figures), lowest(&larger_figures));
+    assert!(at_larger > at_least + 1e-3, "{} and {}", at_least, at_larger);
+    needs.saturation_margin_v = 0.5 * (at_least + at_larger);
+
+    let missed: Vec<&str> = corners
+        .iter()
+        .zip(&least_figures)
+        .flat_map(|(corner, f)| shortfalls(&corner.name, f, &needs))
+        .map(|s| s.constraint)
+        .collect();
+    assert_eq!(missed, ["input pair above vdsat (V)"]);
+    for (corner, f) in corners.iter().zip(&larger_figures) {
+        assert_eq!(shortfalls(&corner.name, f, &needs), [], "{}", corner.name);
+    }
+    for sizes in [&least, &larger] {
+        for (c, corner) in corners.iter().enumerate() {
+            let mismatch = comparator::Mismatch {
+                nfet: &pelgroms()[c].0,
+                pfet: &pelgroms()[c].1,
+            };
+            let point = operating_point(&design, corner, &full_tables()[c], sizes).unwrap();
+            let found =
+                preamp_shortfalls(&design, corner, &full_tables()[c], &mismatch, sizes, &point, &needs).unwrap();
+            assert_eq!(found, [], "{}", corner.name);
+        }
+    }
+}
+
+// The filter still judges what the preamplifier sets alone. Each bound is moved a hair past the committed
+// preamplifier's figure at one corner, and then a hair inside it.
+#[test]
+fn the_filter_refuses_a_preamplifier_just_past_its_own_bounds() {
+    let design = design();
+    let sizes = committed_sizes();
+    let needs = requirements(&design, 5.0, 1.3).unwrap();
+    for (c, corner) in corners().iter().enumerate() {
+        let mismatch = comparator::Mismatch {
+            nfet: &pelgroms()[c].0,
+            pfet: &pelgroms()[c].1,
+        };
+        let tables = &full_tables()[c];
+        let point = operating_point(&design, corner, tables, &sizes).unwrap();
+        let whole = evaluate(&design, corner, tables, &mismatch, &sizes, &needs).unwrap();
+        let own_sigma = whole.sigma_input_v.hypot(whole.sigma_load_v);
+        let supply = design.conditions.ibias_ua * 1e-6 + point.tail_current_a;
+        for (past, expected) in [(1.0 + 1e-6, true), (1.0 - 1e-6, false)] {
+            for (constraint, bounds) in [
+                (
+                    "supply current (A)",
+                    Requirements {
+                        supply_max_a: supply / past,
+                        ..needs.clone()
+                    },
+                ),
+                (
+                    "tail voltage (V)",
+                    Requirements {
+                        tail_min_v: point.tail_v * past,
+                        ..needs.clone()
+                    },
+                ),
+                (
+                    "offset sigma (V)",
+                    Requirements {
+                        sigma_max_v: own_sigma / past,
+                        ..needs.clone()
+                    },
+                ),
+            ] {
+                let found = preamp_shortfalls(&design, corner, tables, &mismatch, &sizes, &point, &bounds).unwrap();
+                let names: Vec<&str> = found.iter().map(|s| s.constraint).collect();
+                let wanted: Vec<&str> = if expected { vec![constraint] } else { vec![] };
+                assert_eq!(names, wanted, "{} at {}", constraint, corner.name);
+            }
+        }
+    }
+}
+
+// TABLE RANGE
+fn corner_at(vdd: f64) -> Corner {
+    Corner {
+        name: "rail_test".into(),
+        process: "tt".into(),
+        vdd,
+        temp: 27.0,
+    }
+}
+
+#[test]
+fn a_supply_just_above_the_tables_is_refused() {
+    let tt = std::slice::from_ref(&full_tables()[0]);
+    within_tables(&design(), &[corner_at(1.98)], tt).unwrap();
+    let error = within_tables(&design(), &[corner_at(1.99)], tt).unwrap_err().0;
+    assert!(
+        error.contains("vdd = 1.99 V at rail_test") && error.contains("range 0 to 1.98 V"),
+        "{}",
+        error
+    );
+}
+
+// tests/cases/comparator/pfet_01v8_ss_cut.tsv holds the ss pfet table's lengths up to 3 um only
+#[test]
+fn a_table_whose_length_axis_is_cut_stops_the_search() {
+    let design = small_design();
+    let mut tables = full_tables().to_vec();
+    tables[1].pfet = Table::load(Path::new("tests/cases/comparator/pfet_01v8_ss_cut.tsv")).unwrap();
+    let needs = requirements(&design, 7.0, 1.3).unwrap();
+    let error = size_comparator(&design, &corners(), &tables, pelgroms(), &needs)
+        .map(|_| ())
+        .unwrap_err()
+        .0;
+    assert!(
+        error.contains("L = 4 um at ss_cold") && error.contains("pfet_01v8_ss_cut.tsv's l_um range 0.15 to 3 um"),
+        "{}",
+        error
+    );
+}
+
+// The committed slices keep vds up to 0.18 V only
+#[test]
+fn a_table_whose_drain_axis_is_cut_is_refused() {
+    let corners = corners();
+    let slices = common::tables(&corners);
+    let error = within_tables(&design(), &corners, &slices).unwrap_err().0;
+    assert!(
+        error.contains("vdd = 1.8 V at tt") && error.contains("vds range 0 to 0.18 V"),
+        "{}",
+        error
+    );
+    within_tables(&design(), &corners, full_tables()).unwrap();
+    assert!(within_tables(&design(), &corners, &[]).is_err());
 }
 
 // PREDICTION
