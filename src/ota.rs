@@ -133,14 +133,8 @@ impl<'a> Device<'a> {
         }
         if at(high)? < current {
             return fail(format!(
-                "{} at L = {} um with {} fingers needs more than the table's vgs = {} V for {:.3e} A ({} {})",
-                self.table.device,
-                self.size.l_um,
-                self.size.fingers,
-                high,
-                current,
-                self.table.device,
-                self.table.corner
+                "{} at L = {} um with {} fingers needs more than the table's vgs = {} V for {:.3e} A at {}",
+                self.table.device, self.size.l_um, self.size.fingers, high, current, self.table.corner
             ));
         }
         for _ in 0..BISECTIONS {

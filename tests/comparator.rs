@@ -419,6 +419,7 @@ fn a_search_whose_every_candidate_fails_for_an_error_stops_with_the_errors() {
         error
     );
     assert!(error.contains("needs more than the table's vgs"), "{}", error);
+    assert_eq!(error.matches("sky130_fd_pr__nfet_01v8").count(), 1, "{}", error);
 }
 
 // At 2 fingers a group and a 20 mV row some preamplifiers cannot carry their current at ss_cold and some
