@@ -652,24 +652,10 @@ pub fn within_tables(design: &Design, corners: &[Corner], tables: &[CornerTables
                     last
                 ));
             }
-            for (axis, name) in [(1, "vsb"), (2, "vgs"), (3, "vds")] {
-                let values = &table.axes[axis];
-                let (first, last) = (values[0], values[values.len() - 1]);
-                for (what, value) in [("ground", 0.0), ("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)] {
-                    if value < first || value > last {
-                        return fail(format!(
-                            "no comparator can be sized from these tables: {} = {} V at {} is outside {}'s {} range {} to {} V",
-                            what,
-                            value,
-                            corner.name,
-                            table.path.display(),
-                            name,
-                            first,
-                            last
-                        ));
-                    }
-                }
-            }
+        }
+        let voltages = [("ground", 0.0), ("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)];
+        if let Some(miss) = set.outside_axes(&corner.name, &[(1, "vsb"), (2, "vgs"), (3, "vds")], &voltages) {
+            return fail(format!("no comparator can be sized from these tables: {}", miss));
         }
     }
     Ok(())

@@ -1499,26 +1499,10 @@ fn halves_message(
 
 // Every pin voltage must lie on the tables' vgs and vds axes, so that no search point is refused for that alone
 pub fn within_tables(design: &Design, corners: &[Corner], tables: &[CornerTables]) -> Result<()> {
-    for (corner, table) in corners.iter().zip(tables) {
-        for table in [&table.nfet, &table.pfet] {
-            for (axis, name) in [(2, "vgs"), (3, "vds")] {
-                let values = &table.axes[axis];
-                let (first, last) = (values[0], values[values.len() - 1]);
-                for (what, value) in [("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)] {
-                    if value < first || value > last {
-                        return fail(format!(
-                            "ota: {} = {} V at {} is outside {}'s {} range {} to {} V",
-                            what,
-                            value,
-                            corner.name,
-                            table.path.display(),
-                            name,
-                            first,
-                            last
-                        ));
-                    }
-                }
-            }
+    for (corner, set) in corners.iter().zip(tables) {
+        let voltages = [("vdd", corner.vdd), ("VCM", design.conditions.vcm_v)];
+        if let Some(miss) = set.outside_axes(&corner.name, &[(2, "vgs"), (3, "vds")], &voltages) {
+            return fail(format!("ota: {}", miss));
         }
     }
     Ok(())

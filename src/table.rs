@@ -459,4 +459,29 @@ impl CornerTables {
             Polarity::P => &self.pfet,
         }
     }
+
+    // The first named voltage that lies outside a named axis of either table
+    pub fn outside_axes(&self, corner: &str, axes: &[(usize, &str)], voltages: &[(&str, f64)]) -> Option<String> {
+        for table in [&self.nfet, &self.pfet] {
+            for &(axis, name) in axes {
+                let values = &table.axes[axis];
+                let (first, last) = (values[0], values[values.len() - 1]);
+                for &(what, value) in voltages {
+                    if value < first || value > last {
+                        return Some(format!(
+                            "{} = {} V at {} is outside {}'s {} range {} to {} V",
+                            what,
+                            value,
+                            corner,
+                            table.path.display(),
+                            name,
+                            first,
+                            last
+                        ));
+                    }
+                }
+            }
+        }
+        None
+    }
 }
