@@ -9,4 +9,4 @@ PDK_ROOT=/opt/pdk char/sweep.sh build/tables 4
 tests/cases/tables/slice.sh build/tables tests/cases/tables
 ```
 
-The script copies the header and rewrites its grid lines (`# l_um`, `# vsb`, `# vgs`, `# vds` and `# rows`) to the slice's own axes and row count, so every slice loads as a complete table. It fails when a point of the slice is missing from the source grid or when the rows cut do not match the new row count. The data rows are copied unchanged.
+The script runs the cutting program `cut.awk` in this folder, which copies the header and rewrites its grid lines (`# l_um`, `# vsb`, `# vgs`, `# vds` and `# rows`) to the slice's own axes and row count, so every slice loads as a complete table. The program fails when a point of the slice is missing from the source grid or when the rows cut do not match the new row count. The data rows are copied unchanged.
