@@ -365,6 +365,11 @@ fn a_stubbed_run_gives_every_point() {
 }
 
 #[test]
+fn a_missing_library_or_ngspice_stops_the_script() {
+    RUNNER.refuses_a_missing_library_or_ngspice(tree, &["4"]);
+}
+
+#[test]
 fn an_ngspice_error_fails_the_run() {
     let root = tree("ngspice-error");
     edit_file(&root.join("stub_log.txt"), |text| {

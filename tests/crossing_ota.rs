@@ -889,10 +889,6 @@ fn a_missing_kit_file_section_or_tool_stops_the_script() {
     });
     refused(&crossing(&root), "no single section fs");
 
-    let root = tree("no-library");
-    fs::remove_file(root.join("pdk/sky130A/libs.tech/combined/sky130.lib.spice")).unwrap();
-    refused(&crossing(&root), "sky130.lib.spice not found");
-
     let root = tree("wrong-kit");
     let output = RUNNER
         .command(&root)
@@ -903,16 +899,7 @@ fn a_missing_kit_file_section_or_tool_stops_the_script() {
         .unwrap();
     refused(&output, "nokit/sky130A/libs.tech/combined/sky130.lib.spice not found");
 
-    let root = tree("no-ngspice");
-    fs::remove_file(root.join("bin/ngspice")).unwrap();
-    let output = RUNNER
-        .command(&root)
-        .arg("4")
-        .env("PDK_ROOT", root.join("pdk"))
-        .env("PATH", "/usr/bin:/bin")
-        .output()
-        .unwrap();
-    refused(&output, "ngspice not found");
+    RUNNER.refuses_a_missing_library_or_ngspice(tree, &["4"]);
 }
 
 #[test]

@@ -205,4 +205,22 @@ impl Runner {
             .output()
             .expect("bash must be on the path")
     }
+
+    /// The script stops when the kit's combined library or ngspice is missing, each in a tree of its own.
+    pub fn refuses_a_missing_library_or_ngspice(&self, tree: impl Fn(&str) -> PathBuf, arguments: &[&str]) {
+        let root = tree("no-library");
+        fs::remove_file(root.join("pdk/sky130A/libs.tech/combined/sky130.lib.spice")).unwrap();
+        super::refused(&self.run(&root, arguments), "sky130.lib.spice not found");
+
+        let root = tree("no-ngspice");
+        fs::remove_file(root.join("bin/ngspice")).unwrap();
+        let output = self
+            .command(&root)
+            .args(arguments)
+            .env("PDK_ROOT", root.join("pdk"))
+            .env("PATH", "/usr/bin:/bin")
+            .output()
+            .unwrap();
+        super::refused(&output, "ngspice not found");
+    }
 }
