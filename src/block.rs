@@ -1,7 +1,9 @@
 use crate::comparator::{self, ComparatorSizing};
+use crate::device::Group;
 use crate::error::{Error, Result};
-use crate::ota::{self, OtaGroup, OtaSizing};
-use crate::size::{Body, Gate, Sizing};
+use crate::ota::{self, OtaSizing};
+use crate::size::Sizing;
+use crate::switches::{Body, Gate};
 use crate::table::Polarity;
 
 // The body's net decides the well a device is drawn in
@@ -138,7 +140,7 @@ pub fn switches(sizing: &Sizing) -> Block {
 fn grouped_device(
     (name, drain, gate, source, body): (&str, &str, &str, &str, &str),
     polarity: Polarity,
-    size: &OtaGroup,
+    size: &Group,
     fingers: u32,
 ) -> Device {
     Device {

@@ -1,9 +1,9 @@
+use crate::cf::cf_units;
 use crate::design::{Corner, Design};
+use crate::device::{Device, Group, Size, Small, check_groups, greatest, round_sig};
 use crate::error::{Error, Result, fail};
 use crate::mismatch::Pelgrom;
-use crate::ota::{Device, OtaGroup, Size, Small, cf_units, check_groups};
 use crate::range::Range;
-use crate::size::round_sig;
 use crate::skip::Skipped;
 use crate::table::{Bias, CornerTables, Figure, Polarity};
 use serde::{Deserialize, Serialize};
@@ -931,7 +931,7 @@ pub struct ComparatorSizing {
     pub resolve_input_mv: f64,
     pub resolve_time_ns: f64,
     pub clock_half_ns: f64,
-    pub group: Vec<OtaGroup>,
+    pub group: Vec<Group>,
     pub predicted: BTreeMap<String, ComparatorCorner>,
 }
 
@@ -995,7 +995,7 @@ impl ComparatorSizing {
         Ok(())
     }
 
-    pub fn group(&self, name: &str) -> Result<&OtaGroup> {
+    pub fn group(&self, name: &str) -> Result<&Group> {
         self.group
             .iter()
             .find(|g| g.name == name)
@@ -1019,7 +1019,7 @@ impl ComparatorSizing {
                 corner, figures.input_ff
             )));
         }
-        crate::size::greatest(&values)
+        greatest(&values)
             .map(|index| values[index] * 1e-15)
             .ok_or_else(|| Error("the comparator has no predicted input capacitance".into()))
     }
@@ -1042,7 +1042,7 @@ pub fn comparator_sizing(
         .iter()
         .map(|(name, _)| {
             let size = sized.sizes[*name];
-            OtaGroup {
+            Group {
                 name: name.to_string(),
                 l_um: size.l_um,
                 finger_w_um: size.finger_w_um,

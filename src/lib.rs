@@ -1,14 +1,18 @@
 pub mod agree;
 pub mod block;
+pub mod cf;
 pub mod comparator;
 pub mod design;
+pub mod device;
 pub mod error;
 pub mod mismatch;
 pub mod netlist;
 pub mod ota;
 pub mod range;
+pub mod response;
 pub mod size;
 pub mod skip;
+pub mod switches;
 pub mod table;
 pub mod tile;
 

@@ -1,7 +1,8 @@
 use crate::block::Block;
+use crate::device::round_sig;
 use crate::error::{Result, fail};
 use crate::range::Range;
-use crate::size::{Sizing, round_sig};
+use crate::size::Sizing;
 use crate::table::{Polarity, kit_devices};
 use std::fmt::Write;
 

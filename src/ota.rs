@@ -1,12 +1,14 @@
+use crate::cf::cf_units;
 use crate::design::{Corner, Design};
+use crate::device::{Device, Group, Size, Small, check_groups, least, round_sig};
 use crate::error::{Error, Result, fail};
 use crate::range::Range;
-use crate::size::{SwitchSizing, least, round_sig};
+use crate::response::{Response, cascode_resistance, parallel};
 use crate::skip::Skipped;
-use crate::table::{Bias, CornerTables, Figure, Polarity, Table};
+use crate::switches::{self, SwitchSizing};
+use crate::table::{Bias, CornerTables, Figure, Polarity};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::f64::consts::PI;
 
 // TOPOLOGY
 // Every device of a group has the group's length, finger width and finger count.
@@ -59,214 +61,6 @@ pub fn group_polarity(group: &str) -> Option<Polarity> {
     GROUPS.iter().find(|entry| entry.0 == group).map(|entry| entry.1)
 }
 
-// DEVICE MODEL
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Size {
-    pub l_um: f64,
-    pub finger_w_um: f64,
-    pub fingers: u32,
-}
-
-impl Size {
-    // Gate length plus a source and a drain strip, for each finger
-    pub fn area_um2(&self, sd_length_um: f64) -> f64 {
-        self.fingers as f64 * self.finger_w_um * (self.l_um + 2.0 * sd_length_um)
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Small {
-    pub id: f64,
-    pub gm: f64,
-    pub gmb: f64,
-    pub gds: f64,
-    pub cgg: f64,
-    pub cgs: f64,
-    pub cgd: f64,
-    pub vdsat: f64,
-}
-
-const BODY_STEP_V: f64 = 0.01;
-const BISECTIONS: usize = 40;
-
-#[derive(Clone, Copy)]
-pub struct Device<'a> {
-    pub table: &'a Table,
-    pub size: Size,
-}
-
-impl<'a> Device<'a> {
-    pub fn new(tables: &'a CornerTables, polarity: Polarity, size: Size) -> Device<'a> {
-        Device {
-            table: tables.table(polarity),
-            size,
-        }
-    }
-
-    fn scale(&self) -> f64 {
-        self.size.fingers as f64 * self.size.finger_w_um / self.table.w_um
-    }
-
-    fn bias(&self, vgs: f64, vds: f64, vsb: f64) -> Bias {
-        Bias {
-            l_um: self.size.l_um,
-            vsb,
-            vgs,
-            vds,
-        }
-    }
-
-    pub fn current(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
-        Ok(self.table.lookup(Figure::IdPerW, self.bias(vgs, vds, vsb))? * self.table.w_um * self.scale())
-    }
-
-    // The gate-source voltage that carries the current; with no drain voltage the device is a diode
-    pub fn vgs_for(&self, current: f64, vds: Option<f64>, vsb: f64) -> Result<f64> {
-        let axis = &self.table.axes[2];
-        let (mut low, mut high) = (axis[0], axis[axis.len() - 1]);
-        let at = |vgs: f64| self.current(vgs, vds.unwrap_or(vgs), vsb);
-        if current.is_nan() || current <= 0.0 {
-            return fail(format!(
-                "{}: a current of {} A cannot be carried",
-                self.table.device, current
-            ));
-        }
-        if at(high)? < current {
-            return fail(format!(
-                "{} at L = {} um with {} fingers needs more than the table's vgs = {} V for {:.3e} A at {}",
-                self.table.device, self.size.l_um, self.size.fingers, high, current, self.table.corner
-            ));
-        }
-        for _ in 0..BISECTIONS {
-            let middle = 0.5 * (low + high);
-            if at(middle)? < current {
-                low = middle;
-            } else {
-                high = middle;
-            }
-        }
-        Ok(0.5 * (low + high))
-    }
-
-    pub fn small(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Small> {
-        let point = self.bias(vgs, vds, vsb);
-        let scale = self.scale();
-        let table = self.table;
-        let id = table.lookup(Figure::IdPerW, point)? * table.w_um * scale;
-        let gm = table.lookup(Figure::GmId, point)? * id;
-
-        // gmb from the source-bulk axis, one-sided at zero bias
-        let (lower, upper) = if vsb >= BODY_STEP_V {
-            (vsb - BODY_STEP_V, vsb + BODY_STEP_V)
-        } else {
-            (vsb, vsb + BODY_STEP_V)
-        };
-        let gmb = (self.current(vgs, vds, lower)? - self.current(vgs, vds, upper)?) / (upper - lower);
-
-        // The tables' gate capacitances already hold the overlap of both edges
-        Ok(Small {
-            id,
-            gm,
-            gmb: gmb.max(0.0),
-            gds: table.lookup(Figure::Gds, point)? * scale,
-            cgg: table.lookup(Figure::Cgg, point)?.abs() * scale,
-            cgs: table.lookup(Figure::Cgs, point)?.abs() * scale,
-            cgd: table.lookup(Figure::Cgd, point)?.abs() * scale,
-            vdsat: table.lookup(Figure::Vdsat, point)?,
-        })
-    }
-}
-
-// SMALL-SIGNAL MODEL
-// Half the signal reaches the output through the fold node on its own side, and half through the other fold
-// node, the mirror and the output-side cascode node. The mirror's input is a loop through its own cascode
-// node, which gives 1 / (1 + s/px) with px = gm/C at the gate node, turned into
-// (1 + s/py) / (1 + s/px + s^2/(px py)) by the pole py of that cascode node. Poles are in rad/s.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Response {
-    pub gm: f64,
-    pub r_out: f64,
-    pub c_out: f64,
-    pub direct_poles: Vec<f64>,
-    pub mirror_poles: Vec<f64>,
-    pub mirror_loop: Option<(f64, f64)>,
-}
-
-impl Response {
-    pub fn dc_gain(&self) -> f64 {
-        self.gm * self.r_out
-    }
-
-    // Magnitude and phase in degrees, the phase continuous from 0 at DC
-    pub fn at(&self, omega: f64) -> (f64, f64) {
-        let path = |poles: &[f64]| {
-            let (mut re, mut im) = (1.0f64, 0.0f64);
-            for &pole in poles {
-                // multiply by 1 / (1 + j omega / pole)
-                let (a, b) = (1.0, omega / pole);
-                let norm = a * a + b * b;
-                let (pr, pi) = (a / norm, -b / norm);
-                (re, im) = (re * pr - im * pi, re * pi + im * pr);
-            }
-            (re, im)
-        };
-        let (dr, di) = path(&self.direct_poles);
-        let (mut mr, mut mi) = path(&self.mirror_poles);
-        if let Some((gate, cascode)) = self.mirror_loop {
-            // (1 + j w/py) / (1 - w^2/(px py) + j w/px)
-            let (nr, ni) = (1.0, omega / cascode);
-            let (dr2, di2) = (1.0 - omega * omega / (gate * cascode), omega / gate);
-            let norm = dr2 * dr2 + di2 * di2;
-            let (lr, li) = ((nr * dr2 + ni * di2) / norm, (ni * dr2 - nr * di2) / norm);
-            (mr, mi) = (mr * lr - mi * li, mr * li + mi * lr);
-        }
-        let (br, bi) = (0.5 * (dr + mr), 0.5 * (di + mi));
-        let mut bracket_phase = bi.atan2(br).to_degrees();
-        if bracket_phase > 0.0 {
-            bracket_phase -= 360.0;
-        }
-        let output = omega * self.r_out * self.c_out;
-        let magnitude = self.gm * self.r_out * (br * br + bi * bi).sqrt() / (1.0 + output * output).sqrt();
-        (magnitude, bracket_phase - output.atan().to_degrees())
-    }
-
-    // Unity-gain frequency in Hz and the phase margin in degrees
-    pub fn unity_gain(&self) -> Result<(f64, f64)> {
-        let (mut low, mut high) = (1.0f64, 1e13f64);
-        let start = self.at(low).0;
-        if start.is_nan() || start <= 1.0 {
-            return fail(format!("the OTA's gain {:.3} V/V does not exceed 1", self.dc_gain()));
-        }
-        if self.at(high).0 >= 1.0 {
-            return fail("the OTA's gain stays above 1 beyond 1.6 THz");
-        }
-        for _ in 0..200 {
-            let middle = (low * high).sqrt();
-            if self.at(middle).0 > 1.0 {
-                low = middle;
-            } else {
-                high = middle;
-            }
-            if high / low < 1.0 + 1e-9 {
-                break;
-            }
-        }
-        let omega = (low * high).sqrt();
-        Ok((omega / (2.0 * PI), 180.0 + self.at(omega).1))
-    }
-}
-
-// Output resistance of a cascode over a source conductance
-pub fn cascode_resistance(cascode: &Small, below: f64) -> f64 {
-    let ro = 1.0 / cascode.gds;
-    let rs = 1.0 / below;
-    ro + rs + (cascode.gm + cascode.gmb) * ro * rs
-}
-
-pub fn parallel(a: f64, b: f64) -> f64 {
-    a * b / (a + b)
-}
-
 // REQUIREMENTS
 #[derive(Debug, Clone, PartialEq)]
 pub struct Requirements {
@@ -282,19 +76,6 @@ pub struct Requirements {
     pub phase_margin_deg: f64,
     pub tail_min_v: f64,
     pub saturation_margin_v: f64,
-}
-
-// Units of CF at the low MIM corner, so that N1 VR dC / CF plus 3 sigma of the comparator stays in the swing
-pub fn cf_units(design: &Design) -> Result<u32> {
-    let conditions = &design.conditions;
-    let cf = &design.cf;
-    let room = cf.swing_v - 3.0 * cf.comparator_sigma_mv * 1e-3;
-    let charge = conditions.n1 as f64 * conditions.vr_v * design.largest_difference_f();
-    let units = (charge / (room * cf.unit_low_ff * 1e-15)).ceil();
-    if !(1.0..=10000.0).contains(&units) {
-        return fail(format!("CF would need {} units of {} fF", units, cf.unit_low_ff));
-    }
-    Ok(units as u32)
 }
 
 // Finite-gain term of the error budget: (N1 + N2) N1 dC / (2 A CF) at full scale
@@ -1540,25 +1321,6 @@ fn front_message(design: &Design, corners: &[Corner], tables: &[CornerTables], r
 // SIZING FILE
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct OtaGroup {
-    pub name: String,
-    pub l_um: f64,
-    pub finger_w_um: f64,
-    pub fingers: u32,
-}
-
-impl OtaGroup {
-    pub fn size(&self) -> Size {
-        Size {
-            l_um: self.l_um,
-            finger_w_um: self.finger_w_um,
-            fingers: self.fingers,
-        }
-    }
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
 pub struct OtaCorner {
     pub gain_vv: f64,
     pub gain_db: f64,
@@ -1591,13 +1353,11 @@ pub struct OtaSizing {
     pub vcm_s3_margin_v: f64,
     pub vcm_searched_v: f64,
     pub s3_limit_found: bool,
-    pub group: Vec<OtaGroup>,
+    pub group: Vec<Group>,
     pub predicted: BTreeMap<String, OtaCorner>,
     #[serde(default)]
     pub crossing: BTreeMap<String, OtaCorner>,
 }
-
-const MOST_FINGERS: f64 = 1000.0;
 
 impl OtaSizing {
     pub fn check(&self, source: &str, corners: &[String]) -> Result<()> {
@@ -1669,7 +1429,7 @@ impl OtaSizing {
         Ok(())
     }
 
-    pub fn group(&self, name: &str) -> Result<&OtaGroup> {
+    pub fn group(&self, name: &str) -> Result<&Group> {
         self.group
             .iter()
             .find(|g| g.name == name)
@@ -1681,39 +1441,6 @@ impl OtaSizing {
             groups: self.group.iter().map(|g| (g.name.clone(), g.size())).collect(),
         }
     }
-}
-
-// Groups in the block's order with sizes in range, and a prediction for exactly the sizing's corners
-pub fn check_groups<'a>(
-    at: &str,
-    groups: &[OtaGroup],
-    expected: &[&str],
-    predicted: impl Iterator<Item = &'a String>,
-    corners: &[String],
-) -> Result<()> {
-    let names: Vec<&str> = groups.iter().map(|g| g.name.as_str()).collect();
-    if names != expected {
-        return fail(format!(
-            "{}: groups are {:?}, expected {:?} in that order",
-            at, names, expected
-        ));
-    }
-    for group in groups {
-        let place = format!("{}.{}", at, group.name);
-        Range::closed(0.15, 100.0).check(&place, "l_um", group.l_um)?;
-        Range::closed(0.42, 100.0).check(&place, "finger_w_um", group.finger_w_um)?;
-        Range::closed(1.0, MOST_FINGERS).check(&place, "fingers", group.fingers as f64)?;
-    }
-    let listed: Vec<&String> = predicted.collect();
-    let mut wanted: Vec<&String> = corners.iter().collect();
-    wanted.sort();
-    if listed != wanted {
-        return fail(format!(
-            "{}: predictions are for {:?}, but the corners are {:?}",
-            at, listed, wanted
-        ));
-    }
-    Ok(())
 }
 
 // MARGINS OF VCM
@@ -1738,7 +1465,7 @@ pub fn ota_sizing(
         .iter()
         .map(|(name, _)| {
             let size = sized.sizes.groups[*name];
-            OtaGroup {
+            Group {
                 name: name.to_string(),
                 l_um: size.l_um,
                 finger_w_um: size.finger_w_um,
@@ -1820,7 +1547,7 @@ pub fn s3_time_constant_at(
     tables: &CornerTables,
     switches: &SwitchSizing,
 ) -> Result<f64> {
-    let spec = crate::size::throw_specs(design)
+    let spec = switches::throw_specs(design)
         .into_iter()
         .find(|spec| spec.name == "s3_sum")
         .ok_or_else(|| Error("the switches have no s3_sum throw".into()))?;
@@ -1829,7 +1556,7 @@ pub fn s3_time_constant_at(
         .iter()
         .find(|t| t.name == spec.name)
         .ok_or_else(|| Error("the switch sizing has no s3_sum throw".into()))?;
-    let ron = crate::size::throw_ron(design, corner, tables, &spec, throw.nfet_fingers, throw.pfet_fingers)?;
+    let ron = switches::throw_ron(design, corner, tables, &spec, throw.nfet_fingers, throw.pfet_fingers)?;
     Ok(ron * spec.load_f)
 }
 
@@ -1843,7 +1570,7 @@ pub fn s3_margin(
     figures: &[Figures],
     s3_time_constants: &[f64],
 ) -> Result<(f64, f64, bool)> {
-    let specs = crate::size::throw_specs(design);
+    let specs = switches::throw_specs(design);
     let residue_log = (1.0 / switches.settle_error).ln();
     let available = design.half_period_s();
     let settles = |vcm: f64| -> Result<bool> {
@@ -1858,7 +1585,7 @@ pub fn s3_margin(
                     .find(|t| t.name == spec.name)
                     .ok_or_else(|| Error(format!("the switch sizing has no {} throw", spec.name)))?;
                 // A switch that cannot be evaluated sets no limit, so its error stops the margin search
-                let ron = crate::size::throw_ron(&shifted, corner, table, spec, throw.nfet_fingers, throw.pfet_fingers)
+                let ron = switches::throw_ron(&shifted, corner, table, spec, throw.nfet_fingers, throw.pfet_fingers)
                     .map_err(|error| Error(format!("ota: S3 margin at VCM = {} V: {}", vcm, error)))?;
                 if residue_log * (ron * spec.load_f + ota_tau) > available {
                     return Ok(false);

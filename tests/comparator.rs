@@ -7,8 +7,8 @@ use borlet::comparator::{
     size_comparator, within_tables,
 };
 use borlet::design::{Corner, Design};
+use borlet::device::Size;
 use borlet::mismatch::Pelgrom;
-use borlet::ota::Size;
 use borlet::size::Sizing;
 use borlet::table::Table;
 use common::{corners, design, design_text, frontend_sizing, full_tables};

@@ -2,7 +2,8 @@ mod common;
 use borlet::agree::{printed_value, switch_ron_ratios};
 use borlet::block::{Region, switches};
 use borlet::netlist::{bias_parameters, write_block};
-use borlet::size::{SizedThrow, Sizing};
+use borlet::size::Sizing;
+use borlet::switches::SizedThrow;
 use std::path::Path;
 
 #[test]

@@ -1,14 +1,16 @@
 mod common;
 
 use borlet::agree::ota_ac_ratios;
+use borlet::cf::cf_units;
 use borlet::design::{Corner, Design, load_spec_bound};
+use borlet::device::{Device, Size, Small};
 use borlet::error::Error;
 use borlet::ota::Rows;
 use borlet::ota::{
-    Device, Figures, Requirements, Response, Shortfall, Size, Small, budget_gain, cascode_resistance, cf_units,
-    least_area, nearest_miss, parallel, s3_margin, shortfalls, size_ota, stop_on_errors, transfer_time_constant,
-    within_tables, worst_miss,
+    Figures, Requirements, Shortfall, budget_gain, least_area, nearest_miss, s3_margin, shortfalls, size_ota,
+    stop_on_errors, transfer_time_constant, within_tables, worst_miss,
 };
+use borlet::response::{Response, cascode_resistance, parallel};
 use borlet::size::{Crossings, Sizing, add_ota, size_switches};
 use borlet::skip::Skipped;
 use borlet::table::{AXES, CornerTables, Polarity, Table};
@@ -625,7 +627,7 @@ fn checked(edit: impl Fn(&mut Sizing)) -> Result<Sizing, String> {
     Sizing::parse(Path::new("case.toml"), &sizing.to_text().unwrap()).map_err(|e| e.0)
 }
 
-fn input_group(sizing: &mut Sizing) -> &mut borlet::ota::OtaGroup {
+fn input_group(sizing: &mut Sizing) -> &mut borlet::device::Group {
     sizing
         .ota
         .as_mut()

@@ -1,9 +1,11 @@
 mod common;
 
 use borlet::design::{Design, parse_corners};
-use borlet::size::{
-    Body, Candidate, Gate, ThrowSpec, choose_gate, fastest, greatest, least, settle_time, size_switches, size_throw,
-    throw_ron, throw_specs, unreachable_message, with_terminals,
+use borlet::device::{greatest, least};
+use borlet::size::size_switches;
+use borlet::switches::{
+    Body, Candidate, Gate, ThrowSpec, choose_gate, fastest, settle_time, size_throw, throw_ron, throw_specs,
+    unreachable_message, with_terminals,
 };
 use common::{corners, design, tables};
 use std::path::Path;
