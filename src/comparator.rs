@@ -207,6 +207,7 @@ fn bisect(mut low: f64, mut high: f64, mut falling: impl FnMut(f64) -> Result<f6
     Ok(0.5 * (low + high))
 }
 
+#[derive(Clone, Copy)]
 struct Parts<'a> {
     input: Device<'a>,
     load: Device<'a>,
@@ -345,6 +346,26 @@ fn finish(
     mismatch: &Mismatch,
     requirements: &Requirements,
 ) -> Result<Figures> {
+    let side = latch_side(design, corner, d, point, mismatch, requirements)?;
+    with_kick_cap(design, corner, d, point, &side, requirements)
+}
+
+// The kick capacitor enters only the preamplifier output's capacitance, so the search evaluates each latch pair
+// once for all of its kick capacitors
+struct LatchSide {
+    figures: Figures, // kickback and margin above vdsat wait for the kick capacitor
+    kick_charge: f64,
+    latch_cgg: f64,
+}
+
+fn latch_side(
+    design: &Design,
+    corner: &Corner,
+    d: &Parts,
+    point: &Preamp,
+    mismatch: &Mismatch,
+    requirements: &Requirements,
+) -> Result<LatchSide> {
     let vdd = corner.vdd;
     let ibias = design.conditions.ibias_ua * 1e-6;
     let (tail_current, tail_v, out) = (point.tail_current_a, point.tail_v, point.out_v);
@@ -438,14 +459,7 @@ fn finish(
     let latch_off = d
         .latch_input
         .small(latch_reset_v - out, latch_reset_v, vdd - latch_reset_v)?;
-    let c_preamp_out = gate_cap_f(&d.kick_cap, vdd - out)? + load.cgg - load.cgd
-        + junction_f(design, &d.load)
-        + input.cgd
-        + junction_f(design, &d.input)
-        + latch_input.cgg;
     let kick_charge = 0.5 * (latch_off.cgs + latch_input.cgs) * (vdd - latch_reset_v) + latch_input.cgd * vdd;
-    let kick_out = kick_charge / c_preamp_out;
-    let kick = input.cgd * kick_out / (requirements.c_int_f + input.cgd);
 
     // INPUT CAPACITANCE
     // One input is driven and the other held. The tail node follows the driven gate by about half, and its
@@ -453,24 +467,51 @@ fn finish(
     let follow = input.gm / (2.0 * (input.gm + input.gmb));
     let input_f = (input.cgg - input.cgs - input.cgd) + input.cgs * (1.0 - follow) + input.cgd * (1.0 + 0.5 * gain);
 
-    Ok(Figures {
+    let figures = Figures {
         tail_current_a: tail_current,
         tail_v,
         preamp_out_v: out,
-        saturation_v: out - kick_out - tail_v - input.vdsat,
+        saturation_v: f64::NAN,
         gain,
         sigma_input_v: sigma_input,
         sigma_load_v: sigma_load,
         sigma_latch_v: sigma_latch,
         sigma_v: sigma,
         latch_reset_v,
-        kick_v: kick,
+        kick_v: f64::NAN,
         delay_s: delay(OVERDRIVE_V),
         delay_small_s: delay(requirements.resolve_input_v),
         buffer_load_f: buffer_load,
         buffer_delay_s: buffer_s,
         input_f,
         supply_a: ibias + tail_current,
+    };
+    Ok(LatchSide {
+        figures,
+        kick_charge,
+        latch_cgg: latch_input.cgg,
+    })
+}
+
+fn with_kick_cap(
+    design: &Design,
+    corner: &Corner,
+    d: &Parts,
+    point: &Preamp,
+    side: &LatchSide,
+    requirements: &Requirements,
+) -> Result<Figures> {
+    let (out, input, load) = (point.out_v, point.input, point.load);
+    let c_preamp_out = gate_cap_f(&d.kick_cap, corner.vdd - out)? + load.cgg - load.cgd
+        + junction_f(design, &d.load)
+        + input.cgd
+        + junction_f(design, &d.input)
+        + side.latch_cgg;
+    let kick_out = side.kick_charge / c_preamp_out;
+    Ok(Figures {
+        saturation_v: out - kick_out - point.tail_v - input.vdsat,
+        kick_v: input.cgd * kick_out / (requirements.c_int_f + input.cgd),
+        ..side.figures.clone()
     })
 }
 
@@ -756,14 +797,15 @@ pub fn size_comparator(
         }
     }
     by_area(&mut preamps);
+    let latch_pairs = choices(&lengths, &INPUT_FINGERS, most, width);
     let mut latches = Vec::new();
-    for latch in choices(&lengths, &INPUT_FINGERS, most, width) {
+    for (pair, latch) in latch_pairs.iter().enumerate() {
         for cap in choices(&lengths, &CAP_FINGERS, most, width) {
-            latches.push((2.0 * latch.area_um2(sd) + 2.0 * cap.area_um2(sd), (latch, cap)));
+            latches.push((2.0 * latch.area_um2(sd) + 2.0 * cap.area_um2(sd), (pair, cap)));
         }
     }
     by_area(&mut latches);
-    let Some(&(least_latch, (first_latch, first_cap))) = latches.first() else {
+    let Some(&(least_latch, (first_pair, first_cap))) = latches.first() else {
         return fail(format!("comparator: no latch side of at most {} fingers a group", most));
     };
 
@@ -799,10 +841,11 @@ pub fn size_comparator(
         sizes.insert("bias".into(), Size { fingers: 1, ..tail });
         sizes.insert("input".into(), input);
         sizes.insert("load".into(), load);
-        sizes.insert("latch_input".into(), first_latch);
+        sizes.insert("latch_input".into(), latch_pairs[first_pair]);
         sizes.insert("kick_cap".into(), first_cap);
 
         // Operating points and what no latch side can change
+        let mut bases = Vec::new();
         let mut points = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
             let d = parts(&sizes, &tables[c])?;
@@ -813,6 +856,7 @@ pub fn size_comparator(
                     return Ok(None);
                 }
             }
+            bases.push(d);
         }
         let mut own = Vec::new();
         for (c, corner) in corners.iter().enumerate() {
@@ -834,17 +878,27 @@ pub fn size_comparator(
         }
 
         // The latch side of least area that completes it
-        let completed = first_complete(&latches, fixed_area + preamp_area, bound, |&(latch, cap)| {
-            sizes.insert("latch_input".into(), latch);
-            sizes.insert("kick_cap".into(), cap);
+        let mut sides: Vec<Vec<Option<Result<LatchSide>>>> = corners
+            .iter()
+            .map(|_| latch_pairs.iter().map(|_| None).collect())
+            .collect();
+        let completed = first_complete(&latches, fixed_area + preamp_area, bound, |&(pair, cap)| {
             let mut figures = Vec::new();
             for (c, corner) in corners.iter().enumerate() {
-                let d = parts(&sizes, &tables[c])?;
+                let mut d = bases[c];
+                d.latch_input.size = latch_pairs[pair];
+                d.kick_cap.size = cap;
                 let mismatch = Mismatch {
                     nfet: &pelgroms[c].0,
                     pfet: &pelgroms[c].1,
                 };
-                let f = match finish(design, corner, &d, &points[c], &mismatch, requirements) {
+                let side = sides[c][pair]
+                    .get_or_insert_with(|| latch_side(design, corner, &d, &points[c], &mismatch, requirements));
+                let whole = match side {
+                    Ok(side) => with_kick_cap(design, corner, &d, &points[c], side, requirements),
+                    Err(error) => Err(error.clone()),
+                };
+                let f = match whole {
                     Ok(f) => f,
                     Err(error) => {
                         skipped.count("latch sides", &error);
@@ -858,9 +912,11 @@ pub fn size_comparator(
                 }
                 figures.push(f);
             }
-            Ok(Some(figures))
+            Ok(Some((pair, cap, figures)))
         })?;
-        Ok(completed.map(|figures| {
+        Ok(completed.map(|(pair, cap, figures)| {
+            sizes.insert("latch_input".into(), latch_pairs[pair]);
+            sizes.insert("kick_cap".into(), cap);
             let area = area_um2(&sizes, sd);
             let sized = Sized {
                 area_um2: area,
