@@ -6,6 +6,7 @@ use crate::mismatch::Pelgrom;
 use crate::range::Range;
 use crate::skip::Skipped;
 use crate::table::{Bias, CornerTables, Figure, Polarity};
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -621,7 +622,40 @@ impl Nearest {
     }
 }
 
+// Shortfalls of a run of candidates, from which a Nearest comes out as if it had kept each in turn. A figure
+// that is not a number has no excess that another can beat, so it holds its place once kept, and each
+// constraint keeps its first shortfall as well as the first of least excess.
+#[derive(Debug, Clone, Default)]
+pub struct NearestRun {
+    first: BTreeMap<&'static str, Shortfall>,
+    least: Nearest,
+}
+
+impl NearestRun {
+    pub fn keep(&mut self, found: &[Shortfall]) {
+        for s in found {
+            self.first.entry(s.constraint).or_insert_with(|| s.clone());
+            if !s.excess().is_nan() {
+                self.least.keep(std::slice::from_ref(s));
+            }
+        }
+    }
+}
+
+impl Nearest {
+    pub fn join(&mut self, run: &NearestRun) {
+        for (constraint, first) in &run.first {
+            self.keep(std::slice::from_ref(first));
+            if let Some(least) = run.least.0.get(constraint) {
+                self.keep(std::slice::from_ref(least));
+            }
+        }
+    }
+}
+
 // PICKS
+const BATCH_PER_THREAD: usize = 32; // trials that each thread gets in a batch
+
 // Candidates go in order of area, and those of equal area in the order given
 pub fn by_area<T>(candidates: &mut [(f64, T)]) {
     candidates.sort_by(|x, y| x.0.total_cmp(&y.0));
@@ -629,25 +663,43 @@ pub fn by_area<T>(candidates: &mut [(f64, T)]) {
 
 // The candidate that completes at the least area, from a list in order of area. None completes below its own
 // area with the base and the least rest, so the first whose sum cannot beat the best so far ends the search.
-pub fn least_complete<T, X>(
+// A batch of candidates is tried in parallel against the best area at its start, and the trials are taken in
+// order until one lowers that area. The search then goes on from the next candidate with a new batch, so every
+// trial taken saw the bound that a search one by one would have given it.
+pub fn least_complete<T: Sync, R: Send, X>(
     sorted: &[(f64, T)],
     base: f64,
     rest: f64,
-    mut complete: impl FnMut(&(f64, T), f64) -> Result<Option<(f64, X)>>,
+    trial: impl Fn(&(f64, T), f64) -> R + Sync,
+    mut take: impl FnMut(R) -> Result<Option<(f64, X)>>,
 ) -> Result<Option<(f64, X)>> {
+    let batch = BATCH_PER_THREAD * rayon::current_num_threads();
     let mut best: Option<(f64, X)> = None;
-    for candidate in sorted {
+    let mut next = 0;
+    loop {
         let bound = best.as_ref().map_or(f64::INFINITY, |found| found.0);
-        if base + candidate.0 + rest >= bound {
-            break;
+        let ahead = &sorted[next..sorted.len().min(next + batch)];
+        let reach = ahead
+            .iter()
+            .position(|candidate| base + candidate.0 + rest >= bound)
+            .unwrap_or(ahead.len());
+        if reach == 0 {
+            return Ok(best);
         }
-        if let Some(found) = complete(candidate, bound)?
-            && found.0 < bound
-        {
-            best = Some(found);
+        let trials: Vec<R> = ahead[..reach]
+            .par_iter()
+            .map(|candidate| trial(candidate, bound))
+            .collect();
+        for made in trials {
+            next += 1;
+            if let Some(found) = take(made)?
+                && found.0 < bound
+            {
+                best = Some(found);
+                break;
+            }
         }
     }
-    Ok(best)
 }
 
 // The first candidate that completes, from a list in order of area, if its area with the base lies below
@@ -721,6 +773,15 @@ pub struct Sized {
     pub figures: Vec<Figures>,
     pub preamps_tried: usize,
     pub skipped: Skipped,
+}
+
+// One preamplifier tried against an area bound, with what it skipped and fell short by
+#[derive(Default)]
+struct Trial {
+    tried: bool,
+    nearest: NearestRun,
+    skipped: Skipped,
+    completed: Option<(f64, Sized)>,
 }
 
 fn choices(lengths: &[f64], fingers: &[u32], most: u32, width: f64) -> Vec<Size> {
@@ -810,10 +871,9 @@ pub fn size_comparator(
     };
 
     // EACH PREAMPLIFIER
-    let mut nearest = Nearest::default();
-    let mut skipped = Skipped::default();
-    let mut tried = 0;
-    let size_preamp = |&(preamp_area, (tail, input, load)): &(f64, (Size, Size, Size)), bound: f64| {
+    let try_preamp = |&(preamp_area, (tail, input, load)): &(f64, (Size, Size, Size)), bound: f64| -> Result<Trial> {
+        let mut trial = Trial::default();
+
         // The input pair alone must meet the offset target at its worst corner, which needs no tables
         let input_w = input.finger_w_um * input.fingers as f64;
         let mut alone: Option<(f64, &Corner)> = None;
@@ -829,11 +889,11 @@ pub fn size_comparator(
                 &[("offset sigma (V)", sigma, requirements.sigma_max_v, true)],
             );
             if !found.is_empty() {
-                nearest.keep(&found);
-                return Ok(None);
+                trial.nearest.keep(&found);
+                return Ok(trial);
             }
         }
-        tried += 1;
+        trial.tried = true;
 
         // The preamplifier reads none of the latch side, which stays the least until one is chosen
         let mut sizes = fixed.clone();
@@ -852,8 +912,8 @@ pub fn size_comparator(
             match preamp(design, corner, &d) {
                 Ok(point) => points.push(point),
                 Err(error) => {
-                    skipped.count("preamplifier operating points", &error);
-                    return Ok(None);
+                    trial.skipped.count("preamplifier operating points", &error);
+                    return Ok(trial);
                 }
             }
             bases.push(d);
@@ -867,14 +927,14 @@ pub fn size_comparator(
             match preamp_shortfalls(design, corner, &tables[c], &mismatch, &sizes, &points[c], requirements) {
                 Ok(found) => own.extend(found),
                 Err(error) => {
-                    skipped.count("preamplifier offsets", &error);
-                    return Ok(None);
+                    trial.skipped.count("preamplifier offsets", &error);
+                    return Ok(trial);
                 }
             }
         }
         if !own.is_empty() {
-            nearest.keep(&own);
-            return Ok(None);
+            trial.nearest.keep(&own);
+            return Ok(trial);
         }
 
         // The latch side of least area that completes it
@@ -901,34 +961,46 @@ pub fn size_comparator(
                 let f = match whole {
                     Ok(f) => f,
                     Err(error) => {
-                        skipped.count("latch sides", &error);
+                        trial.skipped.count("latch sides", &error);
                         return Ok(None);
                     }
                 };
                 let found = shortfalls(&corner.name, &f, requirements);
                 if !found.is_empty() {
-                    nearest.keep(&found);
+                    trial.nearest.keep(&found);
                     return Ok(None);
                 }
                 figures.push(f);
             }
             Ok(Some((pair, cap, figures)))
         })?;
-        Ok(completed.map(|(pair, cap, figures)| {
+        if let Some((pair, cap, figures)) = completed {
             sizes.insert("latch_input".into(), latch_pairs[pair]);
             sizes.insert("kick_cap".into(), cap);
             let area = area_um2(&sizes, sd);
             let sized = Sized {
                 area_um2: area,
-                sizes: sizes.clone(),
+                sizes,
                 figures,
                 preamps_tried: 0,
                 skipped: Skipped::default(),
             };
-            (area, sized)
-        }))
+            trial.completed = Some((area, sized));
+        }
+        Ok(trial)
     };
-    let best = least_complete(&preamps, fixed_area, least_latch, size_preamp)?;
+
+    // Trials are taken in order of area, so the counts and nearest figures are those of a search one by one
+    let mut nearest = Nearest::default();
+    let mut skipped = Skipped::default();
+    let mut tried = 0;
+    let best = least_complete(&preamps, fixed_area, least_latch, try_preamp, |trial: Result<Trial>| {
+        let trial = trial?;
+        tried += usize::from(trial.tried);
+        nearest.join(&trial.nearest);
+        skipped.join(&trial.skipped);
+        Ok(trial.completed)
+    })?;
 
     if let Some((_, mut sized)) = best {
         sized.preamps_tried = tried;

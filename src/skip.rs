@@ -16,6 +16,16 @@ impl Skipped {
             .or_insert_with(|| (1, error.0.clone()));
     }
 
+    // The counts of a later search added to these, whose first messages stay first
+    pub fn join(&mut self, later: &Skipped) {
+        for (stage, (count, first)) in &later.0 {
+            self.0
+                .entry(stage.clone())
+                .and_modify(|entry| entry.0 += count)
+                .or_insert_with(|| (*count, first.clone()));
+        }
+    }
+
     pub fn total(&self) -> usize {
         self.0.values().map(|entry| entry.0).sum()
     }

@@ -2,9 +2,9 @@ mod common;
 
 use borlet::agree::comparator_offset_ratios;
 use borlet::comparator::{
-    self, COMPARATOR_PORTS, DEVICES, Figures, Nearest, Requirements, Shortfall, Sizes, area_um2, by_area, evaluate,
-    first_complete, fixed_sizes, least_complete, operating_point, preamp_shortfalls, requirements, shortfalls,
-    size_comparator, within_tables,
+    self, COMPARATOR_PORTS, DEVICES, Figures, Nearest, NearestRun, Requirements, Shortfall, Sizes, area_um2, by_area,
+    evaluate, first_complete, fixed_sizes, least_complete, operating_point, preamp_shortfalls, requirements,
+    shortfalls, size_comparator, within_tables,
 };
 use borlet::design::{Corner, Design};
 use borlet::device::Size;
@@ -328,11 +328,17 @@ fn the_least_area_comparator_is_kept_and_the_area_bound_ends_the_search() {
         ] {
             let mut sorted = given.clone();
             by_area(&mut sorted);
-            let mut asked = Vec::new();
-            let best = least_complete(&sorted, 10.0, 1.0, |&(_, name), bound| {
-                asked.push((name, bound));
-                Ok(completes(name).map(|area| (area, name)))
-            })
+            let mut taken = Vec::new();
+            let best = least_complete(
+                &sorted,
+                10.0,
+                1.0,
+                |&(_, name), bound| (name, bound),
+                |(name, bound)| {
+                    taken.push((name, bound));
+                    Ok(completes(name).map(|area| (area, name)))
+                },
+            )
             .unwrap();
             let expected = match third {
                 Some(area) if area < 14.0 => (area, "p3"),
@@ -340,11 +346,85 @@ fn the_least_area_comparator_is_kept_and_the_area_bound_ends_the_search() {
             };
             assert_eq!(best, Some(expected), "{:?}", third);
             assert_eq!(
-                asked,
+                taken,
                 [("p1", f64::INFINITY), ("p2", 16.0), ("p3", 14.0)],
                 "{:?}",
                 third
             );
+        }
+    }
+}
+
+// The search as it was before it went in batches, one candidate after another
+fn one_by_one(
+    sorted: &[(f64, usize)],
+    mut complete: impl FnMut(usize, f64) -> Result<Option<(f64, usize)>, String>,
+) -> Result<Option<(f64, usize)>, String> {
+    let mut best: Option<(f64, usize)> = None;
+    for &(area, index) in sorted {
+        let bound = best.map_or(f64::INFINITY, |found| found.0);
+        if area >= bound {
+            break;
+        }
+        if let Some(found) = complete(index, bound)?
+            && found.0 < bound
+        {
+            best = Some(found);
+        }
+    }
+    Ok(best)
+}
+
+// Candidate k has an area of k / 100. About one in three completes, at its area plus a pseudo-random amount
+// from 10 to 30, so the bound falls several times among the first 200 and ends the search after some 1000
+// more. With a failing candidate the search stops at it.
+fn completion(index: usize) -> Option<f64> {
+    let hash = (index as u64)
+        .wrapping_mul(6364136223846793005)
+        .wrapping_add(1442695040888963407)
+        >> 33;
+    hash.is_multiple_of(3)
+        .then(|| index as f64 / 100.0 + 10.0 + (hash % 2000) as f64 / 100.0)
+}
+
+#[test]
+fn a_search_in_batches_takes_what_a_search_one_by_one_takes() {
+    let given: Vec<(f64, usize)> = (0..3000).map(|k| (k as f64 / 100.0, k)).collect();
+    for failing in [None, Some(40), Some(700)] {
+        let complete = |index: usize| match failing {
+            Some(at) if at == index => Err(format!("candidate {} failed", index)),
+            _ => Ok(completion(index).map(|area| (area, index))),
+        };
+        let mut expected_taken = Vec::new();
+        let expected = one_by_one(&given, |index, bound| {
+            expected_taken.push((index, bound));
+            complete(index)
+        });
+        match failing {
+            None => assert!(expected.is_ok() && expected_taken.len() > 1000 && expected_taken.len() < 2000),
+            Some(at) => assert_eq!(expected_taken.last().map(|taken| taken.0), Some(at)),
+        }
+        for threads in [1, 3, 8] {
+            for order in [given.clone(), reversed(&given)] {
+                let mut sorted = order;
+                by_area(&mut sorted);
+                let pool = rayon::ThreadPoolBuilder::new().num_threads(threads).build().unwrap();
+                let mut taken = Vec::new();
+                let found = pool.install(|| {
+                    least_complete(
+                        &sorted,
+                        0.0,
+                        0.0,
+                        |&(_, index), bound| (index, bound),
+                        |(index, bound)| {
+                            taken.push((index, bound));
+                            complete(index).map_err(borlet::error::Error)
+                        },
+                    )
+                });
+                assert_eq!(found.map_err(|error| error.0), expected, "{} threads", threads);
+                assert_eq!(taken, expected_taken, "{} threads", threads);
+            }
         }
     }
 }
@@ -382,6 +462,57 @@ fn the_nearest_shortfall_of_each_constraint_is_kept_in_either_order() {
             assert_eq!(nearest.0["tail voltage (V)"].figure, 0.08);
         }
     }
+}
+
+// Shortfalls with figures that are not numbers and with equal excesses, told apart by their corners
+fn kept(nearest: &Nearest) -> Vec<(&'static str, String, u64)> {
+    nearest
+        .0
+        .values()
+        .map(|s| (s.constraint, s.corner.clone(), s.figure.to_bits()))
+        .collect()
+}
+
+#[test]
+fn runs_joined_in_order_keep_what_keeping_one_by_one_keeps() {
+    let at = |corner: &str, s: Shortfall| Shortfall {
+        corner: corner.to_string(),
+        ..s
+    };
+    let found = [
+        shortfall("offset sigma (V)", 4.0e-3, 3.8e-3, true),
+        shortfall("offset sigma (V)", f64::NAN, 3.8e-3, true),
+        shortfall("offset sigma (V)", 3.9e-3, 3.8e-3, true),
+        at("tt", shortfall("tail voltage (V)", 0.08, 0.1, false)),
+        shortfall("tail voltage (V)", 0.05, 0.1, false),
+        at("ss_cold", shortfall("tail voltage (V)", 0.08, 0.1, false)),
+        shortfall("kickback (V)", f64::NAN, 56e-6, true),
+        shortfall("kickback (V)", 60e-6, 56e-6, true),
+        shortfall("kickback (V)", 58e-6, 56e-6, true),
+    ];
+    for order in [found.to_vec(), reversed(&found)] {
+        let mut whole = Nearest::default();
+        for s in &order {
+            whole.keep(std::slice::from_ref(s));
+        }
+        for length in 1..=order.len() {
+            for start in 0..length {
+                let mut joined = Nearest::default();
+                let mut runs = vec![&order[..start]];
+                runs.extend(order[start..].chunks(length));
+                for run in runs {
+                    let mut nearest = NearestRun::default();
+                    nearest.keep(run);
+                    joined.join(&nearest);
+                }
+                assert_eq!(kept(&joined), kept(&whole), "runs of {} from {}", length, start);
+            }
+        }
+    }
+    let mut whole = Nearest::default();
+    whole.keep(&found);
+    let corners: Vec<String> = whole.0.values().map(|s| s.corner.clone()).collect();
+    assert_eq!(corners, ["at NaN", "at 0.0039", "tt"]);
 }
 
 // SKIPPED CANDIDATES
@@ -444,6 +575,44 @@ fn a_sized_comparator_carries_what_its_search_skipped() {
         counted += count;
     }
     assert_eq!(counted, sized.skipped.total(), "{}", text);
+}
+
+// The 20 mV row of the test above skips candidates at two stages and sizes the comparator, and the 0.5 mV row
+// of the one before names its nearest figures. Neither may change with the number of threads.
+#[test]
+fn the_search_gives_the_same_result_on_any_number_of_threads() {
+    let design = small_design();
+    for row_mv in [20.0, 0.5] {
+        let needs = requirements(&design, row_mv, 1.3).unwrap();
+        let on = |threads: usize| {
+            let pool = rayon::ThreadPoolBuilder::new().num_threads(threads).build().unwrap();
+            pool.install(|| size_comparator(&design, &corners(), full_tables(), pelgroms(), &needs))
+        };
+        let one = on(1);
+        for threads in [2, 8] {
+            match (&one, on(threads)) {
+                (Ok(a), Ok(b)) => {
+                    assert_eq!(a.sizes, b.sizes);
+                    assert_eq!(a.area_um2, b.area_um2);
+                    assert_eq!(a.figures, b.figures);
+                    assert_eq!(a.preamps_tried, b.preamps_tried);
+                    assert_eq!(a.skipped, b.skipped);
+                    assert!(!a.skipped.is_empty());
+                }
+                (Err(a), Err(b)) => {
+                    assert_eq!(a.0, b.0);
+                    assert!(a.0.contains("came nearest"), "{}", a.0);
+                }
+                (a, b) => panic!(
+                    "{} mV, {} threads: {:?} against {:?}",
+                    row_mv,
+                    threads,
+                    a,
+                    b.map(|_| ())
+                ),
+            }
+        }
+    }
 }
 
 // PREAMPLIFIER FILTER

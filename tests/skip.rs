@@ -28,3 +28,31 @@ fn a_search_of_errors_alone_stops_with_them() {
          1 OTAs skipped for an error (first: no operating point)"
     );
 }
+
+// Counts split at every place and joined give the counts of the whole, in either order of the errors
+#[test]
+fn joined_counts_add_and_the_first_message_stays_first() {
+    let errors = [
+        ("tails", "vgs 2.1 V lies outside the table"),
+        ("input pairs", "L = 9 um lies outside the table"),
+        ("tails", "vgs 2.3 V lies outside the table"),
+        ("input pairs", "L = 8 um lies outside the table"),
+    ];
+    let reversed: Vec<_> = errors.iter().rev().copied().collect();
+    for order in [errors.to_vec(), reversed] {
+        let counted = |part: &[(&str, &str)]| {
+            let mut skipped = Skipped::default();
+            for (stage, message) in part {
+                skipped.count(stage, &Error(message.to_string()));
+            }
+            skipped
+        };
+        let whole = counted(&order);
+        for split in 0..=order.len() {
+            let mut joined = counted(&order[..split]);
+            joined.join(&counted(&order[split..]));
+            assert_eq!(joined, whole, "split at {}", split);
+        }
+        assert!(whole.describe().contains(&format!("(first: {})", order[0].1)));
+    }
+}
