@@ -7,6 +7,7 @@ use crate::response::{Response, cascode_resistance, parallel};
 use crate::skip::Skipped;
 use crate::switches::{self, SwitchSizing};
 use crate::table::{Bias, CornerTables, Figure, Polarity};
+use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -740,26 +741,34 @@ fn stacks(
         Ok(Some(stack))
     };
 
+    // Pairs are solved in parallel and taken in their order
+    let mut pairs = Vec::new();
+    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
+        for &cascode in &options(tables, &FINGER_CHOICES, most) {
+            pairs.push((diode, cascode));
+        }
+    }
+    let solved: Vec<Result<Option<Vec<Stack>>>> = pairs
+        .par_iter()
+        .map(|&(diode, cascode)| {
+            let mut per_corner = Vec::new();
+            for (corner, table) in corners.iter().zip(tables) {
+                match stack_at(diode, cascode, corner, table)? {
+                    Some(stack) => per_corner.push(stack),
+                    None => return Ok(None),
+                }
+            }
+            Ok(Some(per_corner))
+        })
+        .collect();
     let before = skipped.total();
     let mut shortfall = false;
     let mut list = Vec::new();
-    for &diode in &options(tables, &BIAS_FINGER_CHOICES, most) {
-        'cascode: for &cascode in &options(tables, &FINGER_CHOICES, most) {
-            let mut per_corner = Vec::new();
-            for (corner, table) in corners.iter().zip(tables) {
-                match stack_at(diode, cascode, corner, table) {
-                    Ok(Some(stack)) => per_corner.push(stack),
-                    Ok(None) => {
-                        shortfall = true;
-                        continue 'cascode;
-                    }
-                    Err(error) => {
-                        skipped.count(stage, &error);
-                        continue 'cascode;
-                    }
-                }
-            }
-            list.push((diode, cascode, per_corner));
+    for ((diode, cascode), outcome) in pairs.into_iter().zip(solved) {
+        match outcome {
+            Ok(Some(per_corner)) => list.push((diode, cascode, per_corner)),
+            Ok(None) => shortfall = true,
+            Err(error) => skipped.count(stage, &error),
         }
     }
     stop_on_errors(&list, shortfall, before, skipped)?;
@@ -825,11 +834,20 @@ fn upper_halves(
         }
         Ok((below, node_c, margin))
     };
+    let under: Vec<Vec<_>> = sources
+        .par_iter()
+        .map(|(source, vsg)| {
+            folds
+                .iter()
+                .map(|(_, _, per_corner)| below_fold(*source, vsg, per_corner))
+                .collect()
+        })
+        .collect();
     let before = skipped.total();
     let mut halves = Vec::new();
-    for (source, vsg) in &sources {
-        for (diode, cascode, per_corner) in &folds {
-            let (below, node_c, margin) = match below_fold(*source, vsg, per_corner) {
+    for ((source, _), under_source) in sources.iter().zip(under) {
+        for ((diode, cascode, per_corner), found) in folds.iter().zip(under_source) {
+            let (below, node_c, margin) = match found {
                 Ok(found) => found,
                 Err(error) => {
                     skipped.count("upper halves", &error);
@@ -869,61 +887,66 @@ fn lower_halves(
     let junction_n = design.layout.junction_ff_nfet * 1e-15;
     let cascodes = stacks(design, corners, tables, Polarity::N, skipped)?;
 
+    // Each mirror's halves are found in parallel and taken in their order
+    let mirrors: Vec<Vec<Result<Half>>> = options(tables, &FINGER_CHOICES, most)
+        .par_iter()
+        .map(|&mirror| {
+            let grids: Vec<DrainGrid> = tables
+                .iter()
+                .map(|table| {
+                    let device = Device::new(table, Polarity::N, size_of(mirror, design));
+                    DrainGrid::new(&device, 0.5 * reference)
+                })
+                .collect();
+            let over = |(diode, cascode, per_corner): &(Choice, Choice, Vec<Stack>)| -> Result<Half> {
+                let mut below = Vec::new();
+                let mut node_c = Vec::new();
+                let mut node_g = Vec::new();
+                let mut second_c = Vec::new();
+                let mut second_g = Vec::new();
+                let mut margin = f64::INFINITY;
+                for (index, grid) in grids.iter().enumerate() {
+                    let entry = &per_corner[index];
+                    let mut conductances = [0.0; 3];
+                    for (slot, conductance) in conductances.iter_mut().enumerate() {
+                        let drain = entry.node_v[slot];
+                        let small = grid.at(drain)?;
+                        *conductance = small.gds;
+                        if slot == 1 {
+                            // Mirror gate node, and the cascode's source node on the output side
+                            node_c.push(2.0 * small.cgg + entry.drain_c);
+                            node_g.push(small.gm);
+                            second_c.push(small.cgd + mirror.fingers as f64 * junction_n + entry.source_c);
+                            second_g.push(entry.gm[1]);
+                            margin = margin.min(drain - small.vdsat).min(entry.margin);
+                        }
+                    }
+                    below.push(conductances);
+                }
+                Ok(Half {
+                    parts: [mirror, *cascode, *diode],
+                    area: group_count("mirror") as f64 * option_area(mirror, design)
+                        + group_count("ncascode") as f64 * option_area(*cascode, design)
+                        + group_count("nbias") as f64 * option_area(*diode, design),
+                    below,
+                    cascode_gm: per_corner.iter().map(|f| f.gm).collect(),
+                    cascode_gds: per_corner.iter().map(|f| f.gds).collect(),
+                    node_c,
+                    node_g,
+                    second_c,
+                    second_g,
+                    margin,
+                })
+            };
+            cascodes.iter().map(over).collect()
+        })
+        .collect();
     let before = skipped.total();
     let mut halves = Vec::new();
-    for mirror in options(tables, &FINGER_CHOICES, most) {
-        let grids: Vec<DrainGrid> = tables
-            .iter()
-            .map(|table| {
-                let device = Device::new(table, Polarity::N, size_of(mirror, design));
-                DrainGrid::new(&device, 0.5 * reference)
-            })
-            .collect();
-        'cascode: for (diode, cascode, per_corner) in &cascodes {
-            let mut below = Vec::new();
-            let mut node_c = Vec::new();
-            let mut node_g = Vec::new();
-            let mut second_c = Vec::new();
-            let mut second_g = Vec::new();
-            let mut margin = f64::INFINITY;
-            for (index, grid) in grids.iter().enumerate() {
-                let entry = &per_corner[index];
-                let mut conductances = [0.0; 3];
-                for (slot, conductance) in conductances.iter_mut().enumerate() {
-                    let drain = entry.node_v[slot];
-                    let small = match grid.at(drain) {
-                        Ok(small) => small,
-                        Err(error) => {
-                            skipped.count("lower halves", &error);
-                            continue 'cascode;
-                        }
-                    };
-                    *conductance = small.gds;
-                    if slot == 1 {
-                        // Mirror gate node, and the cascode's source node on the output side
-                        node_c.push(2.0 * small.cgg + entry.drain_c);
-                        node_g.push(small.gm);
-                        second_c.push(small.cgd + mirror.fingers as f64 * junction_n + entry.source_c);
-                        second_g.push(entry.gm[1]);
-                        margin = margin.min(drain - small.vdsat).min(entry.margin);
-                    }
-                }
-                below.push(conductances);
-            }
-            halves.push(Half {
-                parts: [mirror, *cascode, *diode],
-                area: group_count("mirror") as f64 * option_area(mirror, design)
-                    + group_count("ncascode") as f64 * option_area(*cascode, design)
-                    + group_count("nbias") as f64 * option_area(*diode, design),
-                below,
-                cascode_gm: per_corner.iter().map(|f| f.gm).collect(),
-                cascode_gds: per_corner.iter().map(|f| f.gds).collect(),
-                node_c,
-                node_g,
-                second_c,
-                second_g,
-                margin,
-            });
+    for found in mirrors.into_iter().flatten() {
+        match found {
+            Ok(half) => halves.push(half),
+            Err(error) => skipped.count("lower halves", &error),
         }
     }
     stop_on_errors(&halves, false, before, skipped)?;
@@ -1083,92 +1106,103 @@ pub fn size_ota(
     let mut evaluated: Vec<Sized> = Vec::new();
     let mut tried: Vec<Sizes> = Vec::new();
     let mut misses_found: Vec<Shortfall> = Vec::new();
+    // The halves for every front, share and pole factor are picked in parallel and taken in their order
+    let mut settings = Vec::new();
     for front in fronts.iter().take(FRONT_CANDIDATES) {
-        let omega: Vec<f64> = (0..corner_count).map(|c| front.gm[c] / requirements.load_f).collect();
         for &share in &GAIN_SPLITS {
             for &factor in &POLE_FACTORS {
-                let floor: Vec<f64> = omega.iter().map(|w| factor * w).collect();
-                let target = |portion: f64| -> Vec<[f64; 3]> {
-                    (0..corner_count)
-                        .map(|c| {
-                            let needed = |gain: f64| gain / (portion * front.gm[c]);
-                            [
-                                needed(requirements.swing_gain_vv),
-                                needed(requirements.gain_vv),
-                                needed(requirements.swing_gain_vv),
-                            ]
-                        })
-                        .collect()
-                };
-                let Some(upper) = least_half(
-                    &uppers,
-                    &target(share),
-                    &front.input_gds,
-                    &front.input_drain_c,
-                    &floor,
-                    true,
-                    requirements.saturation_margin_v,
-                ) else {
-                    continue;
-                };
-                let zeros = vec![0.0; corner_count];
-                let Some(lower) = least_half(
-                    &lowers,
-                    &target(1.0 - share),
-                    &zeros,
-                    &zeros,
-                    &floor,
-                    false,
-                    requirements.saturation_margin_v,
-                ) else {
-                    continue;
-                };
-                let sizes = sizes_from(&[
-                    ("input", size_of(front.input, design)),
-                    ("tail", size_of(front.tail, design)),
-                    ("source", size_of(upper.parts[0], design)),
-                    ("pcascode", size_of(upper.parts[1], design)),
-                    ("pbias", size_of(upper.parts[2], design)),
-                    ("mirror", size_of(lower.parts[0], design)),
-                    ("ncascode", size_of(lower.parts[1], design)),
-                    ("nbias", size_of(lower.parts[2], design)),
-                ]);
-                // Several shares and pole factors lead to the same OTA, which is evaluated once
-                if tried.contains(&sizes) {
-                    continue;
-                }
-                tried.push(sizes.clone());
-                let whole: Result<Vec<Figures>> = corners
-                    .iter()
-                    .zip(tables)
-                    .zip(s3_time_constants)
-                    .map(|((corner, table), &s3)| evaluate(design, corner, table, &sizes, requirements, s3))
-                    .collect();
-                let figures = match whole {
-                    Ok(figures) => figures,
-                    Err(error) => {
-                        skipped.count("OTAs", &error);
-                        continue;
-                    }
-                };
-                let mut misses: Vec<Shortfall> = corners
-                    .iter()
-                    .zip(&figures)
-                    .flat_map(|(corner, result)| shortfalls(&corner.name, result, requirements))
-                    .collect();
-                if misses.is_empty() {
-                    let area_um2 = sizes.area_um2(design.layout.sd_length_um);
-                    evaluated.push(Sized {
-                        sizes,
-                        area_um2,
-                        figures,
-                        evaluated: 0,
-                        skipped: Skipped::default(),
-                    });
-                } else if let Some(worst) = worst_miss(&misses) {
-                    misses_found.push(misses.swap_remove(worst));
-                }
+                settings.push((front, share, factor));
             }
+        }
+    }
+    let picks: Vec<Option<(&Half, &Half)>> = settings
+        .par_iter()
+        .map(|&(front, share, factor)| {
+            let floor: Vec<f64> = (0..corner_count)
+                .map(|c| factor * (front.gm[c] / requirements.load_f))
+                .collect();
+            let target = |portion: f64| -> Vec<[f64; 3]> {
+                (0..corner_count)
+                    .map(|c| {
+                        let needed = |gain: f64| gain / (portion * front.gm[c]);
+                        [
+                            needed(requirements.swing_gain_vv),
+                            needed(requirements.gain_vv),
+                            needed(requirements.swing_gain_vv),
+                        ]
+                    })
+                    .collect()
+            };
+            let upper = least_half(
+                &uppers,
+                &target(share),
+                &front.input_gds,
+                &front.input_drain_c,
+                &floor,
+                true,
+                requirements.saturation_margin_v,
+            )?;
+            let zeros = vec![0.0; corner_count];
+            let lower = least_half(
+                &lowers,
+                &target(1.0 - share),
+                &zeros,
+                &zeros,
+                &floor,
+                false,
+                requirements.saturation_margin_v,
+            )?;
+            Some((upper, lower))
+        })
+        .collect();
+    for (&(front, _, _), pick) in settings.iter().zip(picks) {
+        let Some((upper, lower)) = pick else {
+            continue;
+        };
+        let sizes = sizes_from(&[
+            ("input", size_of(front.input, design)),
+            ("tail", size_of(front.tail, design)),
+            ("source", size_of(upper.parts[0], design)),
+            ("pcascode", size_of(upper.parts[1], design)),
+            ("pbias", size_of(upper.parts[2], design)),
+            ("mirror", size_of(lower.parts[0], design)),
+            ("ncascode", size_of(lower.parts[1], design)),
+            ("nbias", size_of(lower.parts[2], design)),
+        ]);
+        // Several shares and pole factors lead to the same OTA, which is evaluated once
+        if tried.contains(&sizes) {
+            continue;
+        }
+        tried.push(sizes.clone());
+        let whole: Result<Vec<Figures>> = corners
+            .iter()
+            .zip(tables)
+            .zip(s3_time_constants)
+            .map(|((corner, table), &s3)| evaluate(design, corner, table, &sizes, requirements, s3))
+            .collect();
+        let figures = match whole {
+            Ok(figures) => figures,
+            Err(error) => {
+                skipped.count("OTAs", &error);
+                continue;
+            }
+        };
+        let mut misses: Vec<Shortfall> = corners
+            .iter()
+            .zip(&figures)
+            .flat_map(|(corner, result)| shortfalls(&corner.name, result, requirements))
+            .collect();
+        if misses.is_empty() {
+            let area_um2 = sizes.area_um2(design.layout.sd_length_um);
+            evaluated.push(Sized {
+                sizes,
+                area_um2,
+                figures,
+                evaluated: 0,
+                skipped: Skipped::default(),
+            });
+        } else if let Some(worst) = worst_miss(&misses) {
+            misses_found.push(misses.swap_remove(worst));
         }
     }
 

@@ -586,6 +586,15 @@ fn sizing_twice_gives_the_same_sizing_and_note() {
     assert_eq!(first, second);
 }
 
+// The stacks and halves are solved in parallel, which may not change the sizing or its note
+#[test]
+fn sizing_on_one_thread_gives_the_same_sizing_and_note() {
+    let design = design();
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(1).build().unwrap();
+    let one = pool.install(|| sized(&design)).unwrap();
+    assert_eq!(one, sized(&design).unwrap());
+}
+
 // The full tables hold no gm/ID in their first drain step, where some halves leave a device
 #[test]
 fn the_note_counts_the_halves_skipped_on_the_full_tables() {
