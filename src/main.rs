@@ -5,6 +5,7 @@ use borlet::{agree, block, netlist, tile, write_atomic};
 use clap::{Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::time::Instant;
 
 #[derive(Parser)]
 #[command(
@@ -91,10 +92,24 @@ fn run(cli: Cli) -> Result<()> {
             let offset_row_mv = load_spec_bound(&limits, "comparator_offset", "max")?;
             let agreement_max = load_spec_bound(&limits, "comparator_offset_agreement", "max")?;
             let directory = tables;
+            let started = Instant::now();
             let tables = borlet::load_tables(&directory, &design, &corners)?;
             let (crossings, crossing_tables) = borlet::load_crossing_tables(&directory, &design, &corners)?;
             let pelgroms = borlet::load_pelgroms(&mismatch, &design, &corners)?;
+            eprintln!(
+                "tables: {} table sets and {} mismatch fits read in {:.1} s",
+                tables.len() + crossing_tables.len(),
+                pelgroms.len(),
+                started.elapsed().as_secs_f64()
+            );
+            let started = Instant::now();
             let mut sizing = size_switches(&design, &corners, &tables)?;
+            eprintln!(
+                "switches: {} throws sized in {:.1} s",
+                sizing.switches.throw.len(),
+                started.elapsed().as_secs_f64()
+            );
+            let started = Instant::now();
             let comparator_note = add_comparator(
                 &mut sizing,
                 &design,
@@ -104,12 +119,15 @@ fn run(cli: Cli) -> Result<()> {
                 offset_row_mv,
                 agreement_max,
             )?;
+            progress(&comparator_note, started);
             let comparator_f = sizing.comparator()?.input_load_f()?;
             let crossings = Crossings {
                 corners: &crossings,
                 tables: &crossing_tables,
             };
+            let started = Instant::now();
             let ota_note = add_ota(&mut sizing, &design, &corners, &tables, &crossings, &rows, comparator_f)?;
+            progress(&ota_note, started);
             write_atomic(&out, sizing.to_text()?.as_bytes())?;
             print!("{}{}{}", borlet::size::report(&sizing), comparator_note, ota_note);
             Ok(())
@@ -189,6 +207,12 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
     }
+}
+
+// The first clause of a search's note counts its candidates
+fn progress(note: &str, started: Instant) {
+    let count = note.split(';').next().unwrap_or(note).trim_end();
+    eprintln!("{} in {:.1} s", count, started.elapsed().as_secs_f64());
 }
 
 fn main() -> ExitCode {
