@@ -17,7 +17,7 @@ make test   # cargo fmt --check, cargo clippy, cargo test, then signoff run sign
 | --- | --- | --- |
 | gm/ID tables | `char/sweep.sh build/tables JOBS` | ngspice, the sky130A kit under $PDK_ROOT |
 | mismatch tables | `char/mismatch.sh build/mismatch JOBS`, about 7.6 GB of memory a run | ngspice, the sky130A kit under $PDK_ROOT |
-| sizing | `borlet size`, about three minutes, most of it the comparator's search | the gm/ID and mismatch tables, design/frontend.toml, the corners and rows of signoff/frontend.limits.toml |
+| sizing | `borlet size` on all cores (RAYON_NUM_THREADS sets fewer), which prints the time of each stage, most of it the comparator's search | the gm/ID and mismatch tables, design/frontend.toml, the corners and rows of signoff/frontend.limits.toml |
 | netlists | `borlet netlist` | build/sizing.toml |
 | bench parameters | `borlet bias`, the pin conditions, the OTA's load and the integrator output that the comparator kicks, as the predictions assume | build/sizing.toml |
 | unit cells | `borlet cells`, then `layout/cells/draw.sh` | Magic with the kit's magicrc |
