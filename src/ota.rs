@@ -544,6 +544,31 @@ fn option_area(option: Choice, design: &Design) -> f64 {
     size_of(option, design).area_um2(design.layout.sd_length_um)
 }
 
+// Every finger choice of a mirrored device with its diode's gate voltage at IBIAS, per corner
+fn diodes(
+    design: &Design,
+    tables: &[CornerTables],
+    polarity: Polarity,
+    stage: &str,
+    skipped: &mut Skipped,
+) -> Result<Vec<(Choice, Vec<f64>)>> {
+    let reference = design.conditions.ibias_ua * 1e-6;
+    let before = skipped.total();
+    let mut kept = Vec::new();
+    for option in options(tables, &FINGER_CHOICES, design.ota.max_fingers) {
+        let gate: Result<Vec<f64>> = tables
+            .iter()
+            .map(|table| Device::new(table, polarity, size_of(option, design)).vgs_for(reference, None, 0.0))
+            .collect();
+        match gate {
+            Ok(gate) => kept.push((option, gate)),
+            Err(error) => skipped.count(stage, &error),
+        }
+    }
+    stop_on_errors(&kept, false, before, skipped)?;
+    Ok(kept)
+}
+
 fn fronts(
     design: &Design,
     corners: &[Corner],
@@ -598,19 +623,7 @@ fn fronts(
     stop_on_errors(&inputs, false, before, skipped)?;
 
     // TAILS
-    let before = skipped.total();
-    let mut tails = Vec::new();
-    for option in options(tables, &FINGER_CHOICES, most) {
-        let vbn: Result<Vec<f64>> = tables
-            .iter()
-            .map(|table| Device::new(table, Polarity::N, size_of(option, design)).vgs_for(reference, None, 0.0))
-            .collect();
-        match vbn {
-            Ok(vbn) => tails.push((option, vbn)),
-            Err(error) => skipped.count("tails", &error),
-        }
-    }
-    stop_on_errors(&tails, false, before, skipped)?;
+    let tails = diodes(design, tables, Polarity::N, "tails", skipped)?;
 
     // PAIRS WITH TAILS
     // The tail must carry nearly its mirrored current across the voltage that the pair leaves it
@@ -782,25 +795,11 @@ fn upper_halves(
     tables: &[CornerTables],
     skipped: &mut Skipped,
 ) -> Result<Vec<Half>> {
-    let reference = design.conditions.ibias_ua * 1e-6;
-    let most = design.ota.max_fingers;
     let junction_p = design.layout.junction_ff_pfet * 1e-15;
     let folds = stacks(design, corners, tables, Polarity::P, skipped)?;
 
     // SOURCES
-    let before = skipped.total();
-    let mut sources = Vec::new();
-    for source in options(tables, &FINGER_CHOICES, most) {
-        let vsg: Result<Vec<f64>> = tables
-            .iter()
-            .map(|table| Device::new(table, Polarity::P, size_of(source, design)).vgs_for(reference, None, 0.0))
-            .collect();
-        match vsg {
-            Ok(vsg) => sources.push((source, vsg)),
-            Err(error) => skipped.count("sources", &error),
-        }
-    }
-    stop_on_errors(&sources, false, before, skipped)?;
+    let sources = diodes(design, tables, Polarity::P, "sources", skipped)?;
 
     // SOURCES UNDER EACH FOLD
     // Conductance below the cascode at each output voltage, the fold node's capacitance and the least margin
