@@ -7,7 +7,7 @@ the converter. We keep every such case here with its severity, the change that a
 it. A case whose run does not exist yet stays open in ``signoff/pending`` until that run passes.
 
 Severity is *fatal* where the converter cannot meet its error limit at all, and *serious* where it fails at some
-corners, points or start states.
+corners, points or start states. A case that misses no row of the specification has none.
 
 Cases from the plan review
 --------------------------
@@ -230,6 +230,13 @@ change blocks, not the architecture.
        at ff_hot over 40 samples (``signoff run signoff/frontend.toml``), and at most 0.031 mV at every crossing point
        over 20 samples. Kickback holds. The offset and its agreement row miss at ff_hot on the resized comparator
        (see the crossing case below and ``signoff/pending``). After extraction it comes with the comparator's layout.
+   * - 20
+     - With the comparator on OUT and OUT 0.2 V or more below VCM, OUT does not settle to 1e-4 within 498 ns. The
+       charge on CF does.
+     - none
+     - The OTA note narrows its settling claim.
+     - none
+     - no
 
 Cases from the crossing runs
 ----------------------------

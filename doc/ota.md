@@ -32,7 +32,7 @@ The DC gain comes from the finite-gain term of the error budget, (N1 + N2) N1 dC
 
 CF is the count of 10 um units at the low MIM corner that keeps N1 VR dC / CF plus 3 sigma of the comparator threshold within the swing. With a swing of 0.35 V that was 61 units (10.98 pF), but no OTA of this topology held 72.7 dB at the top of the swing at 1.62 V and 125 C (see Crossings below). The swing is now 0.29 V, which takes 74 units (13.32 pF), and the budget gain at that CF is 3,553 V/V (71.0 dB). The sizing asks for 71.0 dB at VCM and 72.7 dB at VCM +- 0.29 V.
 
-A transfer must settle to 1e-4 within the half period less the gaps, 498 ns. The integrator's time constant is (C_out + CF Cs / (CF + Cs)) / (beta gm) with beta = CF / (CF + Cs), where Cs is the summing node with the largest sensor pair, and S3's own RC time constant from the switch sizing is added to it.
+The charge that a transfer leaves on CF, which is what a conversion takes, must settle to 1e-4 within the half period less the gaps, 498 ns. The integrator's time constant is (C_out + CF Cs / (CF + Cs)) / (beta gm) with beta = CF / (CF + Cs), where Cs is the summing node with the largest sensor pair, and S3's own RC time constant from the switch sizing is added to it.
 
 The load on OUT is estimated from the layout that will be drawn:
 
@@ -89,7 +89,7 @@ The present sizing (tests/cases/sizing/frontend.toml holds a copy) has 340.9 um2
 | sf_1v62_125c | 80.47 | 80.51 | 75.53 | 76.25 | 9.90 | 10.05 | 66.4 | 61.7 |
 | fs_1v62_m40c | 80.00 | 79.86 | 78.42 | 78.54 | 12.40 | 12.60 | 67.5 | 61.3 |
 
-The settling of a transfer takes 341 to 420 ns by prediction against 498 ns. At tt a transient of the OTA netlist closed as the integrator with ideal CF and sensor capacitors (tests/cases/prediction/ota_settle.sp, a charge step of one transfer through S3's resistance) settles to 1e-4 in 388 ns against 341 ns predicted (0.88, held within 0.8 to 1.25 in tests/prediction.rs). The charge first lifts OUT by 17.6 mV through CF before the OTA pulls it back, which the model's start at one step leaves out. The other corners were not simulated, so at ss_cold, predicted at 394 ns, the same shortfall would leave about 450 ns against 498 ns. The model reads the least gain over the swing within 1.5 dB of the simulation, and below it at every point. At tt it reads the gain at VCM 0.845 times a hand calculation from the gm and gds of the operating point (tests/cases/prediction/ota_op.sp, 12,084 V/V against 10,211 predicted): read at that operating point's own node voltages, the tables give the mirror's gds 34 % high at its 0.22 V drain and the sources' 21 % high, which is where multilinear reading between grid points bends most. The low reading sizes for more gain than is needed, and it stays listed in signoff/pending until the tables are read more closely there. It reads the phase margin 4.2 to 6.5 degrees high, more than the 1.5 to 3.7 degrees of earlier sizings now that the overlap is counted once. The sizing asks for 65 degrees (design/frontend.toml, phase_allowance_deg) and the own row ota_phase_margin holds the simulated margin to 60 degrees, which the least point (ss_cold, 60.5 degrees) meets. A sizing that asks for 66 degrees finds no OTA (65.6 degrees at tt at best), so the margin is listed in signoff/pending. The gds of a device near its saturation knee is the least accurate figure of the tables, whose vds grid steps by 90 mV, so every device of the signal path is kept 0.1 V above its saturation voltage.
+The settling of a transfer takes 341 to 420 ns by prediction against 498 ns. At tt a transient of the OTA netlist closed as the integrator with ideal CF and sensor capacitors (tests/cases/prediction/ota_settle.sp, a charge step of one transfer through S3's resistance) settles to 1e-4 in 388 ns against 341 ns predicted (0.88, held within 0.8 to 1.25 in tests/prediction.rs). The charge first lifts OUT by 17.6 mV through CF before the OTA pulls it back, which the model's start at one step leaves out. The other corners were not simulated with this deck, so at ss_cold, predicted at 394 ns, the same shortfall would leave about 450 ns against 498 ns. The settling figures of this note, predicted and simulated, hold for a fixed load on OUT with OUT starting at VCM. With the comparator on OUT and OUT 0.2 V or more below VCM, OUT fails to settle to 1e-4 within 498 ns. The comparator's preamplifier is then steered to one side, and its input draws a slowly decaying charge after each step of OUT, which the OTA can supply only through a shift of its own input. The charge on CF settles in time. The model reads the least gain over the swing within 1.5 dB of the simulation, and below it at every point. At tt it reads the gain at VCM 0.845 times a hand calculation from the gm and gds of the operating point (tests/cases/prediction/ota_op.sp, 12,084 V/V against 10,211 predicted): read at that operating point's own node voltages, the tables give the mirror's gds 34 % high at its 0.22 V drain and the sources' 21 % high, which is where multilinear reading between grid points bends most. The low reading sizes for more gain than is needed, and it stays listed in signoff/pending until the tables are read more closely there. It reads the phase margin 4.2 to 6.5 degrees high, more than the 1.5 to 3.7 degrees of earlier sizings now that the overlap is counted once. The sizing asks for 65 degrees (design/frontend.toml, phase_allowance_deg) and the own row ota_phase_margin holds the simulated margin to 60 degrees, which the least point (ss_cold, 60.5 degrees) meets. A sizing that asks for 66 degrees finds no OTA (65.6 degrees at tt at best), so the margin is listed in signoff/pending. The gds of a device near its saturation knee is the least accurate figure of the tables, whose vds grid steps by 90 mV, so every device of the signal path is kept 0.1 V above its saturation voltage.
 
 The margins of VCM are printed with the sizing. VCM may fall 0.060 V before the tail has less than 0.1 V. S3 and the OTA still settle a transfer with VCM raised to 1.57 V, where the search stops, since S3 is a transmission gate whose pfet takes over as the nfet weakens.
 
