@@ -7,7 +7,7 @@ the converter. We keep every such case here with its severity, the change that a
 it. A case whose run does not exist yet stays open in ``signoff/pending`` until that run passes.
 
 Severity is *fatal* where the converter cannot meet its error limit at all, and *serious* where it fails at some
-corners, points or start states. A case that misses no row of the specification has none.
+corners, points or start states. A case that misses no row of the specification has none and needs no covering run.
 
 Cases from the plan review
 --------------------------
